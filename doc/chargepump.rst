@@ -1,0 +1,213 @@
+Switched-polarity charge pump
+=============================
+
+.. note::
+
+   None of the pump, start-up cell, oscillator, driver or POR is built yet, so nothing on this page has been simulated. The figures here are design targets and estimates from the architecture and the sizing relations, and none of them is a result of this design.
+
+``spot_chargepump`` makes a positive or a negative bias for a high-ohmic actuator input (10 pF, at most 100 nA) from a 1.8 V supply. VPOL selects the polarity. It follows the daisy-chained cross-switch scheme of "A ±25 V Charge Pump With Switchable Polarity in 3.3 V CMOS Technology" (Section II), moved from SOI to bulk sky130A, which changes how the wells are biased and limits how deep the negative branch can go.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 54
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.8 V
+     - oscillator, bias, logic and POR
+   * - VDRV
+     - supply
+     - 0.9 V
+     - rail of the clock drivers, sets the swing of every stage
+   * - VSS
+     - supply
+     - 0 V
+     - ground and substrate
+   * - VPOL
+     - input
+     - 0 or 1.8 V
+     - high for a positive output, low for a negative one
+   * - VOUT
+     - output
+     - about +3.3 V or -1.6 V
+     - pump output
+   * - PORB
+     - output
+     - 0 or 1.8 V
+     - high once VDD is valid, for observation only
+
+The signal chain runs from the POR through the bias and the ring oscillator to the driver, which gates the clocks and shifts them down to VDRV. The driver clocks the start-up cell and four pump stages in series. Stage 1 starts from VSS and the output of stage 4 is VOUT.
+
+Pump stage
+----------
+
+Each stage is a cross-coupled doubler followed by a cross-switch. The doubler holds vp - vn at one stage swing, V = VDRV/(1 + β), where β is the parasitic capacitance of an x node over the flying capacitance. The cross-switch is steered by vpol, which is the vin of the previous stage (VSTART for stage 1). When vpol sits V below vin, Mp23 and Mp24 conduct and the stage adds +V. When vpol sits V above vin, Mn23 and Mn24 conduct and the stage adds -V. Every control node is a node of the chain, so no cross-switch gate sees more than 2V (1.8 V at VDRV = 0.9 V) as long as every stage keeps its swing.
+
+Stages 1 and 2 are ``spot_cp_stage``. Stages 3 and 4 are ``spot_cp_stage_bypass``, which adds Mb, Mh and Mv. Device names follow the reference paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 40 20
+
+   * - Device
+     - Type
+     - Connection
+     - Body
+   * - Mn21, Mn22
+     - nfet_01v8
+     - cross-coupled, sources at vn, drains x1, x2
+     - vn (isolated p-well)
+   * - Mp21, Mp22
+     - pfet_01v8_lvt, long channel
+     - cross-coupled, sources at vp, drains x1, x2
+     - w
+   * - C21, C22
+     - cap_mim_m3_1
+     - top plates x1, x2, bottom plates fp, fn
+     -
+   * - Mn23
+     - nfet_01v8_lvt
+     - vp to vin, gate vpol
+     - vn
+   * - Mn24
+     - nfet_01v8_lvt
+     - vn to vout, gate vpol
+     - vn
+   * - Mp23
+     - pfet_01v8_lvt
+     - vp to vout, gate vpol
+     - w
+   * - Mp24
+     - pfet_01v8_lvt
+     - vn to vin, gate vpol
+     - w
+   * - Mw1
+     - pfet_01v8_lvt
+     - vp to w, gate wprev
+     - w
+   * - Mw2
+     - pfet_01v8_lvt
+     - wprev to w, gate vout
+     - w
+   * - Mb (stages 3, 4)
+     - nfet_01v8_lvt
+     - vin to vout, gate bgate
+     - vn
+   * - Mh (stages 3, 4)
+     - nfet_01v8_lvt
+     - vp to vin, gate bgate
+     - vn
+   * - Mv (stages 3, 4)
+     - nfet_01v8_lvt
+     - vn to vin, gate bgate
+     - vn
+
+The low-side cross-switch devices get only V of gate drive against V of body bias, so they are lvt. The doubler PMOS carry the whole output charge and, in negative mode, sit up to 2V below their grounded well, where a plain pfet_01v8 is far too weak at ss and -40 C. They are lvt as well, and because the lvt device leaks at ff and 125 C while one PMOS of each doubler always sits at Vgs = 0, their length is set by a sweep at ss_cold and ff_hot in the flip study.
+
+Wells and the bypass stages
+---------------------------
+
+In bulk the n-wells and deep n-wells sit on the grounded substrate and must never go more than 0.2 V below VSS. Each stage has its own deep n-well island. The isolated p-well is tied to vn, and the n-well with the deep n-well forms the node w. Mw1 and Mw2 drive w to max(vp, wprev), where wprev is the w of the previous stage (VSS for stage 1). The gate of Mw2 comes from vout rather than vp. In positive mode the two are equal, and in negative mode vout is the low side of the stage, which gives Mw2 enough drive to pull w to 0 V even in stage 1. So every w equals its own vp in positive mode and sits at 0 V in negative mode.
+
+No PMOS terminal can go below -2.0 V, because its well stays above -0.2 V and no pair may exceed 1.8 V. Stage 3 would put vn at -2.7 V in negative mode, so stages 3 and 4 stop pumping in negative steady state. Their clocks are stopped and they are bypassed by three nfets on the gate bgate, which is the w of the stage two places back (w1 for stage 3, w2 for stage 4):
+
+* Mb joins vin to vout.
+* Mh ties vp to vin, so the unsteered stage 4 has no floating rail.
+* Mv ties vn, and with it the isolated p-well, to vin.
+
+Mv is needed in stage 4. Its cross-switch gates sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 would only hold vn4 a PMOS threshold above vin3. Without Mv the p-well would sit 0.4 V or more above its n+ diffusions. In stage 3 the cross-switch already holds vn, and Mv does no harm there.
+
+In positive mode bgate sits V below vin, so all three devices are off with -V of gate drive, and vn equals vin through Mp24 in any case. In negative mode bgate is at 0 V against a source near -1.64 V, so all three are on.
+
+.. list-table:: Ideal node voltages at V = 0.9 V (real levels are lower by 1/(1 + β))
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Stage
+     - Positive: vin, vout, vpol, w
+     - Negative: vin, vout, vpol, w
+   * - 1
+     - 0, 0.9, -0.9, 0.9
+     - 0, -0.9, +0.9, 0
+   * - 2
+     - 0.9, 1.8, 0, 1.8
+     - -0.9, -1.8, 0, 0
+   * - 3
+     - 1.8, 2.7, 0.9, 2.7
+     - -1.8, -1.8, -0.9, 0 (bypassed)
+   * - 4
+     - 2.7, 3.6, 1.8, 3.6
+     - -1.8, -1.8, -1.8, 0 (bypassed)
+
+The negative output is therefore -2V/(1 + β), about -1.64 V at β = 0.1. The stretch row of the specification asks for -2.0 V, which lies exactly on the well limit above, so it is out of reach in this release.
+
+Start-up cell
+-------------
+
+``spot_cp_startup`` contains two single-stage units between VSS and VSTART. The positive unit makes VSTART = +V and serves negative mode, and the negative unit makes VSTART = -V and serves positive mode. The latched VPOL gates the clocks of the unit not in use. A follower drives the n-type wells of both units to max(VSTART, 0), and a cross-coupled nfet selector drives the p-well of the negative unit to min(VSTART, 0). The idle unit is parked with its x nodes clamped to its own VSS-side rail. Left floating, it would keep the x nodes it had when its clocks stopped, and those forward-bias its junctions after the next VPOL edge.
+
+Output and budget
+-----------------
+
+The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 + β)). Here C is the capacitance a stage transfers per period, which is 2·Cfly because the two flying capacitors of a doubler transfer on alternate half periods. With Cfly = 1 pF, β = 0.1 and 1 MHz we expect the following at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Estimate at tt
+   * - Unloaded positive VOUT
+     - 3.27 V
+   * - Rout, positive
+     - 1.8 MOhm
+   * - VOUT at 100 nA
+     - 3.09 V
+   * - Ripple at 100 nA
+     - 5 mV p-p
+   * - Unloaded negative VOUT
+     - -1.64 V
+   * - Unloaded supply current, both rails
+     - 3.1 uA (7.2 uA at ff and 125 C)
+
+The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 22 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor.
+
+Flip sequencer and reset
+------------------------
+
+A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump. The sequencer in ``spot_driver`` counts oscillator cycles after each accepted VPOL edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Edge
+     - Sequence
+   * - VPOL falls
+     - The start-up cell reverses at once. All four stages keep running for K1 cycles while VOUT falls through zero, then the stage 3 and 4 clocks stop. Mb, Mh and Mv of both stages turn on by themselves as vin3 falls below -Vth, since w1 and w2 are already at 0 V.
+   * - VPOL rises
+     - The start-up cell reverses at once. Stages 1 and 2 pull vin3 up, and VOUT with it through Mb3 and Mb4. The stage 3 and 4 clocks restart after K2 cycles, once vin3 has risen above w1 and Mb3 is off.
+
+K1 must end while VOUT lies between +0.8 V and about -1.0 V, roughly 10 to 23 cycles after the edge. If it ends earlier, the held stages still carry too much of the old level. If it ends later, Mb3 starts to conduct across a stage that is still clocked, and a doubler shorted while it pumps drives its x nodes below its own rail. The flip study of delivery step 3 sets K1 and K2 on the schematic at all three corners. If the K1 window does not hold at every corner, the count is replaced by a sensed zero crossing of vin3.
+
+Both counts assume that the flip starts from a settled state. A VPOL pulse of a few microseconds would break that, because the falling edge would then clock stages 3 and 4 while Mb still shorts them. We therefore latch VPOL in the sequencer and take a new value only after a settling count has run since the last start or flip. An edge that arrives earlier is held until the count ends. The flip study of delivery step 3 chooses the count. It must be long enough for every start and flip to settle at every corner, and short enough that a held edge plus the slower flip still meets the 300 us flip limit of the specification, with the oscillator 40% slow at ss_cold.
+
+Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held with the latched VPOL high. Every reset, from a cold start or a brown-out, then runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL. A low VPOL is handled from there as an ordinary fall. No other reset state is safe in both cases. A reset straight into negative mode leaves stages 3 and 4 unclocked when a brown-out has left about 3.2 V on the output, and a reset into a K1 count drives a cold pump well past -1.0 V before K1 ends.
+
+Start-up
+--------
+
+A discharged pump must not see full-swing clocks. On the first edge an x node of stage 1 would rise about 0.8 V above a well still at 0 V, before Mw1 can lift w1, and while the load charges, every edge overshoots the rails by about I/(2·f·Cfly·(1 + β)), which is 0.45 V per uA at 1 MHz. So the driver ramps the clock swing from zero up to VDRV after every reset and at every clock restart (stages 3 and 4 after K2, and a start-up unit leaving its parked state), and each stage's w is driven up ahead of its vp, so that no p+ drain leads its well.
+
+The flip study of delivery step 3 chooses the ramp length and the way w is driven ahead, and forward bias through start-up and both flips is one of its pass conditions. The ramp must keep every junction within the 0.2 V forward-bias limit of the specification at every corner, and it must be short enough that the flip to positive, which restarts stages 3 and 4, still meets the 300 us flip limit.
+
+Clock path and POR
+------------------
+
+``spot_ringosc`` has five current-starved inverters on VDD and runs at 1 MHz at tt on about 0.5 uA, copied from a res_xhigh_po ladder by the mirror with dummies. Its output ramps take about 200 ns, so a starved Schmitt stage squares them before any logic to avoid crowbar current. ``spot_driver`` holds the sequencer and the clock gating in the VDD domain and drives the phases fp and fn through inverters on VDRV.
+
+``spot_por`` holds the oscillator off until VDD is valid. Its nfet trip voltage rises by about 1.2 times from tt to ss at -40 C, so it must release below 1.7 V at ss_cold in every mismatch sample, which puts the tt release near 1.40 V. Every pump testbench checks that PORB is high and counts oscillator edges before it measures anything.

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan of the library and the charge pump went through a design review before any design work. Each finding came with a failing case, and each was fixed in the architecture. A figure marked "simulated" comes from a short single-thread ngspice run on the kit's models at schematic level, made for the review. The rest were worked out by hand or by reasoning, as marked. None of those runs was repeated for this page, which was written from the specification, the architecture and the design review of the architecture.
+
+The first delivery step brings the MOS primitives ``spot_nfet_iso`` and ``spot_pfet_ring`` with their threshold characterisation bench, the ring continuity check with its tests, and the guard ring gap fault. Every other test named below belongs to a later step of the architecture (section Delivery order) and is not built yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Flip to negative at tt with the stage 3 and 4 clocks stopped at the VPOL edge. VOUT still holds 3.27 V on 10 pF while vin3 drops to 0 V within a few cycles, which puts 3.27 V across gate and source of Mp23 in stage 4 and at least 2.8 V across gate and drain of Mb4 (worked by hand). The flip back stretches stage 2 across 2.1 V or more.
+     - high
+     - Every flip passes through zero. All four stages stay clocked after a VPOL edge until the chain has carried VOUT through zero, and a sequencer counting K1 or K2 oscillator cycles then stops or restarts stages 3 and 4. If the count window fails at any corner, a sensed zero crossing of vin3 replaces it.
+     - Flip sequencer and stage cells, delivery step 3. The flip study prints the largest pair voltage and the device that sets it for 30 us after each VPOL edge at tt, ss_cold and ff_hot. The stress_mos_pair row follows with the stress bench of step 6. Not built yet.
+   * - R2
+     - Negative mode at ss and -40 C. In stage 1, vp1 and wprev1 are both 0 V, so the well selector has no gate drive and w1 falls only from 0.82 V to 0.46 V in 400 us (simulated, 0.3 pF on w1). Mb3, Mb4 and the PMOS of stages 2 to 4 then see about 2.1 V.
+     - high
+     - The gate of Mw2 is taken from the stage's vout instead of vp. This gives it V or more of gate drive in negative mode and changes nothing in positive mode, where vout equals vp.
+     - Stage cell, delivery step 3. A unit case must bring w1 from 0.82 V to below 50 mV within 20 us at ss_cold, and the lifecycle bench of step 5 reports w1 to w4 over the negative window. Not built yet.
+   * - R3
+     - The POR trip nfet (W/L 1/1 at 20 nA) needs 0.47 V at tt and 0.56 V at ss and -40 C (simulated). A release set to 1.55 V at tt moves to about 1.85 V at ss_cold, above VDD, and the oscillator never starts. The pump benches would not notice, because they start from the predicted output level.
+     - high
+     - The POR must release below 1.7 V at ss_cold in every mismatch sample, which puts the tt release near 1.40 V and may leave the stretch window missed. Every pump bench checks that PORB is high and counts oscillator edges before it measures, and fails without them.
+     - POR, delivery step 4, with the por bench at three corners and 40 samples at ss_cold. Pump benches of step 5, with a planted case that ties the oscillator enable low and must fail the output and settle rows. Not built yet.
+   * - R4
+     - Negative mode at ss and -40 C. The plain pfet_01v8 doubler devices of stage 2 (0.82 V of gate drive, 0.82 V of body bias) pass 4 to 6 nA/um (simulated), so settle_to_neg would need widths near 85 um. The lvt device is strong enough there but leaks about 0.5 uA/um at Vgs = 0 at ff and 125 C, where a 3 um wide lvt stage gave only 0.52 V unloaded.
+     - high
+     - Mp21 and Mp22 are pfet_01v8_lvt. Their channel length is set by a sweep at ss_cold (negative mode, well at 0 V, 100 nA drawn) and at ff_hot (unloaded level).
+     - Stage cell, delivery step 3, with a one-stage bench at both points in the flip study. Step 5 then holds settle_to_neg at ss_cold and vout_unloaded_pos at ff_hot. Not built yet.
+   * - R5
+     - One doubler with its two driver inverters (10 MOS) took 6.2 s of one core for 60 us (simulated), about 1.5 s per simulated microsecond for the whole block. A 1.2 ms lifecycle run would then cost more than 30 core-minutes before extraction, and the planned sign-off about 4 core-hours against 60 minutes on 2 cores.
+     - high
+     - One positive run serves all four mismatch rows. The lifecycle bench runs three windows from predicted states, in chunks of a fixed number of cycles. Every bench is timed on one core as soon as it exists, within 30 s for the positive bench and 8 minutes for one lifecycle corner.
+     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The pump benches are not built yet.
+   * - R6
+     - Flip to negative. The p-well of the idle negative start-up unit follows VSTART up to +0.82 V while its x nodes stay at -0.82 V and 0 V, which forward-biases n+ to p-well by 0.39 to 0.74 V, and still by 0.30 to 0.56 V after 380 us (simulated). The flip back gives 0.35 to 0.54 V across p+ to n-well.
+     - high
+     - The idle unit is parked with its x nodes clamped to its own VSS-side rail, and the p-well of the negative unit is driven to min(VSTART, 0) by an nfet selector.
+     - Start-up cell, delivery step 3, tested alone with VPOL toggled and every x node to well voltage printed. The stress_junction row follows in step 6. Not built yet.
+   * - R7
+     - At ff and 125 C a gate fed by the 200 ns ramps of the starved ring draws 4.1 uA (1.1 uA at tt, simulated), and Vtn + \|Vtp\| is down to 0.79 V, so the VDRV inverters carry crowbar current too. With leakage the total reaches 10 to 11 uA against the 10 uA limit.
+     - medium
+     - A starved Schmitt stage squares the ring output before any logic. The current budget carries an ff column that includes doubler leakage, and current is measured by rail and by block at ff_hot.
+     - Clock path, delivery step 4, with supply current at ff_hot split by rail and by block. The supply_unloaded_pos row follows on the positive bench of step 5. Not built yet.
+   * - R8
+     - Rout was planned a factor of 2 too high. The two capacitors of a doubler transfer on alternate half periods, and a one-stage run at tt lost 37 to 40 mV at 100 nA (0.37 to 0.41 MOhm) where the plan expected 0.91 MOhm (simulated). The sizing check would have failed a correct circuit, and a model built on that Rout would miss model_settle by about 2x.
+     - medium
+     - C in Rout = N/(fC(1 + β)) is defined as the capacitance a stage transfers per period, 2·Cfly. The time constants of the Verilog-A model are fitted for each polarity from the extracted tt run.
+     - Sizing module, delivery step 3, with the sizing check against the one-stage tt run. The vamodel bench at tt follows in step 7. Not built yet.
+   * - R9
+     - Settle rows measured against the run's own end value give 0 us to a pump that never runs (R3) and to one left unsteered by the opened vpol link. The opened link leaves a gate-only net that ngspice may settle near 0 V, which steers stage 3 correctly in both modes (reasoned), so the flip row may pass with the fault in place.
+     - medium
+     - Expected final values come from the positive and negative benches at the same corner, and a run that misses them reports the whole window. The outcome of the vpol-open fault on the flip row is recorded at three corners and listed as a miss if the row still passes. The design is not changed to make it fail.
+     - Lifecycle bench and pump faults, delivery step 5, with one case of flat VOUT and one with the end level 30% low (both must fail both settle rows), and the vpol-open patch at three corners. Not built yet.
+   * - R10
+     - LVS cannot see a fault planted in shared connectivity. If one connection list both draws a strap and writes the schematic, netgen matches. The ring check passes vacuously when a cut ring is no longer recognised as a ring (reasoned).
+     - medium
+     - Every block has a schematic whose connectivity the layout generator never reads, and fault patches touch only the drawing. Generators record the rings they draw, and a recorded ring that is missing or cut fails.
+     - Ring half, delivery step 1: ``tests/test_rings.py`` (a 0.3 um gap and a deleted ring must each fail) and the guard ring gap fault (``tests/faults/guard_ring_gap.patch``, a ``[[fault]]`` in ``signoff/primitives.toml``). Schematic half: the blocks get their own schematics from step 3, and the vpol-open and vp-vn short patches of step 5 must give LVS mismatches. Not built yet. The primitives keep one description by design, because their SPICE is written from the same parameters as the drawing. A fault in a primitive shows up in DRC, in LVS against the kit devices, or in the ring check.
+
+No limit of the specification was eased in answer to these findings. The negative output of about -1.64 V that follows from the well limit in bulk stays a missed stretch row.
+
+Second review of the plan
+-------------------------
+
+Four more cases were found by reading the plan against the specification. None of them was simulated, because the pump, driver and POR are not built yet. Each is now a rule of the pump design, given in the design description of the charge pump under the section named below, and each stays on the pending list as a ``misses:`` row until the bench that holds it exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 20 13 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule in the design
+     - Status
+     - Bench that will hold it
+   * - S1
+     - A VPOL pulse shorter than a flip. From steady negative (VOUT = -1.64 V), VPOL goes high for 3 us and low again. VOUT has only reached about -1.3 V, Mb3 and Mb4 still conduct, and the falling edge clocks all four stages for K1 (about 16) cycles. Stages 3 and 4 then pump while shorted, and their x nodes go to about -2.1 V or lower. That puts more than 1.8 V between an x node and its n-well at 0 V, and forward-biases the p-well. A fall 5 us after a positive start fails too, since VOUT is already below -1.0 V when K1 ends.
+     - high
+     - VPOL is latched, and a new value is taken only after a settling count since the last start or flip (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:lifecycle_vpol_short_pulse``.
+     - Lifecycle bench of delivery step 5, with short-pulse cases added. The count itself is chosen in the flip study of step 3.
+   * - S2
+     - No reset state of the sequencer is safe for both a cold start and a brown-out with VPOL low. Running positive at 3.27 V, VDD dips, PORB stops the oscillator and VPOL goes low during the dip, while the unloaded 10 pF still holds about 3.2 V. A reset into steady negative leaves stages 3 and 4 unclocked while stages 1 and 2 pull vin3 negative, and Mb4 sees more than 3 V drain to source. A reset into a K1 count instead runs four stages from 0 V on a cold start and drives VOUT toward about -1.9 V, past the -1.0 V bound of the K1 window.
+     - high
+     - Every reset runs the VPOL rise sequence and lets the output settle positive. A low VPOL is then applied as an ordinary fall (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:lifecycle_reset_vpol_low``.
+     - Lifecycle bench of delivery step 5, with a cold start at VPOL low and a brown-out with VPOL falling during the dip added.
+   * - S3
+     - Full-swing clocks into a discharged pump. With VDRV at 0.9 V, the first edge after PORB lifts x1 to about +0.8 V while w1 is still 0 V, so the p+ drain of Mp21 is forward-biased by 0.8 V, and the other x node drops to about -0.8 V in a p-well at 0 V. Mw1 cannot raise w1 until vp1 passes its threshold. Later edges overshoot the rails by I/(2·f·Cfly·(1 + β)), 0.45 V per uA, and the charging current into 10 pF starts near 1.8 uA, so the overshoot stays above 0.2 V for about 25 cycles.
+     - high
+     - The clock swing is ramped after reset and at every clock restart, and w is driven up ahead of vp (section Start-up).
+     - Not built yet. Listed as ``misses:startup_forward_bias``.
+     - Flip study of delivery step 3, with forward bias through start-up and both flips made a pass condition. The max_forward_v figure of the lifecycle bench follows in step 5.
+   * - S4
+     - The isolated p-well of stage 4 floats in negative mode. Mh ties vp4 to vin4, but nothing ties vn4. After the stage 4 clocks stop near VOUT = 0 V, Mb3, Mb4 and Mh take vin4, vout4 and vp4 to -1.64 V. The gates of Mn24 and Mp24 sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 conducts only once vn4 is a PMOS threshold (raised by body effect) above vin3. The p-well lags its n+ diffusions by 0.4 V or more, worst at ss and -40 C.
+     - high
+     - An nfet Mv from vn to vin with its gate on bgate is added to ``spot_cp_stage_bypass`` (section Wells and the bypass stages).
+     - Not built yet. Listed as ``misses:stage4_pwell_float``.
+     - Unit cases of the bypass stage cell in delivery step 3, holding vn4 to vin4 in negative mode. The max_forward_v figure of the lifecycle bench follows in step 5.

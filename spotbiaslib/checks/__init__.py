@@ -1,0 +1,1 @@
+"""Checks run on the generated layouts."""

@@ -1,0 +1,199 @@
+"""MOS primitives: nfet in an isolated p-well and pfet with an n+ guard ring."""
+
+from dataclasses import dataclass
+
+from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.tech.rules import MOS_LMAX, MOS_MODELS, MOS_WMAX, on_grid, rule, snap, snap_up
+
+# device core, in um
+DIFF_END = snap_up(rule("licon.11") + rule("licon.1") + rule("licon.5c"))
+CONTACT_GAP = rule("licon.1") + 2 * rule("licon.11")
+POLY_BAR_GAP = 0.17                      # diff to gate bar
+BAR_CONTACT = 0.25                       # diff to gate bar contact, above licon.14
+METAL_COLUMN = rule("ct.1") + 2 * rule("m1.4")
+PAD = 0.30                               # met1 gate pad, square
+STRAP = 0.29                             # met1 drain and source straps
+
+
+@dataclass
+class MosParams:
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    def check(self, body):
+        if self.model not in MOS_MODELS:
+            raise ParameterError(f"unknown model {self.model!r}, known: {', '.join(MOS_MODELS)}")
+        kind = MOS_MODELS[self.model]
+        if kind["type"] != body:
+            raise ParameterError(f"{self.model} is not a {body}fet")
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise ParameterError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
+        for name, value in (("w", self.w), ("l", self.l)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise ParameterError(f"{name} must be a number in um, not {value!r}")
+            if not on_grid(value):
+                raise ParameterError(f"{name} = {value} um is off the 0.005 um grid")
+        if self.w < kind["wmin"]:
+            rule_name = "the model's smallest bin" if kind["lvt"] else "difftap.2"
+            raise ParameterError(f"w = {self.w} um is below {kind['wmin']} um ({self.model}, "
+                                 f"{rule_name})")
+        if self.l < kind["lmin"]:
+            rule_name = "the model's smallest bin" if kind["lmin"] > rule("poly.1a") else "poly.1a"
+            raise ParameterError(f"l = {self.l} um is below {kind['lmin']} um ({self.model}, "
+                                 f"{rule_name})")
+        if self.w > MOS_WMAX or self.l > MOS_LMAX:
+            raise ParameterError(f"w = {self.w} um, l = {self.l} um is past the kit's model bins "
+                                 f"({MOS_WMAX} um)")
+
+    @property
+    def lvt(self):
+        return MOS_MODELS[self.model]["lvt"]
+
+
+def draw_mos(drawing, params, implant):
+    """Fingers with contacted source and drain columns, a gate bar on top and met1 straps.
+
+    Sources go down to a strap below the device, drains up to a strap above the gate bar,
+    and the gate leaves on li1 to a met1 pad at the left. Returns the diff box and the
+    box that holds every shape of the device."""
+    w, l, fingers = params.w, params.l, params.fingers
+    pitch = l + CONTACT_GAP
+    diff = Box(0.0, 0.0, 2 * DIFF_END + fingers * l + (fingers - 1) * CONTACT_GAP, w)
+    drawing.rect("diff", diff)
+    drawing.rect(implant, diff.grow(rule(f"{implant[0]}sd.5a")))
+    if params.lvt:
+        drawing.rect("lvtn", diff.grow(rule("lvtn.4b")))
+
+    # gate fingers and bar
+    gates = [Box(DIFF_END + i * pitch, 0.0, DIFF_END + i * pitch + l, w) for i in range(fingers)]
+    bar_y0 = w + POLY_BAR_GAP
+    contact_y0 = w + BAR_CONTACT
+    bar_y1 = contact_y0 + rule("licon.1") + rule("licon.8a")
+    half = rule("licon.1") / 2 + rule("licon.8")
+    middle = (gates[0].x0 + gates[-1].x1) / 2
+    bar = Box(min(gates[0].x0, middle - half), bar_y0, max(gates[-1].x1, middle + half), bar_y1)
+    for gate in gates:
+        drawing.rect("poly", Box(gate.x0, -rule("poly.8"), gate.x1, bar_y0))
+    drawing.rect("poly", bar)
+    contact_row = Box(bar.x0, contact_y0, bar.x1, contact_y0 + rule("licon.1"))
+    contacts = drawing.licons(contact_row, rule("licon.8"), 0.0)
+    drawing.rect("npc", contacts.grow(rule("licon.15")))
+
+    # source and drain columns
+    columns = []
+    for i in range(fingers + 1):
+        x0 = DIFF_END - rule("licon.11") - rule("licon.1") + i * pitch
+        stack = drawing.licons(Box(x0, 0.0, x0 + rule("licon.1"), w), 0.0, rule("licon.5a"))
+        local = drawing.rect("li1", stack.grow(0.0, rule("li.5")))
+        cuts = drawing.mcons(local)
+        columns.append((local, cuts))
+
+    # gate pad on the left
+    pad_x1 = columns[0][0].x0 - rule("m1.4") - rule("m1.2")
+    pad = Box(pad_x1 - PAD, contact_y0 + rule("licon.1") / 2 - PAD / 2, pad_x1,
+              contact_y0 + rule("licon.1") / 2 + PAD / 2)
+    drawing.rect("met1", pad)
+    drawing.mcons(pad, (PAD - rule("ct.1")) / 2, (PAD - rule("ct.1")) / 2)
+    drawing.rect("li1", Box(pad.x0, contact_y0, contacts.x1 + rule("li.5"),
+                            contact_y0 + rule("licon.1")))
+
+    # straps
+    drain_y0 = pad.y1 + rule("m1.2") + 0.02
+    source_y1 = min(cuts.y0 for _, cuts in columns) - rule("m1.5") - rule("m1.2") - 0.02
+    straps = {}
+    for net, parity in (("s", 0), ("d", 1)):
+        mine = [(local, cuts) for i, (local, cuts) in enumerate(columns) if i % 2 == parity]
+        x0 = mine[0][0].x0 - rule("m1.4")
+        x1 = mine[-1][0].x1 + rule("m1.4")
+        strap = (Box(x0, drain_y0, x1, drain_y0 + STRAP) if net == "d"
+                 else Box(x0, source_y1 - STRAP, x1, source_y1))
+        drawing.rect("met1", strap)
+        for local, cuts in mine:
+            y0 = strap.y0 if net == "s" else cuts.y0 - rule("m1.5")
+            y1 = strap.y1 if net == "d" else cuts.y1 + rule("m1.5")
+            drawing.rect("met1", Box(local.x0 - rule("m1.4"), y0, local.x1 + rule("m1.4"), y1))
+        straps[net] = strap
+    drawing.label("met1", "d", straps["d"].center)
+    drawing.label("met1", "s", straps["s"].center)
+    drawing.label("met1", "g", pad.center)
+
+    extent = Box(pad.x0, straps["s"].y0, diff.x1 + rule("m1.4"), straps["d"].y1)
+    return diff, extent
+
+
+def ring_inner(diff, extent):
+    """Inner tap edge of the first ring: clear of the device's metal, diffusion and implant."""
+    tap_to_metal = (rule("licon.1") + 2 * rule("licon.7") - rule("ct.1") - 2 * rule("m1.5")) / 2
+    inner = extent.grow(rule("li.3") - tap_to_metal).union(diff.grow(rule("difftap.3")))
+    return Box(-snap_up(-inner.x0), -snap_up(-inner.y0), snap_up(inner.x1), snap_up(inner.y1))
+
+
+def netlist(name, params, ports, body):
+    lines = [f"* {name}: {params.model}, w {params.w} um, l {params.l} um, "
+             f"{params.fingers} finger{'s' if params.fingers > 1 else ''}",
+             f".subckt {name} {' '.join(ports)}"]
+    for i in range(params.fingers):
+        left, right = ("s", "d") if i % 2 == 0 else ("d", "s")
+        lines.append(f"X{i} {right} g {left} {body} sky130_fd_pr__{params.model} "
+                     f"w={params.w:g} l={params.l:g}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cell_name(kind, params):
+    model = params.model.split("_", 1)[1].replace("_", "")
+    size = f"w{params.w:.2f}_l{params.l:.2f}".replace(".", "p")
+    return f"spot_{kind}_{model}_{size}_f{params.fingers}"
+
+
+def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
+    """nfet in an isolated p-well: p+ tap ring, then the n-well ring over the deep n-well edge."""
+    params = MosParams(model, w, l, fingers)
+    params.check("n")
+    name = name or cell_name("nfet_iso", params)
+    drawing = Drawing(name)
+    diff, extent = draw_mos(drawing, params, "nsdm")
+    device = f"{model} x{fingers}"
+
+    # p-well tap ring
+    inner = ring_inner(diff, extent)
+    ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, diff)
+    drawing.label("met1", "b", ((pmetal.x0 + pmetal.x1) / 2, pmetal.y0 + 0.145))
+
+    # n-well ring and deep n-well
+    hole = ptap.grow(rule("difftap.11"))
+    ntap_inner = hole.grow(rule("difftap.10"))
+    ntap, nmetal, nring = drawing.contact_ring(ntap_inner, "nsdm", "nwell_tap", device, diff)
+    deep = hole.grow(rule("nwell.6"))
+    nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
+    well_band = drawing.band("nwell", hole.grow(nwell_width), nwell_width)
+    drawing.rect("dnwell", deep)
+    drawing.label("met1", "w", ((nmetal.x0 + nmetal.x1) / 2, nmetal.y0 + 0.145))
+    nring["bands"].append(well_band)
+
+    ports = ["d", "g", "s", "b", "w"]
+    spice = netlist(name, params, ports, "b")
+    return Primitive(name, drawing.cell, spice, ports, [pring, nring],
+                     {"model": model, "w": w, "l": l, "fingers": fingers})
+
+
+def pfet_ring(model="pfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
+    """pfet in an n-well whose n+ guard ring is its body tap."""
+    params = MosParams(model, w, l, fingers)
+    params.check("p")
+    name = name or cell_name("pfet_ring", params)
+    drawing = Drawing(name)
+    diff, extent = draw_mos(drawing, params, "psdm")
+    device = f"{model} x{fingers}"
+
+    inner = ring_inner(diff, extent)
+    tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, diff)
+    drawing.rect("nwell", tap.grow(rule("difftap.10")))
+    drawing.label("met1", "b", ((metal.x0 + metal.x1) / 2, metal.y0 + 0.145))
+
+    ports = ["d", "g", "s", "b"]
+    spice = netlist(name, params, ports, "b")
+    return Primitive(name, drawing.cell, spice, ports, [ring],
+                     {"model": model, "w": w, "l": l, "fingers": fingers})

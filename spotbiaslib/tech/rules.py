@@ -1,0 +1,93 @@
+"""sky130A design rules used by the generators, in um, under the kit's rule names."""
+
+from spotbiaslib.tech.layers import TechError
+
+GRID = 0.005
+
+RULES = {
+    # wells
+    "nwell.1": 0.84,        # width
+    "nwell.2a": 1.27,       # spacing
+    "nwell.5": 0.40,        # nwell enclosure of dnwell
+    "nwell.6": 1.03,        # dnwell enclosure of an nwell hole
+    "dnwell.2": 3.00,       # width
+    "dnwell.3": 6.30,       # spacing
+    # diffusion and tap
+    "difftap.1": 0.15,      # width
+    "difftap.2": 0.42,      # width of a transistor channel
+    "difftap.3": 0.27,      # spacing
+    "difftap.8": 0.18,      # nwell enclosure of p+ diff
+    "difftap.9": 0.34,      # n+ diff to nwell
+    "difftap.10": 0.18,     # nwell enclosure of n+ tap
+    "difftap.11": 0.13,     # p+ tap to nwell
+    # implants and threshold markers
+    "nsd.1": 0.38,          # nsdm width
+    "nsd.5a": 0.125,        # nsdm enclosure of diff and tap
+    "psd.1": 0.38,          # psdm width
+    "psd.5a": 0.125,        # psdm enclosure of diff and tap
+    "lvtn.1a": 0.38,        # width
+    "lvtn.4b": 0.18,        # enclosure of gate
+    # poly
+    "poly.1a": 0.15,        # width
+    "poly.2": 0.21,         # spacing
+    "poly.4": 0.075,        # poly on field to diff
+    "poly.7": 0.25,         # diff extension past gate
+    "poly.8": 0.13,         # poly extension past diff
+    # local interconnect contact
+    "licon.1": 0.17,        # size
+    "licon.2": 0.17,        # spacing
+    "licon.5a": 0.04,       # diff enclosure
+    "licon.5c": 0.06,       # diff enclosure, one direction
+    "licon.7": 0.12,        # tap enclosure, one direction
+    "licon.8": 0.05,        # poly enclosure
+    "licon.8a": 0.08,       # poly enclosure, one direction
+    "licon.11": 0.055,      # diff contact to gate
+    "licon.14": 0.19,       # poly contact to diff
+    "licon.15": 0.10,       # npc enclosure of poly contact
+    "npc.1": 0.27,          # width
+    "npc.4": 0.09,          # spacing to gate
+    # local interconnect
+    "li.1": 0.17,           # width
+    "li.3": 0.17,           # spacing
+    "li.5": 0.08,           # enclosure of licon, one direction
+    "li.6": 0.0561,         # area, um2
+    # metal 1 contact and metal 1
+    "ct.1": 0.17,           # mcon size
+    "ct.2": 0.19,           # mcon spacing
+    "m1.1": 0.14,           # width
+    "m1.2": 0.14,           # spacing
+    "m1.4": 0.03,           # enclosure of mcon
+    "m1.5": 0.06,           # enclosure of mcon, one direction
+    "m1.6": 0.083,          # area, um2
+}
+
+# models the MOS generators draw, with the kit's smallest channel
+MOS_MODELS = {
+    "nfet_01v8": {"type": "n", "lvt": False, "lmin": 0.15, "wmin": 0.42},
+    "nfet_01v8_lvt": {"type": "n", "lvt": True, "lmin": 0.15, "wmin": 0.42},
+    "pfet_01v8": {"type": "p", "lvt": False, "lmin": 0.15, "wmin": 0.42},
+    "pfet_01v8_lvt": {"type": "p", "lvt": True, "lmin": 0.35, "wmin": 0.42},
+}
+
+# largest channel the kit's model bins cover
+MOS_LMAX = 100.0
+MOS_WMAX = 100.0
+
+
+def rule(name):
+    if name not in RULES:
+        raise TechError(f"no design rule named {name}")
+    return RULES[name]
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def snap_up(value):
+    import math
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)

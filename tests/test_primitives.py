@@ -1,0 +1,110 @@
+"""MOS generators: GDS, SPICE and ports from one parameter set, and every refusal."""
+
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from spotbiaslib.cells import COVERAGE, LIBRARY, generate
+from spotbiaslib.checks.rings import check_record
+from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
+from spotbiaslib.tech import layer_map
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    cells = []
+    for params in LIBRARY + COVERAGE:
+        primitive = generate(*params)
+        primitive.write(folder)
+        cells.append(primitive)
+    return folder, cells
+
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"no .subckt {name}")
+
+
+def test_at_least_eight_cells_cover_four_models():
+    models = {model for model, _, _, _ in LIBRARY}
+    assert len(LIBRARY) >= 8
+    assert models == {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"}
+    for model in models:
+        lengths = [l for name, _, l, _ in LIBRARY if name == model]
+        assert min(lengths) <= 0.35 and max(lengths) >= 0.5
+    assert {model for model, _, _, fingers in LIBRARY if fingers > 1} == models
+
+
+def test_signoff_lists_every_built_cell(built):
+    _, cells = built
+    config = tomllib.loads(Path("signoff/primitives.toml").read_text())
+    assert config["library"]["cells"] == [primitive.name for primitive in cells]
+
+
+def test_gds_written_and_readable(built):
+    folder, cells = built
+    for primitive in cells:
+        library = gdstk.read_gds(str(folder / "gds" / f"{primitive.name}.gds"))
+        tops = library.top_level()
+        assert [top.name for top in tops] == [primitive.name]
+        assert tops[0].polygons
+
+
+def test_spice_ports_equal_labelled_ports(built):
+    folder, cells = built
+    met1_label = layer_map()("met1", "label")
+    for primitive in cells:
+        text = (folder / "spice" / f"{primitive.name}.spice").read_text()
+        library = gdstk.read_gds(str(folder / "gds" / f"{primitive.name}.gds"))
+        labels = [label.text for label in library.top_level()[0].labels
+                  if (label.layer, label.texttype) == met1_label]
+        assert subckt_ports(text, primitive.name) == primitive.ports
+        assert sorted(labels) == sorted(primitive.ports)
+
+
+def test_one_kit_device_per_finger(built):
+    _, cells = built
+    for primitive in cells:
+        devices = [line for line in primitive.spice.splitlines() if line.startswith("X")]
+        assert len(devices) == primitive.params["fingers"]
+        assert all(f"sky130_fd_pr__{primitive.params['model']} " in line for line in devices)
+        assert all(" m=" not in line for line in devices)
+
+
+def test_recorded_rings_are_closed(built):
+    folder, cells = built
+    for primitive in cells:
+        expected = 2 if primitive.name.startswith("spot_nfet_iso") else 1
+        assert len(primitive.rings) == expected
+        assert check_record(folder / "rings" / f"{primitive.name}.json") == []
+
+
+@pytest.mark.parametrize("generator, kwargs, message", [
+    (nfet_iso, dict(w=0.40), r"w = 0.4 um is below 0.42 um .*difftap.2"),
+    (nfet_iso, dict(model="nfet_01v8_lvt", w=0.36), r"below 0.42 um \(nfet_01v8_lvt"),
+    (pfet_ring, dict(model="pfet_01v8_lvt", l=0.30), r"l = 0.3 um is below 0.35 um"),
+    (nfet_iso, dict(l=0.145), r"below 0.15 um .*poly.1a"),
+    (pfet_ring, dict(fingers=0), r"fingers must be a whole number of at least 1"),
+    (pfet_ring, dict(fingers=1.5), r"fingers must be a whole number"),
+    (nfet_iso, dict(w=1.003), r"off the 0.005 um grid"),
+    (pfet_ring, dict(l=0.1525), r"off the 0.005 um grid"),
+    (nfet_iso, dict(model="nfet_g5v0d10v5"), r"unknown model 'nfet_g5v0d10v5'"),
+    (nfet_iso, dict(model="pfet_01v8"), r"pfet_01v8 is not a nfet"),
+    (pfet_ring, dict(model="nfet_01v8_lvt"), r"nfet_01v8_lvt is not a pfet"),
+    (nfet_iso, dict(w="1.0"), r"w must be a number"),
+    (nfet_iso, dict(l=120.0), r"past the kit's model bins"),
+])
+def test_refusals_name_the_limit(generator, kwargs, message):
+    with pytest.raises(ParameterError, match=message):
+        generator(**kwargs)
+
+
+def test_smallest_legal_sizes_build():
+    assert nfet_iso(model="nfet_01v8_lvt", w=0.42, l=0.15).ports == ["d", "g", "s", "b", "w"]
+    assert pfet_ring(model="pfet_01v8_lvt", w=0.42, l=0.35).ports == ["d", "g", "s", "b"]

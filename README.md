@@ -1,0 +1,52 @@
+# spotbiaslib
+
+spotbiaslib is a Python library of gdstk layout generators for 1.8 V analog primitives on sky130A. Every cell is drawn from the kit's layer map and design rules, and each generator writes the GDS, its own SPICE subcircuit of the kit's `sky130_fd_pr` devices and its port list from one set of parameters. The library is proved on the block it ships, a four-stage switched-polarity charge pump with its start-up cell, current-starved ring oscillator, inverter driver and power-on reset (see `doc/chargepump.rst`).
+
+Built so far are the two MOS primitives:
+
+| Generator | Cell | Models | Parameters |
+|---|---|---|---|
+| `nfet_iso` | `spot_nfet_iso_*` | nfet_01v8, nfet_01v8_lvt | w, l, fingers; ports d, g, s, b (p-well), w (deep n-well) |
+| `pfet_ring` | `spot_pfet_ring_*` | pfet_01v8, pfet_01v8_lvt | w, l, fingers; ports d, g, s, b (n-well) |
+
+Their design, cells and characterisation are in `doc/primitives.rst`.
+
+## Use
+
+On a fresh machine, from the root of a clone:
+
+```
+python3 -m pip install -e ".[test]"
+make
+make check
+```
+
+`make` builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`. `make check` runs the tests, the ring continuity check and the sign-off.
+
+A cell of your own size comes straight from Python:
+
+```python
+from spotbiaslib.primitives import pfet_ring
+
+cell = pfet_ring(model="pfet_01v8_lvt", w=2.0, l=0.5, fingers=2)
+cell.write("build")   # build/gds, build/spice and build/rings, all named cell.name
+```
+
+A size the kit cannot build (w or l below the model's minimum, an off-grid value, fewer than one finger, an unknown model) is refused with an error that names the rule or limit.
+
+## Tools
+
+The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all from PyPI, as named in the requirements; the klayout module serves the ring check), ngspice, Magic, netgen, KLayout, OpenVAF, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/primitives.toml` runs the kit's DRC, LVS by Magic and netgen, Magic extraction, our benches on the extracted netlists at the three corners of the specification, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spotbiaslib/tech | layer map reader and design rules |
+| spotbiaslib/primitives | generators |
+| spotbiaslib/checks | ring continuity check |
+| spotbiaslib/cells.py | the cells that `make` builds |
+| benches | ngspice decks |
+| signoff | configuration, copies of the locked specification, open list |
+| tests | pytest, `tests/faults` (planted bugs), `tests/cases`, `tests/fixtures` |
+| doc | design notes and the design review |
