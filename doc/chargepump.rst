@@ -3,7 +3,7 @@ Switched-polarity charge pump
 
 .. note::
 
-   None of the pump, start-up cell, oscillator, driver or POR is built yet, so nothing on this page has been simulated. The figures here are design targets and estimates from the architecture and the sizing relations, and none of them is a result of this design.
+   None of the pump, start-up cell, oscillator, driver or POR is built yet, so nothing on this page has been simulated as a design. The figures here are design targets and estimates from the architecture and the sizing relations. The few figures credited to the design review come from its short partial benches, with device sizes chosen for the review (see the design review page).
 
 ``spot_chargepump`` makes a positive or a negative bias for a high-ohmic actuator input (10 pF, at most 100 nA) from a 1.8 V supply. VPOL selects the polarity. It follows the daisy-chained cross-switch scheme of "A ±25 V Charge Pump With Switchable Polarity in 3.3 V CMOS Technology" (Section II), moved from SOI to bulk sky130A, which changes how the wells are biased and limits how deep the negative branch can go.
 
@@ -174,36 +174,40 @@ The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 
    * - Unloaded supply current, both rails
      - 3.1 uA (7.2 uA at ff and 125 C)
 
-The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 22 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor.
+The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 18 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor.
 
 Flip sequencer and reset
 ------------------------
 
-A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump. The sequencer in ``spot_driver`` counts oscillator cycles after each accepted VPOL edge.
+A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump. The sequencer in ``spot_driver`` counts oscillator cycles after each accepted VPOL change.
 
 .. list-table::
    :header-rows: 1
    :widths: 15 85
 
-   * - Edge
+   * - Change
      - Sequence
    * - VPOL falls
-     - The start-up cell reverses at once. All four stages keep running for K1 cycles while VOUT falls through zero, then the stage 3 and 4 clocks stop. Mb, Mh and Mv of both stages turn on by themselves as vin3 falls below -Vth, since w1 and w2 are already at 0 V.
+     - The swing ramps down, the start-up cell reverses, and the swing ramps up again at the current limit below. All four stages keep running for K1 cycles while VOUT falls through zero, then the stage 3 and 4 clocks stop. Mb, Mh and Mv of both stages turn on by themselves as vin3 falls below -Vth, since w1 and w2 are already at 0 V.
    * - VPOL rises
-     - The start-up cell reverses at once. Stages 1 and 2 pull vin3 up, and VOUT with it through Mb3 and Mb4. The stage 3 and 4 clocks restart after K2 cycles, once vin3 has risen above w1 and Mb3 is off.
+     - The swing ramps down, the start-up cell reverses, and the swing ramps up again. Stages 1 and 2 pull vin3 up, and VOUT with it through Mb3 and Mb4. The stage 3 and 4 clocks restart after K2 cycles. How stage 3 is handed over is still open, see below.
 
-K1 must end while VOUT lies between +0.8 V and about -1.0 V, roughly 10 to 23 cycles after the edge. If it ends earlier, the held stages still carry too much of the old level. If it ends later, Mb3 starts to conduct across a stage that is still clocked, and a doubler shorted while it pumps drives its x nodes below its own rail. The flip study of delivery step 3 sets K1 and K2 on the schematic at all three corners. If the K1 window does not hold at every corner, the count is replaced by a sensed zero crossing of vin3.
+K1 must end while VOUT lies between +0.8 V and about -0.3 V. The later end is set by Mb4 and Mv4, not by Mb3. Their gate is w2 = 0 V while their source and body sit at VOUT, so they start to short the still clocked stage 4 once VOUT falls a threshold below zero, and at ff and 125 C they pass 0.46 uA at VOUT = -0.3 V. With the chain time constant of 18 cycles and no ramp this leaves a window of about 9 to 14 cycles after the edge (the ramps below move both ends later), which is narrow enough that the sensed zero crossing of vin3 is the first choice and the count the fallback. If K1 ends too early, the held stages still carry too much of the old level. If it ends too late, a doubler shorted while it pumps drives its x nodes below its own rail. The flip study of delivery step 3 sets K1 and K2, or the sensed crossing, on the schematic at all three corners.
 
-Both counts assume that the flip starts from a settled state. A VPOL pulse of a few microseconds would break that, because the falling edge would then clock stages 3 and 4 while Mb still shorts them. We therefore latch VPOL in the sequencer and take a new value only after a settling count has run since the last start or flip. An edge that arrives earlier is held until the count ends. The flip study of delivery step 3 chooses the count. It must be long enough for every start and flip to settle at every corner, and short enough that a held edge plus the slower flip still meets the 300 us flip limit of the specification, with the oscillator 40% slow at ss_cold.
+Both counts assume that the flip starts from a settled state. A VPOL pulse of a few microseconds would break that, because the falling edge would then clock stages 3 and 4 while Mb still shorts them. We therefore deglitch VPOL over a few oscillator cycles and hand it to the sequencer as a level. The sequencer samples that level only when the settling count since the last start or flip has run out, so any number of edges inside one count gives at most one flip, to the level found at its end. The count is kept for each direction, one after a fall and one after a rise, because the current limit below makes the rise the slower flip. The flip study of delivery step 3 chooses both counts. A change that arrives just after a flip was accepted waits for that flip's count and then takes its own flip, and the two together must meet the 300 us flip limit of the specification at ss_cold with the oscillator 40% slow and 100 nA drawn. Worked by hand with a current limit of 0.34 uA, a held rise after a fall comes to about 255 to 270 us, so there is little margin, and a count that ends on a sensed settle of VOUT is the fallback.
 
-Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held with the latched VPOL high. Every reset, from a cold start or a brown-out, then runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL. A low VPOL is handled from there as an ordinary fall. No other reset state is safe in both cases. A reset straight into negative mode leaves stages 3 and 4 unclocked when a brown-out has left about 3.2 V on the output, and a reset into a K1 count drives a cold pump well past -1.0 V before K1 ends.
+Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held. At release it reads the sign of vin3, with the same sensor as the zero crossing. If vin3 is negative and VPOL is low, stages 3 and 4 are already bypassed and the pump resumes in negative mode. Otherwise, from a cold start or from a brown-out that left the output positive, it runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL, so that a low VPOL becomes an ordinary fall. A reset straight into negative mode with the output still positive would leave stages 3 and 4 unclocked while a brown-out keeps about 3.2 V on the output, and a reset into a K1 count would drive a cold pump well past the end of the K1 window. The datasheet will state the behaviour after a reset in both polarities.
 
-Start-up
---------
+Current limit at start-up and flips
+-----------------------------------
 
-A discharged pump must not see full-swing clocks. On the first edge an x node of stage 1 would rise about 0.8 V above a well still at 0 V, before Mw1 can lift w1, and while the load charges, every edge overshoots the rails by about I/(2·f·Cfly·(1 + β)), which is 0.45 V per uA at 1 MHz. So the driver ramps the clock swing from zero up to VDRV after every reset and at every clock restart (stages 3 and 4 after K2, and a start-up unit leaving its parked state), and each stage's w is driven up ahead of its vp, so that no p+ drain leads its well.
+A stage overshoots its rails by about I/(2·f·Cfly·(1 + β)) on every edge, 0.45 V per uA at 1 MHz, where I is the current the chain carries. The overshoot forward-biases the x-node junctions, on the n+ side (vn - x) as much as on the p+ side. In a partial bench of one doubler, run for the design review with sizes chosen there, the 0.2 V forward-bias limit of the specification was reached near 0.5 uA at tt and near 0.34 uA at ss and -40 C, and a flip at full swing, where each stage drops about 1.6 V, gave 0.85 V. The chain current is therefore held below about 0.3 uA whenever the output has to move, which is at every reset, every clock restart (stages 3 and 4 after K2, and a start-up unit leaving its parked state) and every flip.
 
-The flip study of delivery step 3 chooses the ramp length and the way w is driven ahead, and forward bias through start-up and both flips is one of its pass conditions. The ramp must keep every junction within the 0.2 V forward-bias limit of the specification at every corner, and it must be short enough that the flip to positive, which restarts stages 3 and 4, still meets the 300 us flip limit.
+The driver does this by ramping the clock swing. After a reset the swing ramps from zero up to VDRV. At a flip it ramps down in the old polarity, the start-up cell reverses, and it ramps up in the new one. No ramp may be shorter than Cload·ΔV/(Ilim - Iload), where ΔV is the change of VOUT it makes. A cold start at ss_cold needs about 10 pF x 3 V / 0.24 uA, about 125 us. The w of each stage is also driven up ahead of its vp, so that no p+ drain leads its well.
+
+The flip study of delivery step 3 chooses the ramps and the way w is driven ahead, and forward bias through start-up and both flips is one of its pass conditions. Every ramp must keep every junction within 0.2 V at every corner, and the flips that include one must still meet the 300 us flip limit.
+
+The rise handover of stage 3 is not solved yet. During a rise Mb3 stops conducting once vout3 reaches w1 - Vth, about 0.4 V, while stages 1 and 2 keep lifting vin3 and, through Mp24, the p-well vn3. The n+ diffusions on vout3 are then forward-biased by 0.4 to 0.7 V for 8 to 70 us in a partial bench of stage 3 run for the design review, for every K2 and ramp tried, and Mv makes no difference. Every cold start runs this rise. A bgate tied to w1 cannot both keep Mb3 on up to vout3 of about 1 V and hold it V below vin3 in positive steady state, so the flip study must choose between a sequenced, level-shifted bgate and another handover, such as restarting stages 3 and 4 at the rise under the current limit. vn - vout of stages 3 and 4 joins the stress bench.
 
 Clock path and POR
 ------------------

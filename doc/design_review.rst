@@ -88,19 +88,19 @@ Four more cases were found by reading the plan against the specification. None o
    * - S1
      - A VPOL pulse shorter than a flip. From steady negative (VOUT = -1.64 V), VPOL goes high for 3 us and low again. VOUT has only reached about -1.3 V, Mb3 and Mb4 still conduct, and the falling edge clocks all four stages for K1 (about 16) cycles. Stages 3 and 4 then pump while shorted, and their x nodes go to about -2.1 V or lower. That puts more than 1.8 V between an x node and its n-well at 0 V, and forward-biases the p-well. A fall 5 us after a positive start fails too, since VOUT is already below -1.0 V when K1 ends.
      - high
-     - VPOL is latched, and a new value is taken only after a settling count since the last start or flip (section Flip sequencer and reset).
+     - VPOL is deglitched and sampled as a level only when the settling count since the last start or flip has run out, with one count for each direction (section Flip sequencer and reset).
      - Not built yet. Listed as ``misses:lifecycle_vpol_short_pulse``.
      - Lifecycle bench of delivery step 5, with short-pulse cases added. The count itself is chosen in the flip study of step 3.
    * - S2
      - No reset state of the sequencer is safe for both a cold start and a brown-out with VPOL low. Running positive at 3.27 V, VDD dips, PORB stops the oscillator and VPOL goes low during the dip, while the unloaded 10 pF still holds about 3.2 V. A reset into steady negative leaves stages 3 and 4 unclocked while stages 1 and 2 pull vin3 negative, and Mb4 sees more than 3 V drain to source. A reset into a K1 count instead runs four stages from 0 V on a cold start and drives VOUT toward about -1.9 V, past the -1.0 V bound of the K1 window.
      - high
-     - Every reset runs the VPOL rise sequence and lets the output settle positive. A low VPOL is then applied as an ordinary fall (section Flip sequencer and reset).
+     - At release the sequencer reads the sign of vin3. A negative vin3 with VPOL low resumes negative mode. Every other reset runs the VPOL rise sequence and lets the output settle positive, and a low VPOL is then applied as an ordinary fall (section Flip sequencer and reset).
      - Not built yet. Listed as ``misses:lifecycle_reset_vpol_low``.
      - Lifecycle bench of delivery step 5, with a cold start at VPOL low and a brown-out with VPOL falling during the dip added.
    * - S3
      - Full-swing clocks into a discharged pump. With VDRV at 0.9 V, the first edge after PORB lifts x1 to about +0.8 V while w1 is still 0 V, so the p+ drain of Mp21 is forward-biased by 0.8 V, and the other x node drops to about -0.8 V in a p-well at 0 V. Mw1 cannot raise w1 until vp1 passes its threshold. Later edges overshoot the rails by I/(2·f·Cfly·(1 + β)), 0.45 V per uA, and the charging current into 10 pF starts near 1.8 uA, so the overshoot stays above 0.2 V for about 25 cycles.
      - high
-     - The clock swing is ramped after reset and at every clock restart, and w is driven up ahead of vp (section Start-up).
+     - The clock swing is ramped after reset, at every clock restart and at every flip, holding the chain current below about 0.3 uA, and w is driven up ahead of vp (section Current limit at start-up and flips).
      - Not built yet. Listed as ``misses:startup_forward_bias``.
      - Flip study of delivery step 3, with forward bias through start-up and both flips made a pass condition. The max_forward_v figure of the lifecycle bench follows in step 5.
    * - S4
@@ -109,3 +109,58 @@ Four more cases were found by reading the plan against the specification. None o
      - An nfet Mv from vn to vin with its gate on bgate is added to ``spot_cp_stage_bypass`` (section Wells and the bypass stages).
      - Not built yet. Listed as ``misses:stage4_pwell_float``.
      - Unit cases of the bypass stage cell in delivery step 3, holding vn4 to vin4 in negative mode. The max_forward_v figure of the lifecycle bench follows in step 5.
+
+Review of the added rules
+-------------------------
+
+The rules added for S1 to S4 changed the architecture, so they went through the same kind of review, by a reviewer who had no part in them and read only the requirements and the design description of the charge pump. The reviewer ran short single-thread ngspice partial benches on the kit's models, with device sizes of its own choosing (nfet_01v8 4/0.15, pfet_01v8_lvt 8/0.5 in the doubler, lvt switches 2/0.15 and 4/0.35, an ideal 1 pF flying capacitor, β = 0.1), and no simulation of the whole pump. Those benches were not kept in the repository and were not repeated for this page. The design description now carries each fix, and each case is on the pending list until the bench that holds it exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 23 10 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Status
+     - Bench that will hold it
+   * - C1
+     - Both flips forward-bias every stage. Reversing the start-up cell at full swing makes each stage drop about 1.6 V while 10 pF follows, and the edge overshoot of I/(2·f·Cfly·(1 + β)) forward-biases the x-node junctions on the n+ side as much as on the p+ side. One doubler reached 0.2 V of forward bias near 0.5 uA at tt and 0.34 uA at ss and -40 C, and 0.85 V at a 1.6 V drop (simulated, partial bench). The ramp of S3 covered only resets and restarts.
+     - high
+     - The chain current is held below about 0.3 uA at every reset, restart and flip by ramping the swing, down in the old polarity and up in the new one, and no ramp is shorter than Cload·ΔV/(Ilim - Iload) (section Current limit at start-up and flips).
+     - Not built yet. Listed as ``misses:flip_forward_bias``.
+     - Flip study of delivery step 3, then the max_forward_v figure of the lifecycle bench.
+   * - C2
+     - The rise handover forward-biases the p-well of stage 3 against vout3. Mb3 stops conducting once vout3 reaches w1 - Vth, about 0.4 V, while stages 1 and 2 keep lifting vin3 and, through Mp24, vn3. vn3 - vout3 peaked at 0.61 V at tt and 0.38 to 0.73 V at ss and -40 C, above 0.2 V for 8 to 70 us for every K2 and ramp tried, and 0.60 V for 45 us from a cold start (simulated, partial bench of stage 3). Mv made no difference.
+     - high
+     - Not fixed yet. A bgate tied to w1 cannot serve both the rise and positive steady state, so the flip study chooses between a sequenced, level-shifted bgate and another handover, and vn - vout of stages 3 and 4 joins the stress bench (section Current limit at start-up and flips).
+     - Open. Listed as ``misses:rise_handover_stage3_pwell``.
+     - Flip study of delivery step 3, then the lifecycle bench.
+   * - C3
+     - With the flips current-limited, one settling count for both directions leaves no margin. At ss_cold with 100 nA drawn and the limit at 0.34 uA, the rise takes 134 to 151 us, so a rise held behind a just-accepted fall takes 268 to 302 us against the 300 us limit (worked by hand).
+     - medium
+     - One count for each direction, about 255 to 270 us for the worst pair by the same hand calculation, with a count ending on a sensed settle of VOUT as the fallback (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:flip_budget_held_edge``.
+     - Lifecycle bench of delivery step 5, with a rise just after an accepted fall at ss_cold.
+   * - C4
+     - The later end of the K1 window is about -0.3 V, not -1.0 V. Mb4 and Mv4 have their gate at w2 = 0 V and their source and body at VOUT, so they short the still clocked stage 4 once VOUT falls a threshold below zero. At ff and 125 C Mb4 passed 0.46 uA at VOUT = -0.3 V and 2.4 uA at -0.4 V (simulated). The chain time constant by its own relation is 18 cycles, not 22, and the window shrinks to about 9 to 14 cycles.
+     - medium
+     - The window is set by Mb4 and Mv4, the time constant corrected, and the sensed zero crossing of vin3 made the first choice with the count as fallback (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:k1_window_mb4``.
+     - Flip study of delivery step 3, at the three corners.
+   * - C5
+     - After a brown-out in negative mode the output swings positive. With VOUT settled at -1.5 V and VPOL low, a reset into the rise sequence drives the output to +2.7 V or more and holds it for a whole settling count, about 400 us in all before it is negative again (worked by hand).
+     - medium
+     - At release the sequencer reads the sign of vin3, and a negative vin3 with VPOL low resumes negative mode. The datasheet states the behaviour after a reset in both polarities (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:brownout_negative_resume``.
+     - Lifecycle bench of delivery step 5, with a brown-out in negative mode.
+   * - C6
+     - The wording of the VPOL latch left open whether an edge inside a count is held or dropped. If both edges of a short glitch are kept, the glitch causes two flips (worked by hand).
+     - low
+     - VPOL is deglitched over a few cycles and sampled as a level when the count runs out, so a count gives at most one flip (section Flip sequencer and reset).
+     - Not built yet. Listed as ``misses:vpol_glitch``.
+     - Lifecycle bench of delivery step 5, with a glitch inside and one after a count.
+
+Where the reviewer could not break a rule, it said so. Level sampling keeps every edge away from the sequencer during K1 and K2, so the short-pulse case S1 is gone. After a brown-out from +3.2 V the rise sequence leaves stages 3 and 4 with their normal share of about 1.6 V and Mb3 off, and a reset into a K1 count does reach -1.19 V within 10 cycles of a cold start, as S2 said. A ramp at reset is needed and, with the bound of C1, is enough for the reset itself. Mv is needed in stage 4, is off by V in positive steady state, and sees at most 1.64 V from gate to body in negative mode.
+

@@ -121,7 +121,7 @@ The isolated nfet costs about 25 um2 more than the pfet of the same size, almost
 Characterisation
 ----------------
 
-The bench ``benches/mos.sp`` measures the threshold of each library cell on its extracted netlist: |Vgs| at which |Id| reaches 0.1 uA x W/L with |Vds| = 0.1 V. Its rows in ``signoff/primitives.toml`` are our own characterisation, not rows of the specification. Their bands are wide on purpose and are there to catch a lost threshold marker, a wrong device or an open terminal. The two step rows require each lvt model to sit below its standard model.
+The bench ``benches/mos.sp`` measures the threshold of each library cell on its extracted netlist as the gate-source voltage at which the drain current reaches 0.1 uA x W/L with 0.1 V across drain and source (magnitudes for the pfets). Its rows in ``signoff/primitives.toml`` are our own characterisation, not rows of the specification. Their bands are wide on purpose and are there to catch a lost threshold marker, a wrong device or an open terminal. The two step rows require each lvt model to sit below its standard model.
 
 .. list-table:: Threshold (V), from ``signoff run signoff/primitives.toml`` of delivery step 1
    :header-rows: 1

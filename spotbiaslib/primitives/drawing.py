@@ -11,6 +11,10 @@ from spotbiaslib.tech import layer_map
 from spotbiaslib.tech.rules import GRID, rule, snap
 
 
+# met1 and li1 width of every contact ring
+RING_METAL = snap(rule("ct.1") + 2 * rule("m1.5"))
+
+
 class ParameterError(ValueError):
     pass
 
@@ -103,12 +107,11 @@ class Drawing:
         span_y = rows * size + (rows - 1) * space
         x = snap(box.x0 + (box.width - span_x) / 2)
         y = snap(box.y0 + (box.height - span_y) / 2)
-        placed = []
         for row in range(rows):
             for column in range(columns):
                 cx = x + column * (size + space)
                 cy = y + row * (size + space)
-                placed.append(self.rect(layer, Box(cx, cy, cx + size, cy + size)))
+                self.rect(layer, Box(cx, cy, cx + size, cy + size))
         return Box(x, y, x + span_x, y + span_y)
 
     def licons(self, box, margin_x, margin_y):
@@ -130,14 +133,14 @@ class Drawing:
     def contact_ring(self, inner, implant, name, device, encloses, device_layer="diff"):
         """Tap ring with licon, li1, mcon and met1, its inner tap edge on `inner`.
 
-        Returns the outer tap box and the ring record."""
+        Returns the outer tap box, the metal box and the ring record."""
         tap_width = rule("licon.1") + 2 * rule("licon.7")
         tap = inner.grow(tap_width)
-        metal_width = snap(rule("ct.1") + 2 * rule("m1.5"))
+        metal_width = RING_METAL
         metal = tap.grow(-(tap_width - metal_width) / 2)
         implant_width = tap_width + 2 * rule(f"{implant[0]}sd.5a")
         bands = [self.band("tap", tap, tap_width),
-                 self.band(f"{implant}", tap.grow(rule(f"{implant[0]}sd.5a")), implant_width),
+                 self.band(implant, tap.grow(rule(f"{implant[0]}sd.5a")), implant_width),
                  self.band("li1", metal, metal_width),
                  self.band("met1", metal, metal_width)]
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.drawing import RING_METAL, Box, Drawing, ParameterError, Primitive
 from spotbiaslib.tech.rules import MOS_LMAX, MOS_MODELS, MOS_WMAX, on_grid, rule, snap, snap_up
 
 # device core, in um
@@ -13,6 +13,7 @@ BAR_CONTACT = 0.25                       # diff to gate bar contact, above licon
 METAL_COLUMN = rule("ct.1") + 2 * rule("m1.4")
 PAD = 0.30                               # met1 gate pad, square
 STRAP = 0.29                             # met1 drain and source straps
+SNAP_MARGIN = 0.02
 
 
 @dataclass
@@ -99,9 +100,9 @@ def draw_mos(drawing, params, implant):
     drawing.rect("li1", Box(pad.x0, contact_y0, contacts.x1 + rule("li.5"),
                             contact_y0 + rule("licon.1")))
 
-    # straps
-    drain_y0 = pad.y1 + rule("m1.2") + 0.02
-    source_y1 = min(cuts.y0 for _, cuts in columns) - rule("m1.5") - rule("m1.2") - 0.02
+    # straps, kept SNAP_MARGIN beyond m1.2 so that rounding to the grid cannot close the gap
+    drain_y0 = pad.y1 + rule("m1.2") + SNAP_MARGIN
+    source_y1 = min(cuts.y0 for _, cuts in columns) - rule("m1.5") - rule("m1.2") - SNAP_MARGIN
     straps = {}
     for net, parity in (("s", 0), ("d", 1)):
         mine = [(local, cuts) for i, (local, cuts) in enumerate(columns) if i % 2 == parity]
@@ -148,52 +149,54 @@ def cell_name(kind, params):
     return f"spot_{kind}_{model}_{size}_f{params.fingers}"
 
 
+def _device(kind, body, implant, model, w, l, fingers, name):
+    """Checked parameters, the drawing with its device core, and the inner edge of its first ring."""
+    params = MosParams(model, w, l, fingers)
+    params.check(body)
+    name = name or cell_name(kind, params)
+    drawing = Drawing(name)
+    diff, extent = draw_mos(drawing, params, implant)
+    return params, drawing, diff, ring_inner(diff, extent), f"{model} x{fingers}"
+
+
+def _label_ring(drawing, port, metal):
+    drawing.label("met1", port, ((metal.x0 + metal.x1) / 2, metal.y0 + RING_METAL / 2))
+
+
+def _primitive(drawing, params, ports, rings):
+    spice = netlist(drawing.cell.name, params, ports, "b")
+    return Primitive(drawing.cell.name, drawing.cell, spice, ports, rings,
+                     {"model": params.model, "w": params.w, "l": params.l,
+                      "fingers": params.fingers})
+
+
 def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
     """nfet in an isolated p-well: p+ tap ring, then the n-well ring over the deep n-well edge."""
-    params = MosParams(model, w, l, fingers)
-    params.check("n")
-    name = name or cell_name("nfet_iso", params)
-    drawing = Drawing(name)
-    diff, extent = draw_mos(drawing, params, "nsdm")
-    device = f"{model} x{fingers}"
+    params, drawing, diff, inner, device = _device("nfet_iso", "n", "nsdm", model, w, l, fingers,
+                                                   name)
 
     # p-well tap ring
-    inner = ring_inner(diff, extent)
     ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, diff)
-    drawing.label("met1", "b", ((pmetal.x0 + pmetal.x1) / 2, pmetal.y0 + 0.145))
+    _label_ring(drawing, "b", pmetal)
 
     # n-well ring and deep n-well
     hole = ptap.grow(rule("difftap.11"))
-    ntap_inner = hole.grow(rule("difftap.10"))
-    ntap, nmetal, nring = drawing.contact_ring(ntap_inner, "nsdm", "nwell_tap", device, diff)
-    deep = hole.grow(rule("nwell.6"))
+    ntap, nmetal, nring = drawing.contact_ring(hole.grow(rule("difftap.10")), "nsdm",
+                                               "nwell_tap", device, diff)
     nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
-    well_band = drawing.band("nwell", hole.grow(nwell_width), nwell_width)
-    drawing.rect("dnwell", deep)
-    drawing.label("met1", "w", ((nmetal.x0 + nmetal.x1) / 2, nmetal.y0 + 0.145))
-    nring["bands"].append(well_band)
+    nring["bands"].append(drawing.band("nwell", hole.grow(nwell_width), nwell_width))
+    drawing.rect("dnwell", hole.grow(rule("nwell.6")))
+    _label_ring(drawing, "w", nmetal)
 
-    ports = ["d", "g", "s", "b", "w"]
-    spice = netlist(name, params, ports, "b")
-    return Primitive(name, drawing.cell, spice, ports, [pring, nring],
-                     {"model": model, "w": w, "l": l, "fingers": fingers})
+    return _primitive(drawing, params, ["d", "g", "s", "b", "w"], [pring, nring])
 
 
 def pfet_ring(model="pfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
     """pfet in an n-well whose n+ guard ring is its body tap."""
-    params = MosParams(model, w, l, fingers)
-    params.check("p")
-    name = name or cell_name("pfet_ring", params)
-    drawing = Drawing(name)
-    diff, extent = draw_mos(drawing, params, "psdm")
-    device = f"{model} x{fingers}"
-
-    inner = ring_inner(diff, extent)
+    params, drawing, diff, inner, device = _device("pfet_ring", "p", "psdm", model, w, l, fingers,
+                                                   name)
     tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, diff)
     drawing.rect("nwell", tap.grow(rule("difftap.10")))
-    drawing.label("met1", "b", ((metal.x0 + metal.x1) / 2, metal.y0 + 0.145))
+    _label_ring(drawing, "b", metal)
 
-    ports = ["d", "g", "s", "b"]
-    spice = netlist(name, params, ports, "b")
-    return Primitive(name, drawing.cell, spice, ports, [ring],
-                     {"model": model, "w": w, "l": l, "fingers": fingers})
+    return _primitive(drawing, params, ["d", "g", "s", "b"], [ring])
