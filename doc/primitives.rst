@@ -46,6 +46,8 @@ Rings
 
 Every ring is drawn as four overlapping sides, so its corners cannot open. Each generator records, for every ring, the device it encloses and the outer box and width of each layer band (tap, implant, li1, met1, and the n-well band of the isolated cell). ``make`` writes these records to ``build/rings/CELL.json``.
 
+The n+ ring of the isolated cell also records the deep n-well, as a band from its edge in to the diffusion. We added this after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``).
+
 The ring continuity check (``python3 -m spotbiaslib.checks.rings``, run by ``make check-rings``) reads each record and its GDS with KLayout. Every recorded band must be covered by its layer without a gap, form one closed loop, and hold the device's diffusion inside. A gap of any size, a missing ring, a ring moved from its recorded place and a missing device fail, and so does an input that cannot be used: a missing or garbled record or GDS, a record without rings, a GDS with no top cell or more than one. A strap from a ring to the device is clipped away before the loop test, so a body tie is no fault. Its tests are in ``tests/test_rings.py``. The planted fault ``tests/faults/guard_ring_gap.patch`` cuts a 0.3 um gap through the pfet guard ring, and its ``[[fault]]`` entry in ``signoff/primitives.toml`` expects the check to report ``band tap: gap``.
 
 Refused parameters

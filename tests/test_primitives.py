@@ -108,3 +108,16 @@ def test_refusals_name_the_limit(generator, kwargs, message):
 def test_smallest_legal_sizes_build():
     assert nfet_iso(model="nfet_01v8_lvt", w=0.42, l=0.15).ports == ["d", "g", "s", "b", "w"]
     assert pfet_ring(model="pfet_01v8_lvt", w=0.42, l=0.35).ports == ["d", "g", "s", "b"]
+
+
+@pytest.mark.parametrize("layer", ["dnwell", "nwell"])
+def test_isolation_well_removed_fails_ring_check(tmp_path, layer):
+    # DRC and LVS both pass an nfet_iso whose deep n-well is gone, so the ring record holds it
+    primitive = nfet_iso(model="nfet_01v8", w=1.0, l=0.15)
+    number = layer_map()(layer)
+    primitive.cell.remove(*[p for p in primitive.cell.polygons
+                            if (p.layer, p.datatype) == number])
+    primitive.cell.add(gdstk.rectangle((50, 50), (60, 60), layer=number[0], datatype=number[1]))
+    primitive.write(tmp_path)
+    faults = check_record(tmp_path / "rings" / f"{primitive.name}.json")
+    assert faults and all(f"band {layer}: gap" in fault for fault in faults)

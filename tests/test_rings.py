@@ -216,3 +216,15 @@ def test_ring_one_grid_step_narrower_than_recorded_fails(tmp_path):
     draw(tmp_path / "a.gds", rings=(narrow,))
     faults = check_record(write_record(tmp_path, tmp_path / "a.gds"))
     assert faults and all("band tap: gap" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("reach, clean", [(0.0, True), (0.005, False)])
+def test_encloses_on_and_just_past_the_inner_edge(tmp_path, reach, clean):
+    # the tap band's inner box is [-0.59, -0.59, 1.79, 2.09]; a device box on that edge is inside
+    draw(tmp_path / "a.gds", extra=[(DIFF, (-0.59, -0.59, 1.79 + reach, 2.09))])
+    bands = [("tap", TAP, [-1.0, -1.0, 2.2, 2.5], 0.41)]
+    rings = [ring_entry("guard", bands, encloses=[-0.59, -0.59, 1.79 + reach, 2.09])]
+    faults = check_record(write_record(tmp_path, tmp_path / "a.gds", rings))
+    assert (faults == []) == clean
+    if not clean:
+        assert "is not inside the band's inner box" in faults[0]

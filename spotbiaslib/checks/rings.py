@@ -117,6 +117,8 @@ def _box(box):
 
 
 def _inside(inner, outer):
+    # compared in nm, so that a box edge computed as outer minus width matches its recorded twin
+    inner, outer = [round(v * 1000) for v in inner], [round(v * 1000) for v in outer]
     return all(outer[i] <= inner[i] for i in (0, 1)) and all(inner[i] <= outer[i] for i in (2, 3))
 
 

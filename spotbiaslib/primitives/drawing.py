@@ -127,8 +127,12 @@ class Drawing:
         self.rect(layer, Box(outer.x0, inner.y1, outer.x1, outer.y1))
         self.rect(layer, Box(outer.x0, outer.y0, inner.x0, outer.y1))
         self.rect(layer, Box(inner.x1, outer.y0, outer.x1, outer.y1))
-        return {"name": layer, "layer": self.number(layer)[0], "datatype": self.number(layer)[1],
-                "outer": outer.as_list(), "width": snap(width)}
+        return self.record_band(layer, outer, width)
+
+    def record_band(self, layer, outer, width):
+        number, datatype = self.number(layer)
+        return {"name": layer, "layer": number, "datatype": datatype, "outer": outer.as_list(),
+                "width": snap(width)}
 
     def contact_ring(self, inner, implant, name, device, encloses, device_layer="diff"):
         """Tap ring with licon, li1, mcon and met1, its inner tap edge on `inner`.

@@ -185,8 +185,13 @@ def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
                                                "nwell_tap", device, diff)
     nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
     nring["bands"].append(drawing.band("nwell", hole.grow(nwell_width), nwell_width))
-    drawing.rect("dnwell", hole.grow(rule("nwell.6")))
+    deep = drawing.rect("dnwell", hole.grow(rule("nwell.6")))
     _label_ring(drawing, "w", nmetal)
+
+    # the deep n-well is recorded as a band from its edge to the diffusion, so that a missing
+    # or shrunk deep n-well, which no other check sees, fails the ring check
+    reach = min(diff.x0 - deep.x0, diff.y0 - deep.y0, deep.x1 - diff.x1, deep.y1 - diff.y1)
+    nring["bands"].append(drawing.record_band("dnwell", deep, -snap_up(-reach)))
 
     return _primitive(drawing, params, ["d", "g", "s", "b", "w"], [pring, nring])
 
