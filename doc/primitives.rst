@@ -175,4 +175,4 @@ The bench ``benches/mos.sp`` measures the threshold of each library cell on its 
      - 0.211
      - 0 to 0.8
 
-Note the pfet_01v8_lvt at its minimum length at ff_hot. It reaches 0.29 uA/um with only 29 mV of gate drive, so at Vgs = 0 it leaks a good fraction of that. This is the leakage that sets the length of the doubler PMOS in the flip study. The bench takes 5 to 7 s a corner on one core, extraction included.
+Note the pfet_01v8_lvt at its minimum length at ff_hot. It reaches 0.29 uA/um with only 29 mV of gate drive, so at Vgs = 0 it leaks a good fraction of that. This is the leakage that sets the length of the doubler PMOS in the flip study. Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included.

@@ -140,23 +140,22 @@ class Drawing:
         Returns the outer tap box, the metal box and the ring record."""
         tap_width = rule("licon.1") + 2 * rule("licon.7")
         tap = inner.grow(tap_width)
-        metal_width = RING_METAL
-        metal = tap.grow(-(tap_width - metal_width) / 2)
+        metal = tap.grow(-(tap_width - RING_METAL) / 2)
         implant_width = tap_width + 2 * rule(f"{implant[0]}sd.5a")
         bands = [self.band("tap", tap, tap_width),
                  self.band(implant, tap.grow(rule(f"{implant[0]}sd.5a")), implant_width),
-                 self.band("li1", metal, metal_width),
-                 self.band("met1", metal, metal_width)]
+                 self.band("li1", metal, RING_METAL),
+                 self.band("met1", metal, RING_METAL)]
 
         # contacts on each side, corners taken by the horizontal sides
         enclosure = rule("licon.7")
-        corner = (tap_width - metal_width) / 2 + rule("li.5")
+        corner = (tap_width - RING_METAL) / 2 + rule("li.5")
         bottom, top, left, right = self._sides(tap, tap_width)
         for side in (bottom, top):
             self.licons(side, max(enclosure, corner), enclosure)
         for side in (left, right):
             self.licons(side, enclosure, rule("licon.2"))
-        bottom, top, left, right = self._sides(metal, metal_width)
+        bottom, top, left, right = self._sides(metal, RING_METAL)
         for side in (bottom, top):
             self.mcons(side, rule("m1.5"), rule("m1.5"))
         for side in (left, right):

@@ -10,7 +10,6 @@ DIFF_END = snap_up(rule("licon.11") + rule("licon.1") + rule("licon.5c"))
 CONTACT_GAP = rule("licon.1") + 2 * rule("licon.11")
 POLY_BAR_GAP = 0.17                      # diff to gate bar
 BAR_CONTACT = 0.25                       # diff to gate bar contact, above licon.14
-METAL_COLUMN = rule("ct.1") + 2 * rule("m1.4")
 PAD = 0.30                               # met1 gate pad, square
 STRAP = 0.29                             # met1 drain and source straps
 SNAP_MARGIN = 0.02
