@@ -44,11 +44,51 @@ Rings
 * the n-well ring, whose hole is the isolated p-well. The hole starts 0.13 um (difftap.11) outside the p+ ring, and the ring is 1.43 um wide, so that it overlaps the deep n-well edge by 1.03 um inside (nwell.6) and 0.40 um outside (nwell.5);
 * an n+ tap ring with nsdm inside the n-well ring, 0.18 um from the hole (difftap.10), which ties the n-well and the deep n-well to w.
 
-Every ring is drawn as four overlapping sides, so its corners cannot open. Each generator records, for every ring, the device it encloses and the outer box and width of each layer band (tap, implant, li1, met1, and the n-well band of the isolated cell). ``make`` writes these records to ``build/rings/CELL.json``.
+Every ring is drawn as four overlapping sides, so its corners cannot open. Each generator records, for every ring, the device it encloses, the outer box and width of each layer band (tap, implant, li1, met1, and the n-well band of the isolated cell), and the box of each contact row: the licon row in the tap and the mcon row in the metal, on each of the four sides. ``make`` writes these records to ``build/rings/CELL.json``.
 
-The n+ ring of the isolated cell also records the deep n-well, as a band from its edge in to the diffusion. We added this after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``).
+Two wells are recorded as bands from their edge in to the diffusion: the deep n-well of the isolated cell, in its n+ ring, and the n-well of ``pfet_ring``, in its guard ring. We added the first after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``). The pfet's n-well band came with the contact rows (below), so that a notch in it fails the ring check as well as DRC.
 
-The ring continuity check (``python3 -m spotbiaslib.checks.rings``, run by ``make check-rings``) reads each record and its GDS with KLayout. Every recorded band must be covered by its layer without a gap, form one closed loop, and hold the device's diffusion inside. A gap of any size, a missing ring, a ring moved from its recorded place and a missing device fail, and so does an input that cannot be used: a missing or garbled record or GDS, a record without rings, a GDS with no top cell or more than one. A strap from a ring to the device is clipped away before the loop test, so a body tie is no fault. Its tests are in ``tests/test_rings.py``. The planted fault ``tests/faults/guard_ring_gap.patch`` cuts a 0.3 um gap through the pfet guard ring, and its ``[[fault]]`` entry in ``signoff/primitives.toml`` expects the check to report ``band tap: gap``.
+The ring continuity check (``python3 -m spotbiaslib.checks.rings``, run by ``make check-rings``) reads each record and its GDS with KLayout. Every recorded band must be covered by its layer without a gap, form one closed loop, and hold the device's diffusion inside. A gap of any size, a missing ring, a ring moved from its recorded place and a missing device fail, and so does an input that cannot be used: a missing or garbled record or GDS, a record without rings or contact rows, a GDS with no top cell or more than one, a band or contact layer with no shapes at all. A strap from a ring to the device is clipped away before the loop test, so a body tie is no fault. Its tests are in ``tests/test_rings.py``. The planted fault ``tests/faults/guard_ring_gap.patch`` cuts a 0.3 um gap through the pfet guard ring, and its ``[[fault]]`` entry in ``signoff/primitives.toml`` expects the check to report ``band tap: gap``.
+
+Contact rows
+~~~~~~~~~~~~
+
+A ring holds its well through its contacts. A side whose licons are gone reaches li1 only through the n+ or p+ tap along the ring, a few hundred ohms on a small cell and kilohms on a 35 um side, so during the forward-bias injection of a start-up or a flip that side of the well is held weakly. DRC does not see this, since a tap without contacts along part of its length is legal, and LVS does not either, since the tap still joins the ring's net.
+
+The check therefore takes each recorded contact row and the cuts that lie wholly inside it, and measures the longest run along the row without a cut, counting each row end as a cut edge one spacing beyond it. A row fails when that run is longer than **two pitches** (0.68 um for licon, 0.72 um for mcon), or when it has no cut at all. The limit is two pitches because one missing cut leaves a run of one pitch and one space (0.51 um for licon), which still passes: the tap under it is reached by the cuts on both sides within one pitch, and a single lost cut is not the failure we guard against. Two adjacent missing cuts leave a run of two pitches and one space (0.85 um), which fails. A cut that is narrowed or moved partly out of its row does not count as a cut; DRC also fails it.
+
+The cases ``tests/cases/ring_mutants.toml`` keep the mutants of the first review's draw on real cells (``tests/test_ring_cases.py``): the top side of the n+ ring of ``spot_nfet_iso_01v8lvt_w7p00_l0p15_f1`` without licons, three sides without mcons, two adjacent licons gone and two notches in the pfet's n-well must fail; one missing licon and one missing mcon must pass. All nine hold.
+
+Latch-up reach
+--------------
+
+The kit requires every n-diffusion in deep n-well to lie within 15 um of a p-tap contact (LU.2.1) and every p-diffusion within 15 um of an n-tap contact (LU.3). Magic measures this by growing the tap contacts square, so the reach of a point of the diffusion is its distance, along x or y, to the nearest side of the ring's contact rows. Both generators have only the ring as a tap. Each finger's diffusion lies between the top and bottom sides of the ring, so a wide finger puts its middle far from both. Both generators compute the largest reach of the drawn diffusion from the centre lines of the ring's licon rows and refuse a size past 15 um, naming LU.2.1 or LU.3. They do not split a wide finger into rows. Use more fingers instead.
+
+The reach is the lesser of two figures, the half-span across the fingers and the half-height of the finger, both plus the space to the ring. Few fingers therefore keep any w up to the largest model bin. With many long fingers, the top and bottom sides set the limit at w = 28.125 um for both generators. The range cells hold both cases: 16 fingers of 8 um at w = 28.125 um, and one finger of 10 um at w = 100 um, for each generator. A probe outside CI drew the 16-finger cells with the refusal taken out at w = 28.13, 28.2, 28.25, 28.3 and 28.35 um. Magic's full DRC reported LU.2.1 or LU.3 on every one of them and passed 28.125 um, so the computed limit matches Magic's to one grid step.
+
+Cell names
+----------
+
+A cell is named from its generator, model, w, l and fingers, with w and l exact on the 0.005 um grid: two decimals where they suffice and three where they do not (``spot_nfet_iso_01v8_w6p115_l0p15_f1`` beside ``..._w6p12_...``). Before this, names rounded to two decimals, so two sizes one grid step apart wrote over each other's files in ``build/``. ``tests/test_primitives.py`` names 400 widths one grid step apart and finds 400 names.
+
+Random draws
+------------
+
+Random draws are scores, not gates. Each names its seed and what survived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Draw
+     - Before the repairs (the first review)
+     - After the repairs
+   * - 32 random sizes, seed 20261223, through ``signoff run --only drc,lvs,pex``
+     - 30 passed. Two wide nfet_iso cells failed LU.2.1 (w = 29.905 um with 23 fingers of 16.855 um, w = 29.11 um with 9 fingers of 7.47 um).
+     - ``scripts/draw_sizes.py`` draws its own 32 sizes with this seed. Two were refused with LU.2.1 (w = 28.395 and 29.12 um), and the other 30 cells passed drc, lvs and pex. The two sizes of the review's draw are refused too (``tests/test_primitives.py``).
+   * - 40 ring mutants, seed 20261223: one layer of one ring side cut, narrowed or deleted
+     - The ring check caught all 21 mutants on band layers and none of the 18 on licon, mcon or the pfet's n-well. One mutant changed nothing. DRC caught 10 of the 18 and LVS none, and 8 passed every check.
+     - ``scripts/draw_ring_mutants.py`` draws its own 40 mutants with this seed over band layers and contact rows. The ring check caught 31. DRC caught 6 of the other 9, all partial cuts. Three passed every check: two with one contact removed, which the two-pitch limit allows, and one whose cut fell between two licons and changed nothing.
 
 Refused parameters
 ------------------
@@ -65,6 +105,8 @@ Refused parameters
      - poly.1a, or the smallest model bin for pfet_01v8_lvt
    * - w or l above 100 um
      - the largest model bin
+   * - a diffusion more than 15 um from the ring's contacts
+     - LU.2.1 (nfet_iso) or LU.3 (pfet_ring)
    * - w or l off the 0.005 um grid
      - the grid
    * - fingers below 1 or not a whole number
@@ -75,7 +117,7 @@ Refused parameters
 Cells
 -----
 
-``make`` builds the eight library cells below and 32 range cells, each model at the corners of w (its minimum and 7 um), l (its minimum and 4 um) and fingers (1 and 8). All 40 are listed in ``signoff/primitives.toml`` and pass drc, lvs and pex there. The range cells hold the generators to the kit's rules over their whole parameter space, and a sweep of 40 random sizes (seed 7) through drc and lvs, run once outside CI while the generators were written, found the li.5 corner fault of the ring contacts that is now fixed.
+``make`` builds the eight library cells below and 36 range cells. 32 of those put each model at the corners of w (its minimum and 7 um), l (its minimum and 4 um) and fingers (1 and 8), and four are the widest cells of the latch-up section above. All 44 are listed in ``signoff/primitives.toml`` and pass drc, lvs and pex there. The range cells hold the generators to the kit's rules at the corners of their parameter space. They did not reach the latch-up limit until the widest cells were added. A sweep of 40 random sizes (seed 7) through drc and lvs, run once outside CI while the generators were written, found the li.5 corner fault of the ring contacts that is now fixed.
 
 .. list-table:: Library cells, from ``signoff run signoff/primitives.toml`` of delivery step 1
    :header-rows: 1

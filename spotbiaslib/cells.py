@@ -3,8 +3,8 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import nfet_iso, pfet_ring
-from spotbiaslib.tech.rules import MOS_MODELS
+from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
+from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, snap
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
 
@@ -30,9 +30,36 @@ def generate(model, w, l, fingers):
     return GENERATORS[MOS_MODELS[model]["type"]](model=model, w=w, l=l, fingers=fingers)
 
 
+def widest(model, l, fingers):
+    """Largest w on the grid that the generator accepts at this l and finger count."""
+    def accepted(steps):
+        try:
+            generate(model, snap(steps * GRID), l, fingers)
+        except ParameterError:
+            return False
+        return True
+    low, high = round(MOS_MODELS[model]["wmin"] / GRID), round(MOS_WMAX / GRID)
+    if not accepted(low):
+        raise ParameterError(f"{model} at l = {l} um and {fingers} fingers is refused at any w")
+    if accepted(high):
+        return MOS_WMAX
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if accepted(middle) else (low, middle)
+    return snap(low * GRID)
+
+
+# widest accepted cells: many long fingers, where latch-up reach sets w, and one long finger
+# at the largest model bin
+WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
+          ("nfet_01v8_lvt", widest("nfet_01v8_lvt", 10.0, 1), 10.0, 1),
+          ("pfet_01v8", widest("pfet_01v8", 8.0, 16), 8.0, 16),
+          ("pfet_01v8_lvt", widest("pfet_01v8_lvt", 10.0, 1), 10.0, 1)]
+
+
 def build(folder="build"):
     names = []
-    for params in LIBRARY + COVERAGE:
+    for params in LIBRARY + COVERAGE + WIDEST:
         primitive = generate(*params)
         primitive.write(folder)
         names.append(primitive.name)

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from spotbiaslib.cells import COVERAGE, LIBRARY, generate
+from spotbiaslib.cells import COVERAGE, LIBRARY, WIDEST, generate, widest
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
 from spotbiaslib.tech import layer_map
@@ -16,7 +16,7 @@ from spotbiaslib.tech import layer_map
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     cells = []
-    for params in LIBRARY + COVERAGE:
+    for params in LIBRARY + COVERAGE + WIDEST:
         primitive = generate(*params)
         primitive.write(folder)
         cells.append(primitive)
@@ -103,6 +103,47 @@ def test_recorded_rings_are_closed(built):
 def test_refusals_name_the_limit(generator, kwargs, message):
     with pytest.raises(ParameterError, match=message):
         generator(**kwargs)
+
+
+@pytest.mark.parametrize("generator, model, rule_name", [
+    (nfet_iso, "nfet_01v8", "LU.2.1"), (nfet_iso, "nfet_01v8_lvt", "LU.2.1"),
+    (pfet_ring, "pfet_01v8", "LU.3"), (pfet_ring, "pfet_01v8_lvt", "LU.3")])
+def test_latchup_reach_refused_one_grid_step_past_the_widest(generator, model, rule_name):
+    # 16 fingers of 8 um: the farthest diffusion is half a finger width from the top and
+    # bottom sides of the ring
+    w = widest(model, 8.0, 16)
+    assert 27.0 < w < 29.0
+    generator(model=model, w=w, l=8.0, fingers=16)
+    with pytest.raises(ParameterError, match=rf"past 15.0 um \({rule_name}, latch-up\)"):
+        generator(model=model, w=round(w + 0.005, 3), l=8.0, fingers=16)
+
+
+@pytest.mark.parametrize("kwargs", [
+    dict(model="nfet_01v8", w=29.905, l=16.855, fingers=23),
+    dict(model="nfet_01v8_lvt", w=29.11, l=7.47, fingers=9)])
+def test_sizes_of_the_first_review_draw_refused(kwargs):
+    with pytest.raises(ParameterError, match=r"LU.2.1"):
+        nfet_iso(**kwargs)
+
+
+def test_one_long_finger_takes_the_largest_bin():
+    # with one finger every diffusion lies near the left and right sides of the ring
+    assert widest("nfet_01v8_lvt", 10.0, 1) == 100.0
+    assert widest("pfet_01v8_lvt", 10.0, 1) == 100.0
+
+
+@pytest.mark.parametrize("generator", [nfet_iso, pfet_ring])
+def test_names_one_grid_step_apart_differ(generator):
+    model = "nfet_01v8" if generator is nfet_iso else "pfet_01v8"
+    assert generator(model=model, w=6.115).name != generator(model=model, w=6.12).name
+    assert generator(model=model, l=0.45).name != generator(model=model, l=0.455).name
+
+
+def test_names_are_exact_on_the_grid():
+    names = {nfet_iso(w=round(0.42 + 0.005 * k, 3)).name for k in range(400)}
+    assert len(names) == 400
+    assert nfet_iso(w=6.115, l=0.15).name == "spot_nfet_iso_01v8_w6p115_l0p15_f1"
+    assert pfet_ring(w=1.0, l=0.5).name == "spot_pfet_ring_01v8_w1p00_l0p50_f1"
 
 
 def test_smallest_legal_sizes_build():

@@ -1,4 +1,5 @@
-"""Ring continuity check: each ring recorded in build/rings/CELL.json is one closed loop in the GDS."""
+"""Ring continuity check: each ring recorded in build/rings/CELL.json is one closed loop in the GDS,
+and each of its contact rows runs without a long gap."""
 
 import argparse
 import json
@@ -9,6 +10,9 @@ import sys
 import klayout.db as db
 
 MAX_GAPS = 4
+# a contact row may run this many pitches without a cut: one missing cut makes a run of
+# one pitch and one space, two missing cuts make more than two pitches
+MAX_RUN_PITCHES = 2
 
 
 class RingInputError(RuntimeError):
@@ -77,6 +81,26 @@ def load_record(path):
             _layer(band, f"{where} band {bname}")
             _need(band, "outer", "box", f"{where} band {bname}")
             _need(band, "width", "number", f"{where} band {bname}")
+        contacts = _need(ring, "contacts", "list", where)
+        if not contacts:
+            raise RingInputError(f"{where} has no contact rows")
+        for number, contact in enumerate(contacts):
+            cname = _need(contact, "name", "str", f"{where} contacts #{number}")
+            cwhere = f"{where} contacts {cname}"
+            _layer(contact, cwhere)
+            for key in ("size", "pitch"):
+                if _need(contact, key, "number", cwhere) <= 0:
+                    raise RingInputError(f"{cwhere}: {key!r} must be positive")
+            if contact["pitch"] <= contact["size"]:
+                raise RingInputError(f"{cwhere}: pitch must be larger than size")
+            rows = _need(contact, "rows", "list", cwhere)
+            if not rows:
+                raise RingInputError(f"{cwhere} has no rows")
+            for index, row in enumerate(rows):
+                side = _need(row, "side", "str", f"{cwhere} row #{index}")
+                box = _need(row, "box", "box", f"{cwhere} row {side}")
+                if not (box[0] < box[2] and box[1] < box[3]):
+                    raise RingInputError(f"{cwhere} row {side}: box {_box(box)} is not well formed")
     return record
 
 
@@ -176,6 +200,44 @@ def check_ring(ring, layout):
                 b = to_um * stray.bbox()
                 faults.append(f"band {name}: encloses box {_box(enc)} is not inside the loop's hole, "
                               f"layer shapes cover {_box([b.left, b.bottom, b.right, b.top])}")
+    return faults + check_contacts(ring, layout)
+
+
+def _row_faults(contact, row, cuts, dbu):
+    """Faults of one contact row: no cut in it, or a run without a cut of over MAX_RUN_PITCHES."""
+    box = [round(v / dbu) for v in row["box"]]
+    horizontal = box[2] - box[0] >= box[3] - box[1]
+    start, end = (box[0], box[2]) if horizontal else (box[1], box[3])
+    inside = cuts.inside(db.Region(db.Box(*box)))
+    spans = sorted((b.left, b.right) if horizontal else (b.bottom, b.top)
+                   for b in (polygon.bbox() for polygon in inside.each()))
+    where = f"contacts {contact['name']} {row['side']}"
+    if not spans:
+        return [f"{where}: no contact in the row {_box(row['box'])}"]
+    # a row end counts as a cut edge one spacing beyond it
+    space = round((contact["pitch"] - contact["size"]) / dbu)
+    edges = [start - space] + [v for span in spans for v in span] + [end + space]
+    runs = [(edges[i + 1] - edges[i], edges[i]) for i in range(0, len(edges), 2)]
+    longest, at = max(runs)
+    limit = round(MAX_RUN_PITCHES * contact["pitch"] / dbu)
+    if longest > limit:
+        point = (at * dbu, row["box"][1]) if horizontal else (row["box"][0], at * dbu)
+        return [f"{where}: gap of {_um(longest * dbu)} um without a contact from "
+                f"({_um(point[0])}, {_um(point[1])}), more than {MAX_RUN_PITCHES} pitches "
+                f"({_um(limit * dbu)} um)"]
+    return []
+
+
+def check_contacts(ring, layout):
+    """Faults of the ring's contact rows; [] when every row is whole enough."""
+    faults = []
+    for contact in ring["contacts"]:
+        cuts = _shapes(layout, contact["layer"], contact["datatype"])
+        if cuts.is_empty():
+            raise RingInputError(f"contacts {contact['name']}: layer "
+                                 f"{contact['layer']}/{contact['datatype']} has no shapes at all")
+        for row in contact["rows"]:
+            faults += _row_faults(contact, row, cuts, layout.dbu)
     return faults
 
 
@@ -205,7 +267,8 @@ def check_record(path, gds=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m spotbiaslib.checks.rings",
-                                     description="Check that every recorded ring is one closed loop.")
+                                     description="Check that every recorded ring is one closed loop "
+                                                 "with whole contact rows.")
     parser.add_argument("records", nargs="*", help="ring records, build/rings/CELL.json")
     parser.add_argument("--gds", help="GDS to check instead of the record's (one record only)")
     args = parser.parse_args(argv)
@@ -236,7 +299,8 @@ def main(argv=None):
                 print(f"FAIL {head}: " + "; ".join(faults))
                 failed += 1
             else:
-                print(f"ok   {head}: {len(ring['bands'])} bands closed")
+                rows = sum(len(contact["rows"]) for contact in ring["contacts"])
+                print(f"ok   {head}: {len(ring['bands'])} bands closed, {rows} contact rows whole")
                 passed += 1
     print(f"{passed} passed, {failed} failed")
     return 2 if unusable else 1 if failed else 0

@@ -13,10 +13,41 @@ from spotbiaslib.tech.rules import GRID, rule, snap
 
 # met1 and li1 width of every contact ring
 RING_METAL = snap(rule("ct.1") + 2 * rule("m1.5"))
+# tap width of every contact ring, one licon row
+TAP_WIDTH = snap(rule("licon.1") + 2 * rule("licon.7"))
+
+
+# sides of a ring, in the order of Drawing._sides
+SIDES = ("bottom", "top", "left", "right")
 
 
 class ParameterError(ValueError):
     pass
+
+
+def tap_reach(diff, centre):
+    """Largest distance from a point of diff to the nearest side of a tap ring.
+
+    centre is the box through the centres of the ring's contact rows; the distance is taken
+    square (as Magic grows its latch-up layers), and the rows are taken as whole lines, which
+    holds for a diffusion inside the ring's hole."""
+    def along(a, b, c0, c1):
+        middle = (c0 + c1) / 2
+        if a <= middle <= b:
+            return (c1 - c0) / 2
+        return b - c0 if b < middle else c1 - a
+    return min(along(diff.x0, diff.x1, centre.x0, centre.x1),
+               along(diff.y0, diff.y1, centre.y0, centre.y1))
+
+
+def refuse_past_reach(diffs, tap, rule_name):
+    """Refuse a drawing in which a diffusion lies farther from the tap ring's contacts than the rule."""
+    centre = tap.grow(-TAP_WIDTH / 2)
+    worst = max(tap_reach(diff, centre) for diff in diffs)
+    if worst > rule(rule_name) + 1e-9:
+        raise ParameterError(f"diffusion reaches {worst:.3f} um from the tap ring's contacts, "
+                             f"past {rule(rule_name)} um ({rule_name.upper()}, latch-up)")
+    return worst
 
 
 @dataclass
@@ -138,7 +169,7 @@ class Drawing:
         """Tap ring with licon, li1, mcon and met1, its inner tap edge on `inner`.
 
         Returns the outer tap box, the metal box and the ring record."""
-        tap_width = rule("licon.1") + 2 * rule("licon.7")
+        tap_width = TAP_WIDTH
         tap = inner.grow(tap_width)
         metal = tap.grow(-(tap_width - RING_METAL) / 2)
         implant_width = tap_width + 2 * rule(f"{implant[0]}sd.5a")
@@ -150,22 +181,28 @@ class Drawing:
         # contacts on each side, corners taken by the horizontal sides
         enclosure = rule("licon.7")
         corner = (tap_width - RING_METAL) / 2 + rule("li.5")
-        bottom, top, left, right = self._sides(tap, tap_width)
-        for side in (bottom, top):
-            self.licons(side, max(enclosure, corner), enclosure)
-        for side in (left, right):
-            self.licons(side, enclosure, rule("licon.2"))
-        bottom, top, left, right = self._sides(metal, RING_METAL)
-        for side in (bottom, top):
-            self.mcons(side, rule("m1.5"), rule("m1.5"))
-        for side in (left, right):
-            self.mcons(side, rule("m1.5"), rule("ct.2"))
+        licon_rows, mcon_rows = [], []
+        for side, box in zip(SIDES, self._sides(tap, tap_width)):
+            margins = ((max(enclosure, corner), enclosure) if side in ("bottom", "top")
+                       else (enclosure, rule("licon.2")))
+            licon_rows.append({"side": side, "box": self.licons(box, *margins).as_list()})
+        for side, box in zip(SIDES, self._sides(metal, RING_METAL)):
+            margins = ((rule("m1.5"), rule("m1.5")) if side in ("bottom", "top")
+                       else (rule("m1.5"), rule("ct.2")))
+            mcon_rows.append({"side": side, "box": self.mcons(box, *margins).as_list()})
 
         number = self.number(device_layer)
         record = {"name": name, "device": device, "encloses": encloses.as_list(),
                   "device_layer": {"name": device_layer, "layer": number[0], "datatype": number[1]},
-                  "bands": bands}
+                  "bands": bands,
+                  "contacts": [self._contact_rows("licon1", "licon.1", "licon.2", licon_rows),
+                               self._contact_rows("mcon", "ct.1", "ct.2", mcon_rows)]}
         return tap, metal, record
+
+    def _contact_rows(self, layer, size, space, rows):
+        number, datatype = self.number(layer)
+        return {"name": layer, "layer": number, "datatype": datatype, "size": rule(size),
+                "pitch": snap(rule(size) + rule(space)), "rows": rows}
 
     @staticmethod
     def _sides(outer, width):

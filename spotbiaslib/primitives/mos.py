@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from spotbiaslib.primitives.drawing import RING_METAL, Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.drawing import (RING_METAL, Box, Drawing, ParameterError, Primitive,
+                                           refuse_past_reach)
 from spotbiaslib.tech.rules import MOS_LMAX, MOS_MODELS, MOS_WMAX, on_grid, rule, snap, snap_up
 
 # device core, in um
@@ -142,10 +143,15 @@ def netlist(name, params, ports, body):
     return "\n".join(lines) + "\n"
 
 
+def size_tag(value):
+    """A size on the 0.005 um grid as a name part, exact: 1.0 -> 1p00, 6.115 -> 6p115."""
+    text = f"{snap(value):.3f}"
+    return (text[:-1] if text.endswith("0") else text).replace(".", "p")
+
+
 def cell_name(kind, params):
     model = params.model.split("_", 1)[1].replace("_", "")
-    size = f"w{params.w:.2f}_l{params.l:.2f}".replace(".", "p")
-    return f"spot_{kind}_{model}_{size}_f{params.fingers}"
+    return f"spot_{kind}_{model}_w{size_tag(params.w)}_l{size_tag(params.l)}_f{params.fingers}"
 
 
 def _device(kind, body, implant, model, w, l, fingers, name):
@@ -156,6 +162,12 @@ def _device(kind, body, implant, model, w, l, fingers, name):
     drawing = Drawing(name)
     diff, extent = draw_mos(drawing, params, implant)
     return params, drawing, diff, ring_inner(diff, extent), f"{model} x{fingers}"
+
+
+def _reach_in(outer, diff):
+    """Width of a band from the edge of outer in to the diffusion, on the grid."""
+    reach = min(diff.x0 - outer.x0, diff.y0 - outer.y0, outer.x1 - diff.x1, outer.y1 - diff.y1)
+    return -snap_up(-reach)
 
 
 def _label_ring(drawing, port, metal):
@@ -176,6 +188,7 @@ def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
 
     # p-well tap ring
     ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, diff)
+    refuse_past_reach([diff], ptap, "lu.2.1")
     _label_ring(drawing, "b", pmetal)
 
     # n-well ring and deep n-well
@@ -189,8 +202,7 @@ def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
 
     # the deep n-well is recorded as a band from its edge to the diffusion, so that a missing
     # or shrunk deep n-well, which no other check sees, fails the ring check
-    reach = min(diff.x0 - deep.x0, diff.y0 - deep.y0, deep.x1 - diff.x1, deep.y1 - diff.y1)
-    nring["bands"].append(drawing.record_band("dnwell", deep, -snap_up(-reach)))
+    nring["bands"].append(drawing.record_band("dnwell", deep, _reach_in(deep, diff)))
 
     return _primitive(drawing, params, ["d", "g", "s", "b", "w"], [pring, nring])
 
@@ -200,7 +212,10 @@ def pfet_ring(model="pfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
     params, drawing, diff, inner, device = _device("pfet_ring", "p", "psdm", model, w, l, fingers,
                                                    name)
     tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, diff)
-    drawing.rect("nwell", tap.grow(rule("difftap.10")))
+    refuse_past_reach([diff], tap, "lu.3")
+    nwell = drawing.rect("nwell", tap.grow(rule("difftap.10")))
+    # the n-well is recorded as a band from its edge to the diffusion, as the deep n-well is
+    ring["bands"].append(drawing.record_band("nwell", nwell, _reach_in(nwell, diff)))
     _label_ring(drawing, "b", metal)
 
     return _primitive(drawing, params, ["d", "g", "s", "b"], [ring])

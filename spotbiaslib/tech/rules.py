@@ -59,6 +59,9 @@ RULES = {
     "m1.4": 0.03,           # enclosure of mcon
     "m1.5": 0.06,           # enclosure of mcon, one direction
     "m1.6": 0.083,          # area, um2
+    # latch-up: reach from a tap contact's centre to any diffusion it guards
+    "lu.2.1": 15.0,         # n-diff in deep n-well to p-tap
+    "lu.3": 15.0,           # p-diff to n-tap
 }
 
 # models the MOS generators draw, with the kit's smallest channel

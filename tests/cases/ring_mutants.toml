@@ -1,0 +1,109 @@
+# Ring mutants for the ring continuity check, kept from the first review's mutant draw.
+# Each case builds one cell, changes one layer of one ring side and says whether the check
+# must fail it. read by tests/test_ring_cases.py
+#
+# cut = "contacts": remove cuts of the recorded row: "all", or the count of adjacent cuts
+#       from the middle of the row
+# cut = "notch": remove a box of depth x length um from the middle of the side's outer edge
+#       of the recorded band
+
+[[case]]
+name = "nwell_tap_top_without_licons"
+about = "the n+ ring that ties the n-well and deep n-well to w, its top side without licons"
+cell = { generator = "nfet_iso", model = "nfet_01v8_lvt", w = 7.0, l = 0.15, fingers = 1 }
+ring = "nwell_tap"
+layer = "licon1"
+side = "top"
+cut = "contacts"
+remove = "all"
+expect = "fail"
+
+[[case]]
+name = "guard_left_without_mcons"
+about = "pfet guard ring, its left side without mcons"
+cell = { generator = "pfet_ring", model = "pfet_01v8", w = 1.0, l = 0.15, fingers = 1 }
+ring = "guard"
+layer = "mcon"
+side = "left"
+cut = "contacts"
+remove = "all"
+expect = "fail"
+
+[[case]]
+name = "pwell_tap_bottom_without_mcons"
+about = "p-well tap ring of the isolated nfet, its bottom side without mcons"
+cell = { generator = "nfet_iso", model = "nfet_01v8", w = 2.0, l = 0.5, fingers = 4 }
+ring = "pwell_tap"
+layer = "mcon"
+side = "bottom"
+cut = "contacts"
+remove = "all"
+expect = "fail"
+
+[[case]]
+name = "nwell_tap_right_without_mcons"
+about = "the n+ ring of the isolated nfet, its right side without mcons"
+cell = { generator = "nfet_iso", model = "nfet_01v8_lvt", w = 7.0, l = 0.15, fingers = 1 }
+ring = "nwell_tap"
+layer = "mcon"
+side = "right"
+cut = "contacts"
+remove = "all"
+expect = "fail"
+
+[[case]]
+name = "guard_right_two_licons"
+about = "pfet guard ring, two adjacent licons gone from its right side"
+cell = { generator = "pfet_ring", model = "pfet_01v8", w = 7.0, l = 0.15, fingers = 1 }
+ring = "guard"
+layer = "licon1"
+side = "right"
+cut = "contacts"
+remove = 2
+expect = "fail"
+
+[[case]]
+name = "nwell_tap_top_one_licon"
+about = "one licon gone from the top of the n+ ring: allowed"
+cell = { generator = "nfet_iso", model = "nfet_01v8_lvt", w = 7.0, l = 0.15, fingers = 1 }
+ring = "nwell_tap"
+layer = "licon1"
+side = "top"
+cut = "contacts"
+remove = 1
+expect = "pass"
+
+[[case]]
+name = "guard_bottom_one_mcon"
+about = "one mcon gone from the bottom of the pfet guard ring: allowed"
+cell = { generator = "pfet_ring", model = "pfet_01v8", w = 1.0, l = 0.15, fingers = 1 }
+ring = "guard"
+layer = "mcon"
+side = "bottom"
+cut = "contacts"
+remove = 1
+expect = "pass"
+
+[[case]]
+name = "pfet_nwell_notch"
+about = "a notch 0.1 um deep and 0.3 um long in the outer edge of the pfet's n-well"
+cell = { generator = "pfet_ring", model = "pfet_01v8_lvt", w = 1.0, l = 0.35, fingers = 1 }
+ring = "guard"
+layer = "nwell"
+side = "right"
+cut = "notch"
+depth = 0.1
+length = 0.3
+expect = "fail"
+
+[[case]]
+name = "pfet_nwell_deep_notch"
+about = "a notch through the n-well up to 0.05 um from the guard tap"
+cell = { generator = "pfet_ring", model = "pfet_01v8", w = 2.0, l = 0.5, fingers = 4 }
+ring = "guard"
+layer = "nwell"
+side = "top"
+cut = "notch"
+depth = 0.13
+length = 1.0
+expect = "fail"

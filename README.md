@@ -16,23 +16,23 @@ Their design, cells and characterisation are in `doc/primitives.rst`.
 On a fresh machine, from the root of a clone:
 
 ```
-python3 -m pip install -e ".[test]"
 make
 make check
 ```
 
-`make` builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`. `make check` runs the tests, the ring continuity check and the sign-off.
+`make` first sets up the Python environment `build/venv` (it reuses the system's packages and installs from PyPI what is missing, with this package in editable mode). It then builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`. `make check` runs the tests, the ring continuity check and the sign-off. `make clean` removes `build/`, environment included.
 
-A cell of your own size comes straight from Python:
+A cell of your own size comes straight from Python, with the environment's interpreter:
 
 ```python
+# build/venv/bin/python
 from spotbiaslib.primitives import pfet_ring
 
 cell = pfet_ring(model="pfet_01v8_lvt", w=2.0, l=0.5, fingers=2)
 cell.write("build")   # build/gds, build/spice and build/rings, all named cell.name
 ```
 
-A size the kit cannot build (w or l below the model's minimum, an off-grid value, fewer than one finger, an unknown model) is refused with an error that names the rule or limit.
+A size the kit cannot build is refused with an error that names the rule or limit. Such sizes include w or l below the model's minimum, an off-grid value, fewer than one finger, an unknown model, and a diffusion past the latch-up reach of the ring's contacts.
 
 ## Tools
 
@@ -45,6 +45,7 @@ The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all 
 | spotbiaslib/tech | layer map reader and design rules |
 | spotbiaslib/primitives | generators |
 | spotbiaslib/checks | ring continuity check |
+| scripts | random draws of sizes and ring mutants (scores, not gates) |
 | spotbiaslib/cells.py | the cells that `make` builds |
 | benches | ngspice decks |
 | signoff | configuration, copies of the locked specification, open list |
