@@ -57,10 +57,15 @@ WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
           ("pfet_01v8_lvt", widest("pfet_01v8_lvt", 10.0, 1), 10.0, 1)]
 
 
+def primitives():
+    """Every cell that make builds, in the order of signoff/primitives.toml."""
+    for params in LIBRARY + COVERAGE + WIDEST:
+        yield generate(*params)
+
+
 def build(folder="build"):
     names = []
-    for params in LIBRARY + COVERAGE + WIDEST:
-        primitive = generate(*params)
+    for primitive in primitives():
         primitive.write(folder)
         names.append(primitive.name)
     return names

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from spotbiaslib.cells import COVERAGE, LIBRARY, WIDEST, generate, widest
+from spotbiaslib.cells import LIBRARY, generate, primitives, widest
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
 from spotbiaslib.tech import layer_map
@@ -15,12 +15,16 @@ from spotbiaslib.tech import layer_map
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    cells = []
-    for params in LIBRARY + COVERAGE + WIDEST:
-        primitive = generate(*params)
+    cells = list(primitives())
+    for primitive in cells:
         primitive.write(folder)
-        cells.append(primitive)
     return folder, cells
+
+
+@pytest.fixture(scope="module")
+def mos(built):
+    folder, cells = built
+    return folder, [c for c in cells if c.name.startswith(("spot_nfet_iso_", "spot_pfet_ring_"))]
 
 
 def subckt_ports(text, name):
@@ -68,8 +72,8 @@ def test_spice_ports_equal_labelled_ports(built):
         assert sorted(labels) == sorted(primitive.ports)
 
 
-def test_one_kit_device_per_finger(built):
-    _, cells = built
+def test_one_kit_device_per_finger(mos):
+    _, cells = mos
     for primitive in cells:
         devices = [line for line in primitive.spice.splitlines() if line.startswith("X")]
         assert len(devices) == primitive.params["fingers"]
@@ -77,8 +81,8 @@ def test_one_kit_device_per_finger(built):
         assert all(" m=" not in line for line in devices)
 
 
-def test_recorded_rings_are_closed(built):
-    folder, cells = built
+def test_recorded_rings_are_closed(mos):
+    folder, cells = mos
     for primitive in cells:
         expected = 2 if primitive.name.startswith("spot_nfet_iso") else 1
         assert len(primitive.rings) == expected

@@ -100,8 +100,10 @@ class Primitive:
         library.add(self.cell)
         library.write_gds(str(gds))
         (build / "spice" / f"{self.name}.spice").write_text(self.spice)
-        record = {"cell": self.name, "gds": str(gds), "rings": self.rings}
-        (build / "rings" / f"{self.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        # a cell without a ring (a MIM array) has no record for the ring check
+        if self.rings:
+            record = {"cell": self.name, "gds": str(gds), "rings": self.rings}
+            (build / "rings" / f"{self.name}.json").write_text(json.dumps(record, indent=1) + "\n")
         return gds
 
 
