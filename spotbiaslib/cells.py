@@ -3,7 +3,7 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
+from spotbiaslib.primitives import ParameterError, ccpair, mirror, nfet_iso, pfet_ring
 from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, snap
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
@@ -57,10 +57,21 @@ WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
           ("pfet_01v8_lvt", widest("pfet_01v8_lvt", 10.0, 1), 10.0, 1)]
 
 
+# matched groups: the blocks' bias mirrors and comparator pairs, then the range of each generator
+MIRRORS = [dict(model=model, w=1.0, l=2.0, ratio=ratio)
+           for model in ("nfet_01v8", "pfet_01v8") for ratio in (1, 4)]
+MIRRORS += [dict(model="pfet_01v8_lvt", w=4.0, l=1.0, ratio=8, dummies=2),
+            dict(model="nfet_01v8_lvt", w=0.42, l=0.15, ratio=2, dummies=2)]
+PAIRS = [dict(model=model, w=2.0, l=1.0, fingers=4, pattern=pattern)
+         for model in ("nfet_01v8", "pfet_01v8") for pattern in ("ABBA", "2d")]
+PAIRS += [dict(model="nfet_01v8_lvt", w=4.0, l=0.5, fingers=16, pattern="2d", dummies=2),
+          dict(model="pfet_01v8_lvt", w=0.42, l=0.35, fingers=4, pattern="ABBA")]
+
 def primitives():
     """Every cell that make builds, in the order of signoff/primitives.toml."""
     for params in LIBRARY + COVERAGE + WIDEST:
         yield generate(*params)
+    yield from [mirror(**params) for params in MIRRORS] + [ccpair(**params) for params in PAIRS]
 
 
 def build(folder="build"):

@@ -1,4 +1,5 @@
 from spotbiaslib.primitives.drawing import ParameterError, Primitive
+from spotbiaslib.primitives.matched import ccpair, mirror
 from spotbiaslib.primitives.mos import nfet_iso, pfet_ring
 
-__all__ = ["ParameterError", "Primitive", "nfet_iso", "pfet_ring"]
+__all__ = ["ParameterError", "Primitive", "ccpair", "mirror", "nfet_iso", "pfet_ring"]

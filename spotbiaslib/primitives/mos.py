@@ -53,6 +53,53 @@ class MosParams:
         return MOS_MODELS[self.model]["lvt"]
 
 
+def draw_diffusion(drawing, w, l, fingers, implant, lvt, x0=0.0, y0=0.0):
+    """One diffusion for a row of fingers, with its implant and, for the lvt models, lvtn."""
+    diff = Box(x0, y0, x0 + 2 * DIFF_END + fingers * l + (fingers - 1) * CONTACT_GAP, y0 + w)
+    drawing.rect("diff", diff)
+    drawing.rect(implant, diff.grow(rule(f"{implant[0]}sd.5a")))
+    if lvt:
+        drawing.rect("lvtn", diff.grow(rule("lvtn.4b")))
+    return diff
+
+
+def finger_gates(diff, l, fingers):
+    pitch = l + CONTACT_GAP
+    return [Box(diff.x0 + DIFF_END + i * pitch, diff.y0, diff.x0 + DIFF_END + i * pitch + l, diff.y1)
+            for i in range(fingers)]
+
+
+def gate_bar(drawing, gates, diff, below=False, contact=BAR_CONTACT):
+    """Poly bar joining gates beside the diffusion, with its contact row.
+
+    Returns the bar and the contact box; the caller draws npc over the contacts."""
+    sign = -1 if below else 1
+    edge = diff.y0 if below else diff.y1
+    near = edge + sign * POLY_BAR_GAP
+    contact_near = edge + sign * contact
+    far = contact_near + sign * (rule("licon.1") + rule("licon.8a"))
+    half = rule("licon.1") / 2 + rule("licon.8")
+    middle = (gates[0].x0 + gates[-1].x1) / 2
+    bar = Box(min(gates[0].x0, middle - half), min(near, far), max(gates[-1].x1, middle + half),
+              max(near, far))
+    contact_y0 = min(contact_near, contact_near + sign * rule("licon.1"))
+    drawing.rect("poly", bar)
+    row = Box(bar.x0, contact_y0, bar.x1, contact_y0 + rule("licon.1"))
+    return bar, drawing.licons(row, rule("licon.8"), 0.0)
+
+
+def contact_columns(drawing, diff, l, fingers):
+    """Contacted source and drain columns, licons under li1 with mcons on top."""
+    columns = []
+    for i in range(fingers + 1):
+        x0 = diff.x0 + DIFF_END - rule("licon.11") - rule("licon.1") + i * (l + CONTACT_GAP)
+        stack = drawing.licons(Box(x0, diff.y0, x0 + rule("licon.1"), diff.y1), 0.0,
+                               rule("licon.5a"))
+        local = drawing.rect("li1", stack.grow(0.0, rule("li.5")))
+        columns.append((local, drawing.mcons(local)))
+    return columns
+
+
 def draw_mos(drawing, params, implant):
     """Fingers with contacted source and drain columns, a gate bar on top and met1 straps.
 
@@ -60,36 +107,18 @@ def draw_mos(drawing, params, implant):
     and the gate leaves on li1 to a met1 pad at the left. Returns the diff box and the
     box that holds every shape of the device."""
     w, l, fingers = params.w, params.l, params.fingers
-    pitch = l + CONTACT_GAP
-    diff = Box(0.0, 0.0, 2 * DIFF_END + fingers * l + (fingers - 1) * CONTACT_GAP, w)
-    drawing.rect("diff", diff)
-    drawing.rect(implant, diff.grow(rule(f"{implant[0]}sd.5a")))
-    if params.lvt:
-        drawing.rect("lvtn", diff.grow(rule("lvtn.4b")))
+    diff = draw_diffusion(drawing, w, l, fingers, implant, params.lvt)
 
     # gate fingers and bar
-    gates = [Box(DIFF_END + i * pitch, 0.0, DIFF_END + i * pitch + l, w) for i in range(fingers)]
-    bar_y0 = w + POLY_BAR_GAP
-    contact_y0 = w + BAR_CONTACT
-    bar_y1 = contact_y0 + rule("licon.1") + rule("licon.8a")
-    half = rule("licon.1") / 2 + rule("licon.8")
-    middle = (gates[0].x0 + gates[-1].x1) / 2
-    bar = Box(min(gates[0].x0, middle - half), bar_y0, max(gates[-1].x1, middle + half), bar_y1)
+    gates = finger_gates(diff, l, fingers)
     for gate in gates:
-        drawing.rect("poly", Box(gate.x0, -rule("poly.8"), gate.x1, bar_y0))
-    drawing.rect("poly", bar)
-    contact_row = Box(bar.x0, contact_y0, bar.x1, contact_y0 + rule("licon.1"))
-    contacts = drawing.licons(contact_row, rule("licon.8"), 0.0)
+        drawing.rect("poly", Box(gate.x0, -rule("poly.8"), gate.x1, w + POLY_BAR_GAP))
+    _, contacts = gate_bar(drawing, gates, diff)
     drawing.rect("npc", contacts.grow(rule("licon.15")))
+    contact_y0 = contacts.y0
 
     # source and drain columns
-    columns = []
-    for i in range(fingers + 1):
-        x0 = DIFF_END - rule("licon.11") - rule("licon.1") + i * pitch
-        stack = drawing.licons(Box(x0, 0.0, x0 + rule("licon.1"), w), 0.0, rule("licon.5a"))
-        local = drawing.rect("li1", stack.grow(0.0, rule("li.5")))
-        cuts = drawing.mcons(local)
-        columns.append((local, cuts))
+    columns = contact_columns(drawing, diff, l, fingers)
 
     # gate pad on the left
     pad_x1 = columns[0][0].x0 - rule("m1.4") - rule("m1.2")
@@ -181,20 +210,19 @@ def _primitive(drawing, params, ports, rings):
                       "fingers": params.fingers})
 
 
-def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
-    """nfet in an isolated p-well: p+ tap ring, then the n-well ring over the deep n-well edge."""
-    params, drawing, diff, inner, device = _device("nfet_iso", "n", "nsdm", model, w, l, fingers,
-                                                   name)
+def isolated_rings(drawing, inner, device, diffs, encloses):
+    """p+ tap ring b, then the n-well ring over the deep n-well edge with its n+ ring w.
 
-    # p-well tap ring
-    ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, diff)
-    refuse_past_reach([diff], ptap, "lu.2.1")
+    Refuses a diffusion past the latch-up reach of the p+ ring, labels b and w, and returns
+    the two ring records."""
+    ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, encloses)
+    refuse_past_reach(diffs, ptap, "lu.2.1")
     _label_ring(drawing, "b", pmetal)
 
     # n-well ring and deep n-well
     hole = ptap.grow(rule("difftap.11"))
     ntap, nmetal, nring = drawing.contact_ring(hole.grow(rule("difftap.10")), "nsdm",
-                                               "nwell_tap", device, diff)
+                                               "nwell_tap", device, encloses)
     nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
     nring["bands"].append(drawing.band("nwell", hole.grow(nwell_width), nwell_width))
     deep = drawing.rect("dnwell", hole.grow(rule("nwell.6")))
@@ -202,20 +230,32 @@ def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
 
     # the deep n-well is recorded as a band from its edge to the diffusion, so that a missing
     # or shrunk deep n-well, which no other check sees, fails the ring check
-    nring["bands"].append(drawing.record_band("dnwell", deep, _reach_in(deep, diff)))
+    nring["bands"].append(drawing.record_band("dnwell", deep, _reach_in(deep, encloses)))
+    return [pring, nring]
 
-    return _primitive(drawing, params, ["d", "g", "s", "b", "w"], [pring, nring])
+
+def guard_ring(drawing, inner, device, diffs, encloses):
+    """n+ guard ring in an n-well, the body tap b of a pfet; returns its ring record."""
+    tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, encloses)
+    refuse_past_reach(diffs, tap, "lu.3")
+    nwell = drawing.rect("nwell", tap.grow(rule("difftap.10")))
+    # the n-well is recorded as a band from its edge to the diffusion, as the deep n-well is
+    ring["bands"].append(drawing.record_band("nwell", nwell, _reach_in(nwell, encloses)))
+    _label_ring(drawing, "b", metal)
+    return [ring]
+
+
+def nfet_iso(model="nfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
+    """nfet in an isolated p-well: p+ tap ring, then the n-well ring over the deep n-well edge."""
+    params, drawing, diff, inner, device = _device("nfet_iso", "n", "nsdm", model, w, l, fingers,
+                                                   name)
+    rings = isolated_rings(drawing, inner, device, [diff], diff)
+    return _primitive(drawing, params, ["d", "g", "s", "b", "w"], rings)
 
 
 def pfet_ring(model="pfet_01v8", w=1.0, l=0.15, fingers=1, name=None):
     """pfet in an n-well whose n+ guard ring is its body tap."""
     params, drawing, diff, inner, device = _device("pfet_ring", "p", "psdm", model, w, l, fingers,
                                                    name)
-    tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, diff)
-    refuse_past_reach([diff], tap, "lu.3")
-    nwell = drawing.rect("nwell", tap.grow(rule("difftap.10")))
-    # the n-well is recorded as a band from its edge to the diffusion, as the deep n-well is
-    ring["bands"].append(drawing.record_band("nwell", nwell, _reach_in(nwell, diff)))
-    _label_ring(drawing, "b", metal)
-
-    return _primitive(drawing, params, ["d", "g", "s", "b"], [ring])
+    rings = guard_ring(drawing, inner, device, [diff], diff)
+    return _primitive(drawing, params, ["d", "g", "s", "b"], rings)

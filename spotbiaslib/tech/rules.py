@@ -41,6 +41,7 @@ RULES = {
     "licon.7": 0.12,        # tap enclosure, one direction
     "licon.8": 0.05,        # poly enclosure
     "licon.8a": 0.08,       # poly enclosure, one direction
+    "licon.9": 0.11,        # poly contact to psdm
     "licon.11": 0.055,      # diff contact to gate
     "licon.14": 0.19,       # poly contact to diff
     "licon.15": 0.10,       # npc enclosure of poly contact
@@ -59,6 +60,16 @@ RULES = {
     "m1.4": 0.03,           # enclosure of mcon
     "m1.5": 0.06,           # enclosure of mcon, one direction
     "m1.6": 0.083,          # area, um2
+    # via and metal 2
+    "via.1a": 0.15,         # via size
+    "via.2": 0.17,          # via spacing
+    "via.4a": 0.055,        # m1 enclosure of via
+    "via.5a": 0.085,        # m1 enclosure of via, one direction
+    "m2.1": 0.14,           # width
+    "m2.2": 0.14,           # spacing
+    "m2.4": 0.055,          # enclosure of via
+    "m2.5": 0.085,          # enclosure of via, one direction
+    "m2.6": 0.0676,         # area, um2
     # latch-up: reach from a tap contact's centre to any diffusion it guards
     "lu.2.1": 15.0,         # n-diff in deep n-well to p-tap
     "lu.3": 15.0,           # p-diff to n-tap
