@@ -265,6 +265,7 @@ def test_two_draws_add_in_quadrature(tmp_path):
     (dict(swx="sw_vth0_n"), r"delvto carries no mismatch draw"),
     (dict(delvto="swx_vth*(1+sw_vth0_n)"), r"depends on a corner shift"),
     (dict(toxe="4e-9*(1+0.003*AGAUSS(0,1.0,1))"), r"toxe carries a mismatch draw outside delvto"),
+    (dict(toxe="4e-9} vth0 = '0.5+0.003*AGAUSS(0,1.0,1)' x = {1"), r"unreadable mismatch line"),
 ])
 def test_unusable_model_fails(tmp_path, kwargs, message):
     root = fake_kit(tmp_path, **kwargs)

@@ -40,8 +40,13 @@ def _subckt(lines, model, path):
     for line in lines[start + 1:]:
         if line.startswith(".ends"):
             return assignments
-        if not line.startswith("*"):
-            assignments += _ASSIGN.findall(line)
+        if line.startswith("*"):
+            continue
+        found = _ASSIGN.findall(line)
+        # a draw written any other way than name = {expr} would escape the hand value
+        if "AGAUSS" in line.upper() and not any("AGAUSS" in text.upper() for _, text in found):
+            raise MismatchError(f"unreadable mismatch line in .subckt {name}: {line.strip()!r}")
+        assignments += found
     raise MismatchError(f".subckt {name} in {path} has no .ends")
 
 
