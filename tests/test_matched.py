@@ -11,7 +11,7 @@ from spotbiaslib.cells import MIRRORS, PAIRS
 from spotbiaslib.checks.pelgrom import MismatchError, pair_offset_sigma, vth_sigma
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, ccpair, mirror
-from spotbiaslib.primitives.matched import DUMMY, centroid_row, mirror_fingers
+from spotbiaslib.primitives.matched import DUMMY, _column_nets, centroid_row, mirror_fingers
 from spotbiaslib.tech import layer_map
 
 
@@ -112,6 +112,17 @@ def test_centroid_row_needs_one_even_count():
     assert centroid_row({"R": 2, "O": 2}) == ["O", "R", "R", "O"]
     assert centroid_row({"O": 3, "R": 1}) is None
     assert centroid_row({"R": 1, "O": 3}) is None
+
+
+def test_columns_refuse_a_drain_shared_by_two_devices():
+    devices = {"A": ("ga", "da"), "B": ("gb", "db")}
+    assert _column_nets([DUMMY, "A", "A", DUMMY], devices) == ["s", "s", "da", "s", "s"]
+    with pytest.raises(ParameterError, match="finger B cannot follow a drain column of da"):
+        _column_nets([DUMMY, "A", "B", DUMMY], devices)
+    with pytest.raises(ParameterError, match="finger dummy cannot follow a drain column of da"):
+        _column_nets([DUMMY, "A", DUMMY], devices)
+    with pytest.raises(ParameterError, match="does not end on a source column"):
+        _column_nets([DUMMY, "A"], devices)
 
 
 @pytest.mark.parametrize("ratio, fingers", [(1, (4, 4)), (2, (2, 4)), (3, (4, 12)), (4, (2, 8)),

@@ -19,7 +19,7 @@ JUMPER_PITCH = snap(PAD_WIDTH + rule("m1.2") + SNAP_MARGIN)
 TRACK_START = 0.30                       # gate contacts to the first track
 ROW_GAP = 0.40                           # top pads of one row to the source strap of the next
 # The dummy gate contacts sit deeper than the top bar's, so that the source strap, which must
-# keep m1.2 from the drain columns, still covers their mcons.
+# keep m1.2 from the drain columns, still covers their mcons by m1.4 at any w.
 BOTTOM_CONTACT = 0.30
 
 
@@ -94,15 +94,12 @@ def _runs(sequence, key):
     return runs
 
 
-def _via(drawing, x, y, met2=False):
-    """A via on a met1 pad centred at (x, y), optionally with its met2 cover."""
+def _via(drawing, x, y):
+    """A via on a met1 pad centred at (x, y); the met2 track covers it."""
     half = rule("via.1a") / 2
     drawing.rect("met1", Box(x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2, x + PAD_WIDTH / 2,
                              y + PAD_HEIGHT / 2))
     drawing.rect("via", Box(x - half, y - half, x + half, y + half))
-    if met2:
-        drawing.rect("met2", Box(x - half - rule("m2.5"), y - TRACK_WIDTH / 2,
-                                 x + half + rule("m2.5"), y + TRACK_WIDTH / 2))
 
 
 class Row:
@@ -113,12 +110,10 @@ class Row:
     gates join below and tie to the strap."""
 
     def __init__(self, drawing, params, implant, sequence, devices, y0, track_nets):
-        self.sequence = sequence
         w, l, n = params.w, params.l, len(sequence)
-        self.diff = draw_diffusion(drawing, w, l, n, implant, params.lvt, 0.0, y0)
+        self.diff = draw_diffusion(drawing, w, l, n, implant, params.lvt, y0)
         gates = finger_gates(self.diff, l, n)
         nets = _column_nets(sequence, devices)
-        self.gates = gates
 
         # gate fingers, bars above for active runs and below for dummies
         for gate, device in zip(gates, sequence):
@@ -152,8 +147,6 @@ class Row:
         # source and drain columns
         columns = contact_columns(drawing, self.diff, l, n)
         strap_y1 = min(cuts.y0 for _, cuts in columns) - rule("m1.5") - rule("m1.2") - SNAP_MARGIN
-        if any(cuts.y1 + rule("m1.4") > strap_y1 for cuts in bottom_mcons):
-            raise ParameterError("the source strap cannot cover the dummy gate contacts")
         strap_y0 = min([strap_y1 - STRAP] + [cuts.y0 - rule("m1.4") for cuts in bottom_mcons])
         sources = [local for (local, _), net in zip(columns, nets) if net == SOURCE]
         strap_x0 = min([sources[0].x0 - rule("m1.4")] + [c.x0 - rule("m1.5") for c in bottom_mcons])

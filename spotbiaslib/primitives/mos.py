@@ -53,9 +53,9 @@ class MosParams:
         return MOS_MODELS[self.model]["lvt"]
 
 
-def draw_diffusion(drawing, w, l, fingers, implant, lvt, x0=0.0, y0=0.0):
+def draw_diffusion(drawing, w, l, fingers, implant, lvt, y0=0.0):
     """One diffusion for a row of fingers, with its implant and, for the lvt models, lvtn."""
-    diff = Box(x0, y0, x0 + 2 * DIFF_END + fingers * l + (fingers - 1) * CONTACT_GAP, y0 + w)
+    diff = Box(0.0, y0, 2 * DIFF_END + fingers * l + (fingers - 1) * CONTACT_GAP, y0 + w)
     drawing.rect("diff", diff)
     drawing.rect(implant, diff.grow(rule(f"{implant[0]}sd.5a")))
     if lvt:
