@@ -2,9 +2,8 @@
 
 from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
 from spotbiaslib.primitives.mos import (BAR_CONTACT, POLY_BAR_GAP, SNAP_MARGIN, STRAP, MosParams,
-                                        contact_columns,
-                                        draw_diffusion, finger_gates, gate_bar, guard_ring,
-                                        isolated_rings, ring_inner, size_tag)
+                                        contact_columns, draw_diffusion, finger_gates, gate_bar,
+                                        guard_ring, isolated_rings, ring_inner, size_tag)
 from spotbiaslib.tech.rules import MOS_MODELS, rule, snap, snap_up
 
 DUMMY = "dummy"
@@ -230,16 +229,15 @@ def _draw_block(name, params, body, sequences, devices, drain_nets, gate_nets):
     for diff in diffs[1:]:
         encloses = encloses.union(diff)
     inner = ring_inner(encloses, Box(x0, y0, x1, y1))
+    device = f"{params.model} x{sum(len(s) for s in sequences)}"
     if body == "n":
         # the dummy gate contacts below the first row keep licon.9 and psd.5a from the p+ ring
         clear = rows[0].contact_bottom - rule("licon.9") - rule("psd.5a")
         inner = Box(inner.x0, min(inner.y0, -snap_up(-clear)), inner.x1, inner.y1)
-    device = f"{params.model} x{sum(len(s) for s in sequences)}"
-    if body == "n":
         rings = isolated_rings(drawing, inner, device, diffs, encloses)
     else:
         rings = guard_ring(drawing, inner, device, diffs, encloses)
-    return drawing, rows, rings
+    return drawing, rings
 
 
 def _netlist(name, params, ports, sequences, devices, title):
@@ -306,7 +304,7 @@ def mirror(model="nfet_01v8", w=1.0, l=2.0, ratio=1, dummies=1, name=None):
     name = name or (f"spot_mirror_{_model_tag(model)}_w{size_tag(w)}_l{size_tag(l)}"
                     f"_ref{reference}_out{output}_d{dummies}")
     devices = {"R": ("in", "in"), "O": ("in", "out")}
-    drawing, _, rings = _draw_block(name, params, body, [sequence], devices, ["out", "in"], ["in"])
+    drawing, rings = _draw_block(name, params, body, [sequence], devices, ["out", "in"], ["in"])
     title = (f"{model} mirror {reference}:{output} fingers of w {w} um, l {l} um, "
              f"{dummies} dummy each end")
     return _primitive(drawing, params, body, ["in", "out", "s", "b"], [sequence], devices, rings,
@@ -340,7 +338,7 @@ def ccpair(model="nfet_01v8", w=2.0, l=1.0, fingers=4, pattern="ABBA", dummies=1
     name = name or (f"spot_ccpair_{_model_tag(model)}_w{size_tag(w)}_l{size_tag(l)}"
                     f"_f{fingers}_{pattern.lower()}_d{dummies}")
     devices = {"A": ("ga", "da"), "B": ("gb", "db")}
-    drawing, _, rings = _draw_block(name, params, body, sequences, devices, ["da", "db"],
+    drawing, rings = _draw_block(name, params, body, sequences, devices, ["da", "db"],
                                     ["ga", "gb"])
     title = (f"{model} common-centroid pair {pattern}, {fingers} fingers a side of w {w} um, "
              f"l {l} um, {dummies} dummy each row end")
