@@ -3,8 +3,8 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
-from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, snap
+from spotbiaslib.primitives import ParameterError, mim_array, nfet_iso, pfet_ring
+from spotbiaslib.tech.rules import GRID, MIM_SIZE_MIN, MOS_MODELS, MOS_WMAX, snap
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
 
@@ -57,10 +57,23 @@ WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
           ("pfet_01v8_lvt", widest("pfet_01v8_lvt", 10.0, 1), 10.0, 1)]
 
 
+# MIM arrays: w, l, rows, columns, groups. A 22.195 um square unit is 1.00 pF at tt by the
+# kit's model, the size of the pump's flying capacitors.
+MIM_UNIT_1PF = 22.195
+MIM_LIBRARY = [
+    (MIM_UNIT_1PF, MIM_UNIT_1PF, 1, 1, 1),
+    (MIM_UNIT_1PF, MIM_UNIT_1PF, 2, 2, 2),
+    (MIM_SIZE_MIN, MIM_SIZE_MIN, 2, 2, 1),
+    (4.0, 6.0, 3, 3, 2),
+]
+
+
 def primitives():
     """Every cell that make builds, in the order of signoff/primitives.toml."""
     for params in LIBRARY + COVERAGE + WIDEST:
         yield generate(*params)
+    for w, l, rows, columns, groups in MIM_LIBRARY:
+        yield mim_array(w=w, l=l, rows=rows, columns=columns, groups=groups)
 
 
 def build(folder="build"):

@@ -60,8 +60,8 @@ def test_gds_written_and_readable(built):
         assert tops[0].polygons
 
 
-def test_spice_ports_equal_labelled_ports(built):
-    folder, cells = built
+def test_spice_ports_equal_labelled_ports(mos):
+    folder, cells = mos
     met1_label = layer_map()("met1", "label")
     for primitive in cells:
         text = (folder / "spice" / f"{primitive.name}.spice").read_text()

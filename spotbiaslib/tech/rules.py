@@ -62,6 +62,16 @@ RULES = {
     # latch-up: reach from a tap contact's centre to any diffusion it guards
     "lu.2.1": 15.0,         # n-diff in deep n-well to p-tap
     "lu.3": 15.0,           # p-diff to n-tap
+    # MIM capacitor and its metals
+    "capm.1": 1.0,          # width
+    "capm.2a": 0.84,        # spacing
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    "via3.1": 0.20,         # size
+    "via3.2": 0.20,         # spacing
+    "m4.1": 0.30,           # width
+    "m4.3": 0.065,          # enclosure of via3
+    "m4.5ab": 0.40,         # spacing to met4 wider than 3 um
 }
 
 # models the MOS generators draw, with the kit's smallest channel
@@ -75,6 +85,11 @@ MOS_MODELS = {
 # largest channel the kit's model bins cover
 MOS_LMAX = 100.0
 MOS_WMAX = 100.0
+
+# side of a cap_mim_m3_1 unit, as the kit's Magic device parameters for it allow (wmin, lmin,
+# wmax, lmax)
+MIM_SIZE_MIN = 2.0
+MIM_SIZE_MAX = 30.0
 
 
 def rule(name):

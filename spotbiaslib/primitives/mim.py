@@ -1,0 +1,311 @@
+"""cap_mim_m3_1 arrays on one met3 bottom plate, the top plates joined per group in met4."""
+
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.mos import size_tag
+from spotbiaslib.tech.layers import KIT, TechError
+from spotbiaslib.tech.rules import MIM_SIZE_MAX, MIM_SIZE_MIN, on_grid, rule, snap_up
+
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# met4 routing, in um
+SPINE = 0.50
+BUS = 1.00
+M4_SPACE = rule("m4.5ab")
+# a top plate sits at least this far inside its capm
+PLATE_INSET = rule("capm.4") - rule("m4.3")
+
+# one met4 layer carries the tops, so two groups are the most it can join without crossings
+MAX_GROUPS = 2
+
+# the extracted capacitance may differ from the kit's model by the wiring that extraction
+# adds, a few percent on our cells, so the comparison at tt allows 10 % either way
+HAND_TOLERANCE = 0.10
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def group_pattern(rows, columns, groups):
+    """Group of every unit, row by row from the bottom left.
+
+    A whole number n interleaves n groups as a checkerboard, (row + column) mod n, so that
+    two groups share one centroid on a 2x2 array. A list gives the group of each unit."""
+    count = rows * columns
+    if _whole(groups):
+        if not 1 <= groups <= min(MAX_GROUPS, count):
+            raise ParameterError(f"groups = {groups} must lie between 1 and "
+                                 f"{min(MAX_GROUPS, count)} for {rows} x {columns} units "
+                                 f"(met4 joins at most {MAX_GROUPS} groups)")
+        return [(row + column) % groups for row in range(rows) for column in range(columns)]
+    if not isinstance(groups, (list, tuple)):
+        raise ParameterError(f"groups must be a whole number or a list of group indices, "
+                             f"not {groups!r}")
+    pattern = list(groups)
+    if len(pattern) != count:
+        raise ParameterError(f"groups lists {len(pattern)} units, the array has {count}")
+    if not all(_whole(group) for group in pattern):
+        raise ParameterError(f"group indices must be whole numbers, not {pattern!r}")
+    used = sorted(set(pattern))
+    if used != list(range(len(used))):
+        raise ParameterError(f"group indices must run from 0 without a gap, not {used}")
+    if len(used) > MAX_GROUPS:
+        raise ParameterError(f"{len(used)} groups, met4 joins at most {MAX_GROUPS}")
+    return pattern
+
+
+def check_size(w, l, rows, columns):
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ParameterError(f"{name} must be a number in um, not {value!r}")
+        if not on_grid(value):
+            raise ParameterError(f"{name} = {value} um is off the 0.005 um grid")
+        if value < MIM_SIZE_MIN:
+            raise ParameterError(f"{name} = {value} um is below {MIM_SIZE_MIN} um, the kit's "
+                                 f"smallest {MODEL} (capm.1 allows {rule('capm.1')} um of capm)")
+        if value > MIM_SIZE_MAX:
+            raise ParameterError(f"{name} = {value} um is above {MIM_SIZE_MAX} um, the kit's "
+                                 f"largest {MODEL}")
+    for name, value in (("rows", rows), ("columns", columns)):
+        if not _whole(value) or value < 1:
+            raise ParameterError(f"{name} must be a whole number of at least 1, not {value!r}")
+
+
+def cell_name(w, l, rows, columns, pattern):
+    return (f"spot_mim_array_w{size_tag(w)}_l{size_tag(l)}_r{rows}c{columns}_"
+            f"g{''.join(str(group) for group in pattern)}")
+
+
+def column_gap(groups):
+    """Space between capm columns: capm.2a, or the met4 spines of both groups and their spaces."""
+    spines = groups * SPINE + (groups + 1) * M4_SPACE + 2 * PLATE_INSET
+    return snap_up(max(rule("capm.2a"), spines))
+
+
+def draw_unit(drawing, capm):
+    """One capm with its via3 field and the met4 plate over it; returns the plate."""
+    drawing.rect("capm", capm)
+    vias = drawing.cuts("via3", capm, rule("via3.1"), rule("via3.2"), rule("capm.4"),
+                        rule("capm.4"))
+    return drawing.rect("met4", vias.grow(rule("m4.3")))
+
+
+def mim_array(w=2.0, l=2.0, rows=1, columns=1, groups=1, name=None):
+    """rows x columns units of w x l um (w along x), top plates joined per group.
+
+    Group 0 leaves each unit to the left on a met4 spine that rises to the bus t0 above the
+    array, group 1 leaves to the right on a spine that drops to the bus t1 below it. The
+    bottom plate b is one met3 sheet under every unit."""
+    check_size(w, l, rows, columns)
+    pattern = group_pattern(rows, columns, groups)
+    count = len(set(pattern))
+    name = name or cell_name(w, l, rows, columns, pattern)
+    drawing = Drawing(name)
+
+    # units
+    gap_x = column_gap(count) if rows * columns > 1 else 0.0
+    gap_y = rule("capm.2a")
+    capms, plates = [], []
+    for row in range(rows):
+        for column in range(columns):
+            x0 = column * (w + gap_x)
+            y0 = row * (l + gap_y)
+            capm = Box(x0, y0, x0 + w, y0 + l)
+            capms.append(capm)
+            plates.append(draw_unit(drawing, capm))
+
+    # bottom plate
+    array = Box(0.0, 0.0, columns * w + (columns - 1) * gap_x, rows * l + (rows - 1) * gap_y)
+    bottom = drawing.rect("met3", array.grow(rule("capm.3")))
+    drawing.label("met3", "b", (bottom.x0 + rule("capm.3") / 2, bottom.center[1]))
+
+    if rows * columns == 1:
+        drawing.label("met4", "t0", plates[0].center)
+    else:
+        _join_tops(drawing, plates, pattern, columns)
+
+    ports = [f"t{group}" for group in range(count)] + ["b"]
+    lines = [f"* {name}: {rows} x {columns} {MODEL}, w {w} um, l {l} um, "
+             f"groups {' '.join(str(group) for group in pattern)}",
+             f".subckt {name} {' '.join(ports)}"]
+    for index, group in enumerate(pattern):
+        lines.append(f"X{index} t{group} b {MODEL} w={w:g} l={l:g}")
+    lines.append(".ends")
+    params = {"model": MODEL, "w": w, "l": l, "rows": rows, "columns": columns,
+              "groups": pattern}
+    return Primitive(name, drawing.cell, "\n".join(lines) + "\n", ports, [], params)
+
+
+def _join_tops(drawing, plates, pattern, columns):
+    """met4 stubs from each plate to its group's spine, spines to a bus per group."""
+    top = max(plate.y1 for plate in plates)
+    low = min(plate.y0 for plate in plates)
+    first_row = plates[:columns]
+
+    # group 0 to the left of its column, group 1 to the right
+    spines = {}
+    for index, (plate, group) in enumerate(zip(plates, pattern)):
+        column = index % columns
+        if group == 0:
+            x1 = first_row[column].x0 - M4_SPACE
+            spine_x = (x1 - SPINE, x1)
+            drawing.rect("met4", Box(spine_x[0], plate.y0, plate.x0, plate.y1))
+        else:
+            x0 = first_row[column].x1 + M4_SPACE
+            spine_x = (x0, x0 + SPINE)
+            drawing.rect("met4", Box(plate.x1, plate.y0, spine_x[1], plate.y1))
+        reach = spines.setdefault((group, spine_x), [plate.y0, plate.y1])
+        reach[0], reach[1] = min(reach[0], plate.y0), max(reach[1], plate.y1)
+
+    # spines and buses, t0 above the array and t1 below
+    for group in sorted(set(pattern)):
+        mine = [(x, reach) for (g, x), reach in spines.items() if g == group]
+        if group == 0:
+            bus = Box(min(x[0] for x, _ in mine), top + M4_SPACE,
+                      max(x[1] for x, _ in mine), top + M4_SPACE + BUS)
+        else:
+            bus = Box(min(x[0] for x, _ in mine), low - M4_SPACE - BUS,
+                      max(x[1] for x, _ in mine), low - M4_SPACE)
+        drawing.rect("met4", bus)
+        for x, reach in mine:
+            y0, y1 = (reach[0], bus.y1) if group == 0 else (bus.y0, reach[1])
+            drawing.rect("met4", Box(x[0], y0, x[1], y1))
+        drawing.label("met4", f"t{group}", bus.center)
+
+
+# hand value from the kit's model
+
+class ModelError(TechError):
+    pass
+
+
+# the area and perimeter terms of the kit's subcircuit, spaces removed
+FORMULA = {
+    "wc": "'w+m3_dw*1e6+tol_m3*1e6'",
+    "lc": "'l+m3_dw*1e6+tol_m3*1e6'",
+    "carea": "'camimc*(wc)*(lc)'",
+    "cperim": "'cpmimc*((wc)+(lc))*2'",
+}
+PARAMETERS = ("camimc", "cpmimc", "m3_dw", "tol_m3")
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
+_INCLUDE = re.compile(r'^\s*\.include\s+"([^"]+)"', re.IGNORECASE)
+_ASSIGN = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s;]+)")
+
+
+def spice_number(text):
+    match = _NUMBER.match(text.strip().lower())
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+
+
+def model_folder(pdk_root=None):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise ModelError("PDK_ROOT is not set, the kit's models cannot be read")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not (folder / "sky130.lib.spice").is_file():
+        raise ModelError(f"model library {folder / 'sky130.lib.spice'} not found")
+    return folder
+
+
+def _statements(text):
+    """SPICE statements with their + continuation lines joined, comments dropped."""
+    statements = []
+    for line in text.splitlines():
+        line = line.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and statements:
+            statements[-1] += " " + line.lstrip()[1:]
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def _corner_files(folder, corner):
+    """Every file that the library's section for the corner includes, nested includes too."""
+    library = folder / "sky130.lib.spice"
+    section = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl\s+{re.escape(corner)}\s*$",
+                        library.read_text(errors="replace"), re.MULTILINE | re.DOTALL)
+    if not section:
+        raise ModelError(f"{library} has no section for corner {corner!r}")
+    files, pending = [], [(library, line) for line in section.group(1).splitlines()]
+    seen = set()
+    while pending:
+        parent, line = pending.pop(0)
+        match = _INCLUDE.match(line)
+        if not match:
+            continue
+        path = Path(os.path.normpath(parent.parent / match.group(1)))
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise ModelError(f"{parent} includes {path}, which is missing")
+        seen.add(path)
+        files.append(path)
+        pending.extend((path, included) for included in path.read_text(errors="replace")
+                       .splitlines() if _INCLUDE.match(included))
+    return files
+
+
+def kit_parameters(corner="tt", pdk_root=None):
+    """camimc, cpmimc, m3_dw and tol_m3 from the corner's model files, in SI units, and the
+    kit's formula of the capacitor, which must be the one FORMULA expects."""
+    return dict(_read_parameters(corner, str(model_folder(pdk_root))))
+
+
+@lru_cache(maxsize=None)
+def _read_parameters(corner, folder):
+    files = _corner_files(Path(folder), corner)
+    found, formula = {}, None
+    for path in files:
+        inside = None
+        for statement in _statements(path.read_text(errors="replace")):
+            words = statement.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = words[1] if len(words) > 1 else ""
+                if inside == MODEL:
+                    formula = {}
+            elif keyword == ".ends":
+                inside = None
+            elif keyword == ".param":
+                for key, value in _ASSIGN.findall(statement[len(".param"):]):
+                    key = key.lower()
+                    if inside == MODEL and key in FORMULA:
+                        formula[key] = re.sub(r"\s+", "", value)
+                    elif inside is None and key in PARAMETERS:
+                        found.setdefault(key, []).append((spice_number(value), path))
+    if formula is None:
+        raise ModelError(f"no subcircuit {MODEL} in the models of corner {corner!r}")
+    for key, expected in FORMULA.items():
+        if formula.get(key) != expected:
+            raise ModelError(f"{MODEL}: {key} is {formula.get(key)!r}, expected {expected}")
+    values = {}
+    for key in PARAMETERS:
+        if key not in found:
+            raise ModelError(f"parameter {key} is not set in the models of corner {corner!r}")
+        numbers = {number for number, _ in found[key]}
+        if len(numbers) > 1:
+            raise ModelError(f"parameter {key} is set to different values: "
+                             f"{', '.join(f'{n:g} in {p}' for n, p in found[key])}")
+        values[key] = numbers.pop()
+    return tuple(values.items())
+
+
+def hand_capacitance(w, l, corner="tt", pdk_root=None):
+    """Capacitance in F of one w x l um unit by the kit's model: area and perimeter terms on
+    the drawn size corrected by m3_dw and tol_m3."""
+    kit = kit_parameters(corner, pdk_root)
+    wc = w + (kit["m3_dw"] + kit["tol_m3"]) * 1e6
+    lc = l + (kit["m3_dw"] + kit["tol_m3"]) * 1e6
+    return kit["camimc"] * wc * lc + kit["cpmimc"] * (wc + lc) * 2
