@@ -65,6 +65,8 @@ MIM_LIBRARY = [
     (MIM_UNIT_1PF, MIM_UNIT_1PF, 2, 2, 2),
     (MIM_SIZE_MIN, MIM_SIZE_MIN, 2, 2, 1),
     (4.0, 6.0, 3, 3, 2),
+    # one group in adjacent rows, their wide plates only 1.0 um apart
+    (8.0, 8.08, 3, 2, [0, 1, 0, 1, 1, 0]),
 ]
 
 

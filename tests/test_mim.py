@@ -9,7 +9,7 @@ import pytest
 
 from spotbiaslib.cells import MIM_LIBRARY, MIM_UNIT_1PF, primitives
 from spotbiaslib.primitives import ParameterError, mim_array
-from spotbiaslib.primitives.mim import (HAND_TOLERANCE, MODEL, ModelError, group_pattern,
+from spotbiaslib.primitives.mim import (HAND_TOLERANCE, MODEL, STUB, ModelError, group_pattern,
                                         hand_capacitance, kit_parameters, spice_number)
 from spotbiaslib.tech import layer_map
 from spotbiaslib.tech.rules import rule
@@ -34,13 +34,14 @@ def top_cell(folder, primitive):
     return gdstk.read_gds(str(folder / "gds" / f"{primitive.name}.gds")).top_level()[0]
 
 
-def test_library_holds_the_four_arrays(cells):
+def test_library_holds_the_five_arrays(cells):
     _, mims = cells
     assert [p.name for p in mims] == [
         "spot_mim_array_w22p195_l22p195_r1c1_g0",
         "spot_mim_array_w22p195_l22p195_r2c2_g0110",
         "spot_mim_array_w2p00_l2p00_r2c2_g0000",
-        "spot_mim_array_w4p00_l6p00_r3c3_g010101010"]
+        "spot_mim_array_w4p00_l6p00_r3c3_g010101010",
+        "spot_mim_array_w8p00_l8p08_r3c2_g010110"]
     assert len(MIM_LIBRARY) == len(mims)
 
 
@@ -111,6 +112,24 @@ def test_units_keep_the_full_capm_spacing(cells):
         if primitive.params["rows"] > 1:
             # rows are drawn at exactly capm.2a, so a cut in that spacing is a DRC fault
             assert closest == pytest.approx(rule("capm.2a"), abs=1e-6)
+
+
+def test_stubs_stay_narrower_than_a_wide_plate(cells):
+    # a stub 3 um or taller joins its plate's wide metal, and Magic's met4.5a then fails two
+    # stubs of one group in adjacent rows, as a random draw showed
+    folder, mims = cells
+    for primitive in mims:
+        top = top_cell(folder, primitive)
+        capms = shapes(top, "capm")
+        met4 = shapes(top, "met4")
+        plates = [box for box in met4 if any(capm[0][0] <= box[0][0] and box[1][0] <= capm[1][0]
+                                             and capm[0][1] <= box[0][1] and box[1][1] <= capm[1][1]
+                                             for capm in capms)]
+        stubs = [box for box in met4 if box not in plates
+                 and any(abs(box[1][0] - plate[0][0]) < 1e-6 or abs(box[0][0] - plate[1][0]) < 1e-6
+                         for plate in plates)]
+        assert len(stubs) == (len(plates) if len(plates) > 1 else 0)
+        assert all(y1 - y0 <= STUB + 1e-6 < 3.0 for (_, y0), (_, y1) in stubs)
 
 
 def test_bottom_plate_encloses_every_capm(cells):

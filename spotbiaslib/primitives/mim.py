@@ -8,13 +8,16 @@ from pathlib import Path
 from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
 from spotbiaslib.primitives.mos import size_tag
 from spotbiaslib.tech.layers import KIT, TechError
-from spotbiaslib.tech.rules import MIM_SIZE_MAX, MIM_SIZE_MIN, on_grid, rule, snap_up
+from spotbiaslib.tech.rules import MIM_SIZE_MAX, MIM_SIZE_MIN, on_grid, rule, snap, snap_up
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # met4 routing, in um
 SPINE = 0.50
 BUS = 1.00
+# Stubs stay below 3 um, so that they never count as part of a wide plate: Magic's met4.5a
+# then sees two stubs on one spine 0.4 um from the plates and too close to each other.
+STUB = 2.00
 M4_SPACE = rule("m4.5ab")
 # a top plate sits at least this far inside its capm
 PLATE_INSET = rule("capm.4") - rule("m4.3")
@@ -151,16 +154,18 @@ def _join_tops(drawing, plates, pattern, columns):
     spines = {}
     for index, (plate, group) in enumerate(zip(plates, pattern)):
         column = index % columns
+        middle, half = plate.center[1], min(STUB, plate.height) / 2
+        y0, y1 = snap(middle - half), snap(middle + half)
         if group == 0:
             x1 = first_row[column].x0 - M4_SPACE
             spine_x = (x1 - SPINE, x1)
-            drawing.rect("met4", Box(spine_x[0], plate.y0, plate.x0, plate.y1))
+            drawing.rect("met4", Box(spine_x[0], y0, plate.x0, y1))
         else:
             x0 = first_row[column].x1 + M4_SPACE
             spine_x = (x0, x0 + SPINE)
-            drawing.rect("met4", Box(plate.x1, plate.y0, spine_x[1], plate.y1))
-        reach = spines.setdefault((group, spine_x), [plate.y0, plate.y1])
-        reach[0], reach[1] = min(reach[0], plate.y0), max(reach[1], plate.y1)
+            drawing.rect("met4", Box(plate.x1, y0, spine_x[1], y1))
+        reach = spines.setdefault((group, spine_x), [y0, y1])
+        reach[0], reach[1] = min(reach[0], y0), max(reach[1], y1)
 
     # spines and buses, t0 above the array and t1 below
     for group in sorted(set(pattern)):
