@@ -8,7 +8,9 @@ Drawing
 
 Units stand in rows and columns, row by row from the bottom left, with w along x and l along y. Rows are placed exactly capm.2a (0.84 um) apart. Columns are placed further apart, because the met4 spines of the groups run between them (2.35 um with two groups, 1.45 um with one). The met3 sheet encloses every capm by capm.3 (0.14 um). The via3 field fills each capm at the smallest via3 pitch (0.2 um cuts, 0.2 um apart) and stays capm.4 (0.14 um) inside the capm edge. The met4 plate encloses the field by m4.3 (0.065 um). All spacings between met4 shapes are 0.4 um (m4.5ab), since the plates are wider than 3 um.
 
-The top plates are joined as two combs in met4. A unit of group 0 leaves its plate to the left on a stub as tall as the plate, to a 0.5 um spine that rises to the bus ``t0`` above the array. A unit of group 1 leaves to the right, to a spine that drops to the bus ``t1`` below it. Each channel between two columns therefore holds at most two spines, and no wire crosses another. One met4 layer cannot join a third group this way, so the generator stops at two. A single unit has no comb, and its port ``t0`` is labelled on its plate.
+The top plates are joined as two combs in met4. A unit of group 0 leaves its plate to the left on a stub, to a 0.5 um spine that rises to the bus ``t0`` above the array. A unit of group 1 leaves to the right, to a spine that drops to the bus ``t1`` below it. Each channel between two columns therefore holds at most two spines, and no wire crosses another. One met4 layer cannot join a third group this way, so the generator stops at two. A single unit has no comb, and its port ``t0`` is labelled on its plate.
+
+The stubs are at most 2 um tall, centred on the plate. A stub as tall as a plate wider than 3 um becomes part of that wide metal in Magic's full DRC. The spine 0.4 um beyond it then carries a piece of the halo of met4.5a above and below each stub, and two stubs of one group in adjacent rows put two such pieces closer than 0.4 um. Magic reports met4.5a there wherever the plates of the two rows are less than 1.2 um apart, while the KLayout deck passes. The random draw below found this on six arrays, and the cell ``spot_mim_array_w8p00_l8p08_r3c2_g010110`` keeps the case, with both groups in adjacent rows and plates 1.0 um apart. Drawn with full-height stubs, it fails met4.5a.
 
 Every number above is kept under its rule name in ``spotbiaslib.tech.rules``. They come from the kit's KLayout DRC deck (section CAPM, via3, met3 and met4) and from the Magic technology file for sky130A (section drc, MiM CAP).
 
@@ -88,7 +90,7 @@ LVS compares MIM sizes only as the area of the devices that it merges in paralle
 Cells
 -----
 
-``make`` builds four arrays, listed in ``signoff/primitives.toml``. All four pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` in the worktree, which also gave the areas and wiring below.
+``make`` builds five arrays, listed in ``signoff/primitives.toml``. All five pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` in the worktree, which also gave the areas and wiring below.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +107,7 @@ Cells
    * - spot_mim_array_w22p195_l22p195_r2c2_g0110
      - 2x2 of 22.195/22.195, checkerboard of two groups
      - 2305.9
-     - 235.8
+     - 234.3
    * - spot_mim_array_w2p00_l2p00_r2c2_g0000
      - 2x2 of 2/2, one group
      - 38.4
@@ -113,9 +115,13 @@ Cells
    * - spot_mim_array_w4p00_l6p00_r3c3_g010101010
      - 3x3 of 4/6, checkerboard of two groups
      - 396.8
-     - 48.3
+     - 48.2
+   * - spot_mim_array_w8p00_l8p08_r3c2_g010110
+     - 3x2 of 8/8.08, groups 0 1 / 0 1 / 1 0 from the bottom
+     - 562.3
+     - 60.9
 
-The 22.195 um square unit is the grid size nearest to 1.00 pF by the kit's model at tt (0.99987 pF, while the next grid steps give 0.99942 and 1.00031 pF). The pump's flying capacitors use it. The 2x2 array is a pump stage's C21/C22 pair of 2 pF each. The 2 um array covers the smallest unit and the one-group comb. The 3x3 array covers unequal w and l, an odd count and a group with more units than the other.
+The 22.195 um square unit is the grid size nearest to 1.00 pF by the kit's model at tt (0.99987 pF, while the next grid steps give 0.99942 and 1.00031 pF). The pump's flying capacitors use it. The 2x2 array is a pump stage's C21/C22 pair of 2 pF each. The 2 um array covers the smallest unit and the one-group comb. The 3x3 array covers unequal w and l, an odd count and a group with more units than the other. The 3x2 array covers a group list and the stubs of one group in adjacent rows.
 
 Characterisation
 ----------------
@@ -147,23 +153,42 @@ Two rows at tt hold the measurement within 10 % of the hand value, 0.8999 to 1.0
      - 0.99987
      - 4.4 %
    * - c_pair_t0, group t0 of the 2x2 pair
-     - 2.1036
-     - 2.1036
-     - 2.1036
+     - 2.1025
+     - 2.1025
+     - 2.1025
      - 1.99973
-     - 5.2 %
+     - 5.1 %
    * - c_pair_t1, group t1 of the 2x2 pair
-     - 2.1030
-     - 2.1030
-     - 2.1030
+     - 2.1020
+     - 2.1020
+     - 2.1020
      - 1.99973
-     - 5.2 %
+     - 5.1 %
 
-Note that signoff simulates with the kit's combined model set, in which the device has an area term only, on the drawn size plus 0.15 um (sw_cap_mim_ca and sw_cap_mim_dw). That model gives 998.60 fF for the 1 pF unit, 0.13 % below the hand value. The rest of c_unit is wiring from the extracted netlist: 42.1 fF from the met4 plate to the met3 sheet and 3.1 fF from the top plate to the substrate. The pair adds the comb over the met3 sheet and 10.4 fF between its two groups.
+Note that signoff simulates with the kit's combined model set, in which the device has an area term only, on the drawn size plus 0.15 um (sw_cap_mim_ca and sw_cap_mim_dw). That model gives 998.60 fF for the 1 pF unit, 0.13 % below the hand value. The rest of c_unit is wiring from the extracted netlist: 42.1 fF from the met4 plate to the met3 sheet and 3.1 fF from the top plate to the substrate. The pair adds the comb over the met3 sheet and 9.8 fF between its two groups.
 
-Under ``taskset -c 2``, ``signoff sim signoff/primitives.toml mim`` took 2.3 s at tt, 1.7 s at ss_cold and 1.8 s at ff_hot, extraction included.
+Under ``taskset -c 2``, ``signoff sim signoff/primitives.toml mim`` took 2.2 s at tt, 1.8 s at ss_cold and 1.5 s at ff_hot, extraction included.
 
 Planted fault
 -------------
 
 ``tests/faults/mim_spacing.patch`` draws the rows 0.10 um closer than capm.2a. Its ``[[fault]]`` entry builds the cells with ``make cells`` and expects drc to fail. In ``signoff run signoff/primitives.toml`` the KLayout deck reported capm.2a on ``spot_mim_array_w22p195_l22p195_r2c2_g0110``, so the fault is caught. ``tests/test_mim.py`` checks that every clean array keeps its units at least capm.2a apart, and that arrays of more than one row are drawn at exactly capm.2a. The columns are at least 1.45 um apart, so a smaller cut between columns would not reach capm.2a at all.
+
+Random draws
+------------
+
+``scripts/draw_mim.py`` draws arrays with a fixed seed (w and l on the grid from 2 to 30 um, 1 to 4 rows and columns, a number of groups or a random list) and writes a scratch configuration for ``signoff run --only drc,lvs,pex``. The draws are scores, not gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Draw
+     - Result
+   * - seed 20261223, 24 arrays
+     - 3 refused (group lists without a group 0). Before the stubs were shortened, 6 of the 21 others failed Magic's met4.5a, as described under Drawing. After it, all 21 pass drc, lvs and pex.
+   * - seed 7, 40 arrays
+     - 1 refused, 39 pass drc, lvs and pex (stubs shortened)
+
+Ten more arrays at the ends of the range also passed drc, lvs and pex once outside CI: 2 um units in 1x2 and 2x1 with two groups, 30 um units 2x2 with two groups and 1x1, 2 by 30 um and 30 by 2 um columns, a 3x3 of 3 um units in bands of groups, 3.005 by 2.995 um units, a single 2 um unit and the 3x2 cell above.
+
