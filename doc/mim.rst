@@ -10,9 +10,9 @@ Units stand in rows and columns, row by row from the bottom left, with w along x
 
 The top plates are joined as two combs in met4. A unit of group 0 leaves its plate to the left on a stub, to a 0.5 um spine that rises to the bus ``t0`` above the array. A unit of group 1 leaves to the right, to a spine that drops to the bus ``t1`` below it. Each channel between two columns therefore holds at most two spines, and no wire crosses another. One met4 layer cannot join a third group this way, so the generator stops at two. A single unit has no comb, and its port ``t0`` is labelled on its plate.
 
-The stubs are at most 2 um tall, centred on the plate. A stub as tall as a plate wider than 3 um becomes part of that wide metal in Magic's full DRC. The spine 0.4 um beyond it then carries a piece of the halo of met4.5a above and below each stub, and two stubs of one group in adjacent rows put two such pieces closer than 0.4 um. Magic reports met4.5a there wherever the plates of the two rows are less than 1.2 um apart, while the KLayout deck passes. The random draw below found this on six arrays, and the cell ``spot_mim_array_w8p00_l8p08_r3c2_g010110`` keeps the case, with both groups in adjacent rows and plates 1.0 um apart. Drawn with full-height stubs, it fails met4.5a.
+The stubs are at most 2 um tall, centred on the plate. A stub as tall as a plate wider than 3 um becomes part of that wide metal in Magic's full DRC. The spine 0.4 um beyond it then carries a piece of the halo of met4.5a above and below each stub, and two stubs of one group in adjacent rows put two such pieces closer than 0.4 um. By our reading of the rule this happens wherever the plates of the two rows are less than 1.2 um apart. It matched every failing and passing array we drew, and the KLayout deck passed them all. The random draw below found this on six arrays, and the cell ``spot_mim_array_w8p00_l8p08_r3c2_g010110`` keeps the case, with both groups in adjacent rows and plates 0.99 um apart. Drawn with full-height stubs, it fails met4.5a.
 
-Every number above is kept under its rule name in ``spotbiaslib.tech.rules``. They come from the kit's KLayout DRC deck (section CAPM, via3, met3 and met4) and from the Magic technology file for sky130A (section drc, MiM CAP).
+Every rule above is kept under its name in ``spotbiaslib.tech.rules``, and the widths of stubs, spines and buses are constants of the generator. The rules come from the kit's KLayout DRC deck (section CAPM, via3, met3 and met4) and from the Magic technology file for sky130A (section drc, MiM CAP).
 
 Parameters
 ----------
@@ -66,7 +66,7 @@ Refused parameters
    * - Parameter
      - Limit in the error
    * - w or l below 2.0 um
-     - the kit's smallest cap_mim_m3_1 (capm.1 is named, which alone allows 1.0 um of capm)
+     - the kit's smallest cap_mim_m3_1, with capm.1 (1.0 um) for reference
    * - w or l above 30.0 um
      - the kit's largest cap_mim_m3_1
    * - w or l off the 0.005 um grid, or not a number
@@ -188,7 +188,7 @@ Random draws
    * - seed 20261223, 24 arrays
      - 3 refused (group lists without a group 0). Before the stubs were shortened, 6 of the 21 others failed Magic's met4.5a, as described under Drawing. After it, all 21 pass drc, lvs and pex.
    * - seed 7, 40 arrays
-     - 1 refused, 39 pass drc, lvs and pex (stubs shortened)
+     - 1 refused (a group list without a group 0). The other 39 pass drc, lvs and pex, with the stubs shortened.
 
 Ten more arrays at the ends of the range also passed drc, lvs and pex once outside CI: 2 um units in 1x2 and 2x1 with two groups, 30 um units 2x2 with two groups and 1x1, 2 by 30 um and 30 by 2 um columns, a 3x3 of 3 um units in bands of groups, 3.005 by 2.995 um units, a single 2 um unit and the 3x2 cell above.
 
