@@ -9,9 +9,9 @@ writes build/draw_mim.toml for `signoff run build/draw_mim.toml --only drc,lvs,p
 import argparse
 import random
 
-from draws import write_config
+from draws import build_draws
 
-from spotbiaslib.primitives import ParameterError, mim_array
+from spotbiaslib.primitives import mim_array
 from spotbiaslib.tech.rules import MIM_SIZE_MAX, MIM_SIZE_MIN, snap
 
 
@@ -30,19 +30,7 @@ def main():
     parser.add_argument("--seed", type=int, default=20261223)
     parser.add_argument("--count", type=int, default=24)
     args = parser.parse_args()
-    names = []
-    for params in draw(args.seed, args.count):
-        try:
-            primitive = mim_array(**params)
-        except ParameterError as error:
-            print(f"refused  {params}: {error}")
-            continue
-        if primitive.name not in names:
-            primitive.write("build/draw_mim")
-            names.append(primitive.name)
-        print(f"built    {params}: {primitive.name}")
-    write_config("draw_mim", names)
-    print(f"{len(names)} cells built, {args.count - len(names)} refused or repeated")
+    build_draws("draw_mim", draw(args.seed, args.count), lambda params: mim_array(**params))
 
 
 if __name__ == "__main__":

@@ -10,10 +10,9 @@ Prints each draw and whether it was refused, with the reason.
 import argparse
 import random
 
-from draws import write_config
+from draws import build_draws
 
 from spotbiaslib.cells import generate
-from spotbiaslib.primitives import ParameterError
 from spotbiaslib.tech.rules import MOS_MODELS, snap
 
 
@@ -32,19 +31,7 @@ def main():
     parser.add_argument("--seed", type=int, default=20261223)
     parser.add_argument("--count", type=int, default=32)
     args = parser.parse_args()
-    names = []
-    for params in draw(args.seed, args.count):
-        try:
-            primitive = generate(*params)
-        except ParameterError as error:
-            print(f"refused  {params}: {error}")
-            continue
-        if primitive.name not in names:
-            primitive.write("build/draw_sizes")
-            names.append(primitive.name)
-        print(f"built    {params}: {primitive.name}")
-    write_config("draw_sizes", names)
-    print(f"{len(names)} cells built, {args.count - len(names)} refused or repeated")
+    build_draws("draw_sizes", draw(args.seed, args.count), lambda params: generate(*params))
 
 
 if __name__ == "__main__":

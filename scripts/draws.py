@@ -1,6 +1,8 @@
-"""Shared by the draw scripts: a scratch signoff configuration for drawn cells."""
+"""Shared by the draw scripts: the build of the drawn cells and their scratch signoff configuration."""
 
 from pathlib import Path
+
+from spotbiaslib.primitives import ParameterError
 
 CONFIG = """include = "signoff/primitives.limits.toml"
 name = "{name}"
@@ -25,3 +27,23 @@ def write_config(name, cells):
     path = Path("build") / f"{name}.toml"
     path.write_text(CONFIG.format(name=name, cells=", ".join(f'"{cell}"' for cell in cells)))
     return path
+
+
+def build_draws(name, draws, make):
+    """Build every drawn parameter set that make accepts into build/NAME, print each draw and
+    write build/NAME.toml. make refuses a set with a ParameterError."""
+    names, count = [], 0
+    for params in draws:
+        count += 1
+        try:
+            primitive = make(params)
+        except ParameterError as error:
+            print(f"refused  {params}: {error}")
+            continue
+        if primitive.name not in names:
+            primitive.write(f"build/{name}")
+            names.append(primitive.name)
+        print(f"built    {params}: {primitive.name}")
+    write_config(name, names)
+    print(f"{len(names)} cells built, {count - len(names)} refused or repeated")
+    return names

@@ -15,8 +15,8 @@ MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # met4 routing, in um
 SPINE = 0.50
 BUS = 1.00
-# Stubs stay below 3 um, so that they never count as part of a wide plate: Magic's met4.5a
-# then sees two stubs on one spine 0.4 um from the plates and too close to each other.
+# Stubs stay below 3 um so that Magic never counts them as part of a wide plate. A stub as
+# tall as the plate puts the met4.5a halos of two stubs on one spine closer than 0.4 um.
 STUB = 2.00
 M4_SPACE = rule("m4.5ab")
 # a top plate sits at least this far inside its capm
@@ -85,7 +85,7 @@ def cell_name(w, l, rows, columns, pattern):
 
 
 def column_gap(groups):
-    """Space between capm columns: capm.2a, or the met4 spines of both groups and their spaces."""
+    """Space between capm columns: capm.2a, or the met4 spines of the groups and their spaces."""
     spines = groups * SPINE + (groups + 1) * M4_SPACE + 2 * PLATE_INSET
     return snap_up(max(rule("capm.2a"), spines))
 
@@ -113,14 +113,12 @@ def mim_array(w=2.0, l=2.0, rows=1, columns=1, groups=1, name=None):
     # units
     gap_x = column_gap(count) if rows * columns > 1 else 0.0
     gap_y = rule("capm.2a")
-    capms, plates = [], []
+    plates = []
     for row in range(rows):
         for column in range(columns):
             x0 = column * (w + gap_x)
             y0 = row * (l + gap_y)
-            capm = Box(x0, y0, x0 + w, y0 + l)
-            capms.append(capm)
-            plates.append(draw_unit(drawing, capm))
+            plates.append(draw_unit(drawing, Box(x0, y0, x0 + w, y0 + l)))
 
     # bottom plate
     array = Box(0.0, 0.0, columns * w + (columns - 1) * gap_x, rows * l + (rows - 1) * gap_y)
