@@ -1,4 +1,4 @@
-"""Shared by the draw scripts: the build of the drawn cells and their scratch signoff configuration."""
+"""Shared by the draw scripts: building the drawn cells and their scratch signoff configuration."""
 
 from pathlib import Path
 
