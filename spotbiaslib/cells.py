@@ -3,8 +3,8 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import ParameterError, ccpair, mirror, nfet_iso, pfet_ring
-from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, snap
+from spotbiaslib.primitives import ParameterError, ccpair, mim_array, mirror, nfet_iso, pfet_ring
+from spotbiaslib.tech.rules import GRID, MIM_SIZE_MIN, MOS_MODELS, MOS_WMAX, snap
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
 
@@ -67,11 +67,26 @@ PAIRS = [dict(model=model, w=2.0, l=1.0, fingers=4, pattern=pattern)
 PAIRS += [dict(model="nfet_01v8_lvt", w=4.0, l=0.5, fingers=16, pattern="2d", dummies=2),
           dict(model="pfet_01v8_lvt", w=0.42, l=0.35, fingers=4, pattern="ABBA")]
 
+# MIM arrays: w, l, rows, columns, groups. A 22.195 um square unit is 1.00 pF at tt by the
+# kit's model, the size of the pump's flying capacitors.
+MIM_UNIT_1PF = 22.195
+MIM_LIBRARY = [
+    (MIM_UNIT_1PF, MIM_UNIT_1PF, 1, 1, 1),
+    (MIM_UNIT_1PF, MIM_UNIT_1PF, 2, 2, 2),
+    (MIM_SIZE_MIN, MIM_SIZE_MIN, 2, 2, 1),
+    (4.0, 6.0, 3, 3, 2),
+    # one group in adjacent rows, their wide plates only 1.0 um apart
+    (8.0, 8.08, 3, 2, [0, 1, 0, 1, 1, 0]),
+]
+
+
 def primitives():
     """Every cell that make builds, in the order of signoff/primitives.toml."""
     for params in LIBRARY + COVERAGE + WIDEST:
         yield generate(*params)
     yield from [mirror(**params) for params in MIRRORS] + [ccpair(**params) for params in PAIRS]
+    for w, l, rows, columns, groups in MIM_LIBRARY:
+        yield mim_array(w=w, l=l, rows=rows, columns=columns, groups=groups)
 
 
 def build(folder="build"):
