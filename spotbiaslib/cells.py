@@ -3,8 +3,8 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
-from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, snap
+from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring, xhpo_ladder
+from spotbiaslib.tech.rules import GRID, MOS_MODELS, MOS_WMAX, XHPO_LMIN, XHPO_WIDTHS, snap
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
 
@@ -57,10 +57,21 @@ WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
           ("pfet_01v8_lvt", widest("pfet_01v8_lvt", 10.0, 1), 10.0, 1)]
 
 
+# res_xhigh_po ladders: width, length, segments, taps
+LADDERS = [
+    (0.35, 87.4, 20, "all"),                  # about 10 MOhm, the POR divider
+    (0.35, XHPO_LMIN, 3, "all"),
+    (1.41, 5.0, 4, "all"),
+    (0.35, 20.0, 10, [3, 5, 8]),
+] + [(width, XHPO_LMIN, 2, "all") for width in XHPO_WIDTHS if width not in (0.35, 1.41)]
+
+
 def primitives():
     """Every cell that make builds, in the order of signoff/primitives.toml."""
     for params in LIBRARY + COVERAGE + WIDEST:
         yield generate(*params)
+    for width, length, segments, taps in LADDERS:
+        yield xhpo_ladder(width=width, length=length, segments=segments, taps=taps)
 
 
 def build(folder="build"):

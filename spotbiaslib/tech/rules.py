@@ -62,6 +62,14 @@ RULES = {
     # latch-up: reach from a tap contact's centre to any diffusion it guards
     "lu.2.1": 15.0,         # n-diff in deep n-well to p-tap
     "lu.3": 15.0,           # p-diff to n-tap
+    # precision poly resistor
+    "licon.1b": 0.19,       # resistor contact width
+    "licon.1c": 2.00,       # resistor contact length
+    "poly.9": 0.48,         # resistor poly to diffusion and tap
+    "urpm.1a": 1.27,        # urpm width
+    "urpm.2": 0.84,         # urpm spacing
+    "rpm.3": 0.20,          # urpm enclosure of the resistor and its heads
+    "rpm.5": 0.095,         # npc enclosure of the resistor and its heads
 }
 
 # models the MOS generators draw, with the kit's smallest channel
@@ -71,6 +79,12 @@ MOS_MODELS = {
     "pfet_01v8": {"type": "p", "lvt": False, "lmin": 0.15, "wmin": 0.42},
     "pfet_01v8_lvt": {"type": "p", "lvt": True, "lmin": 0.35, "wmin": 0.42},
 }
+
+# res_xhigh_po widths with a kit model, each inside one of Magic's extraction windows (+-0.01 um)
+XHPO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+# shortest res_xhigh_po: the kit's device generator in Magic starts at 0.50 um, and the body
+# between the contact heads (l - 0.16 um) must be 0.35 um long for Magic's uhrpoly width rule
+XHPO_LMIN = 0.51
 
 # largest channel the kit's model bins cover
 MOS_LMAX = 100.0
