@@ -59,7 +59,7 @@ WIDEST = [("nfet_01v8", widest("nfet_01v8", 8.0, 16), 8.0, 16),
 
 # res_xhigh_po ladders: width, length, segments, taps
 LADDERS = [
-    (0.35, 87.4, 20, "all"),                  # about 10 MOhm, the POR divider
+    (0.35, 67.82, 20, "all"),                 # about 10 MOhm, the POR divider
     (0.35, XHPO_LMIN, 3, "all"),
     (1.41, 5.0, 4, "all"),
     (0.35, 20.0, 10, [3, 5, 8]),

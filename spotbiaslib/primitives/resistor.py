@@ -27,13 +27,6 @@ HEAD_LI = snap(HEAD + rule("li.5"))               # li1 reaches 0.08 um into the
 SLOT_SPACE = 0.52
 SEGMENT_SPACE = rule("poly.2")
 
-# kit model files, under the kit's root
-MODEL_FOLDER = Path("libs.ref") / "sky130_fd_pr" / "spice"
-BASE_MODEL = "sky130_fd_pr__res_xhigh_po__base"
-# ngspice's default, since the kit's model leaves its own tnom commented out
-TNOM = 27.0
-# the process variation knob that the base model reads (the r+c corner files set it)
-VARIATION = "sky130_fd_pr__res_high_po__var_mult"
 # tolerance of our own comparison of the extracted ladder with the hand value
 HAND_TOLERANCE = 0.03
 
@@ -160,8 +153,8 @@ def _netlist(name, params, ports, nodes):
              f"segment{'s' if params.segments > 1 else ''}",
              f".subckt {name} {' '.join(ports)}"]
     for k in range(params.segments):
-        lines.append(f"X{k + 1} {nodes[k]} {nodes[k + 1]} sub {params.model} "
-                     f"w={params.width:g} l={params.length:g}")
+        # the width is in the model's name, and the kit's subcircuit takes l alone
+        lines.append(f"X{k + 1} {nodes[k]} {nodes[k + 1]} sub {params.model} l={params.length:g}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -206,23 +199,24 @@ def xhpo_ladder(width=0.35, length=10.0, segments=4, taps="all", name=None):
                       "segments": segments, "taps": joints})
 
 
-# hand value from the kit's model
+# hand value from the kit's models
 
 class _Expression:
-    """Arithmetic of a SPICE parameter expression, for the names and functions below only."""
+    """A SPICE parameter expression, evaluated for plain arithmetic and the functions below."""
 
-    FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "abs": abs, "min": min, "max": max,
-                 "pow": math.pow, "pwr": math.pow,
-                 # nominal value: the mean of the distribution
-                 "agauss": lambda mean, *rest: mean}
+    FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min,
+                 "max": max, "pow": math.pow, "pwr": math.pow,
+                 # nominal values: the mean of each distribution
+                 "agauss": lambda mean, *rest: mean, "gauss": lambda mean, *rest: mean}
     OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
                  ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,
                  ast.Pow: lambda a, b: a ** b}
 
     def __init__(self, text, where):
         self.where = where
+        self.text = text.replace("{", " ").replace("}", " ").strip()
         try:
-            self.tree = ast.parse(text.strip().replace("^", "**").lower(), mode="eval").body
+            self.tree = ast.parse(self.text.replace("^", "**").lower(), mode="eval").body
         except SyntaxError as error:
             raise TechError(f"{where}: expression {text!r} cannot be parsed") from error
 
@@ -244,14 +238,26 @@ class _Expression:
         raise TechError(f"{self.where}: {ast.unparse(node)!r} is not plain arithmetic")
 
 
-_ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
+_NAME_EQUALS = re.compile(r"\b([A-Za-z_]\w*)\s*=(?!=)")
+
+
+def _assignments(text, where):
+    """name = value pairs of a .param or instance line; a value runs up to the next name =."""
+    marks = list(_NAME_EQUALS.finditer(text))
+    pairs = {}
+    for mark, following in zip(marks, marks[1:] + [None]):
+        value = text[mark.end():following.start() if following else len(text)]
+        pairs[mark.group(1).lower()] = _Expression(value, f"{where} {mark.group(1)}")
+    return pairs
 
 
 def _statements(path):
-    """The file's lines with continuations joined and comments dropped."""
+    """The file's statements: comments dropped, continuation lines joined."""
+    if not path.is_file():
+        raise TechError(f"model file {path} not found")
     statements = []
     for line in path.read_text().splitlines():
-        text = line.strip()
+        text = re.split(r"[;$]", line, maxsplit=1)[0].strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
@@ -263,128 +269,140 @@ def _statements(path):
     return statements
 
 
-def _subcircuit(path, name):
-    if not path.is_file():
-        raise TechError(f"model file {path} not found")
-    body, inside = [], False
+def _global_params(path):
+    params = {}
     for statement in _statements(path):
-        words = statement.lower().split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return body
-        if inside:
-            body.append(statement)
-    raise TechError(f"{path}: no complete .subckt {name}")
+        if statement.lower().startswith(".param"):
+            params.update(_assignments(statement[len(".param"):], str(path)))
+    return params
 
 
 @dataclass
-class XhpoModel:
-    """Body and contact resistance of the kit's res_xhigh_po base model, with their tempcos."""
+class _Subcircuit:
+    name: str
+    ports: list
     params: dict
-    body_tc: tuple
-    contact_tc: tuple
+    body: list
     source: str
 
-    def evaluate(self, name, context):
-        """A parameter of the model, with w, l and the variation knob given in context."""
-        def lookup(key, seen=()):
-            if key in context:
-                return context[key]
-            if key in seen or key not in self.params:
-                raise TechError(f"{self.source}: parameter {key!r} is "
-                                f"{'circular' if key in seen else 'not defined'}")
-            return self.params[key].value(lambda inner: lookup(inner, seen + (key,)))
-        return lookup(name)
 
-    def segment(self, width, length, temperature=TNOM, variation=0.0):
-        """Resistance of one segment in ohm, at low bias (voltage coefficients left out)."""
-        context = {"w": float(width), "l": float(length), "mult": 1.0, "mc_mm_switch": 0.0,
-                   VARIATION: float(variation)}
-        step = temperature - TNOM
-        body = self.evaluate("rbody", context) * (1 + self.body_tc[0] * step
-                                                  + self.body_tc[1] * step ** 2)
-        contact = self.evaluate("rend", context) * (1 + self.contact_tc[0] * step
-                                                    + self.contact_tc[1] * step ** 2)
-        return body + contact
-
-
-def _tempco(statement, where):
-    values = []
-    for key in ("tc1", "tc2"):
-        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", statement)
-        if match is None:
-            values.append(0.0)
-            continue
-        try:
-            values.append(float(match.group(1)))
-        except ValueError as error:
-            raise TechError(f"{where}: {key} {match.group(1)!r} is not a number") from error
-    return tuple(values)
-
-
-def read_xhpo_model(path):
-    """Parse the base model: its .param block, and the body and contact resistors with tempcos."""
-    path = Path(path)
-    body = _subcircuit(path, BASE_MODEL)
-    params = {}
-    for statement in body:
-        text = statement
-        if text.lower().startswith(".subckt"):
-            continue
-        if text.lower().startswith(".param"):
-            text = text[len(".param"):]
-        elif not re.match(r"^[A-Za-z_]\w*\s*=", text):
-            continue
-        for name, value in _ASSIGNMENT.findall(text):
-            params[name.lower()] = _Expression(value.strip("{}"), f"{path} {name}")
-    resistors = {}
-    for statement in body:
+def _subcircuit(path, name):
+    """A subcircuit with its header defaults and .param assignments, and its other lines."""
+    found = None
+    for statement in _statements(path):
         words = statement.split()
-        if words and words[0].lower().startswith("r") and "=" not in words[0]:
-            resistors.setdefault(words[0].lower(), []).append(statement)
-    for name in ("rbody", "rend"):
-        if name not in params:
-            raise TechError(f"{path}: .param {name} not found")
-        if len(resistors.get(name, [])) != 1:
-            raise TechError(f"{path}: expected one resistor element {name}, "
-                            f"found {len(resistors.get(name, []))}")
-        expression = re.search(r"\br\s*=\s*\{\s*([a-z_]\w*)\s*\*", resistors[name][0].lower())
-        if expression is None or expression.group(1) != name:
-            raise TechError(f"{path}: resistor {name} is not {name} times its voltage terms")
-    if len(resistors) != 2:
-        raise TechError(f"{path}: expected resistors rbody and rend in series, found "
-                        f"{', '.join(sorted(resistors))}")
-    return XhpoModel(params, _tempco(resistors["rbody"][0], f"{path} rbody"),
-                     _tempco(resistors["rend"][0], f"{path} rend"), str(path))
+        lowered = [word.lower() for word in words]
+        if lowered[:2] == [".subckt", name]:
+            head = statement.split(None, 2)[2] if len(words) > 2 else ""
+            first = _NAME_EQUALS.search(head)
+            ports = (head[:first.start()] if first else head).split()
+            found = _Subcircuit(name, ports, _assignments(head[first.start():], f"{path} {name}")
+                                if first else {}, [], str(path))
+        elif found is not None and lowered[:1] == [".ends"]:
+            return found
+        elif found is not None and lowered[:1] == [".param"]:
+            found.params.update(_assignments(statement[len(".param"):], f"{path} {name}"))
+        elif found is not None:
+            found.body.append(statement)
+    raise TechError(f"{path}: no complete .subckt {name}")
 
 
-def kit_model_folder(pdk_root=None):
+def _scope(*layers):
+    """A lookup through parameter layers, innermost first. Each maps names to numbers or
+    expressions, and an expression sees its own layer and those outside it."""
+    def lookup(key, depth=0, seen=()):
+        for index in range(depth, len(layers)):
+            if key in layers[index]:
+                value = layers[index][key]
+                if not isinstance(value, _Expression):
+                    return value
+                if (index, key) in seen:
+                    raise TechError(f"{value.where}: parameter {key!r} is circular")
+                return value.value(lambda inner: lookup(inner, index, seen + ((index, key),)))
+        raise TechError(f"parameter {key!r} is not defined in the kit's model files")
+    return lambda key: lookup(key)
+
+
+def _series_resistors(subcircuit):
+    """The resistor elements of a subcircuit, which must run in one chain between its first two
+    ports; each with the parameter that sets its value (r = {NAME} or r = {NAME*(...)})."""
+    elements = []
+    for statement in subcircuit.body:
+        words = statement.split()
+        if not words[0].lower().startswith("r"):
+            continue
+        match = re.search(r"\br\s*=\s*\{\s*([A-Za-z_]\w*)\s*[*}]", statement)
+        if len(words) < 4 or match is None:
+            raise TechError(f"{subcircuit.source}: resistor {words[0]} in {subcircuit.name} "
+                            "is not r = {NAME} or r = {NAME*(...)}")
+        elements.append((words[1].lower(), words[2].lower(), match.group(1).lower()))
+    start, end = (port.lower() for port in subcircuit.ports[:2])
+    node, chain, left = start, [], list(elements)
+    while node != end:
+        step = [e for e in left if node in e[:2]]
+        if len(step) != 1:
+            raise TechError(f"{subcircuit.source}: the resistors of {subcircuit.name} do not run "
+                            f"in one chain from {start} to {end} (at node {node})")
+        left.remove(step[0])
+        chain.append(step[0][2])
+        node = step[0][1] if step[0][0] == node else step[0][0]
+    if left or not chain:
+        raise TechError(f"{subcircuit.source}: {subcircuit.name} has resistors off its chain")
+    return chain
+
+
+# the two model sets of the kit: what signoff simulates, and the older one under ngspice/
+MODEL_SETS = {
+    "combined": {"wrapper": "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice",
+                 "model": "libs.tech/combined/continuous/models_resistors.spice",
+                 "globals": ["libs.tech/combined/continuous/parameters_res_{corner}.spice",
+                             "libs.tech/combined/continuous/parameters_fet_tt.spice",
+                             "libs.tech/combined/continuous/models_global.spice"]},
+    "ngspice": {"wrapper": "libs.ref/sky130_fd_pr/spice/{device}.model.spice",
+                "model": "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice",
+                "globals": ["libs.tech/ngspice/r+c/res_{corner_long}__cap_{corner_long}__lin.spice"]},
+}
+# deck parameters that signoff sets, at nominal
+DECK_PARAMS = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0, "corner_factor": 1.0,
+               "process_mc_factor": 1.0, "mismatch_factor": 1.0}
+RESISTOR_CORNERS = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def segment_resistance(width, length, models="combined", corner="nom", pdk_root=None):
+    """DC resistance of one res_xhigh_po in ohm at zero bias and the model's own temperature."""
+    if not any(abs(width - w) < 1e-9 for w in XHPO_WIDTHS):
+        raise ParameterError(f"width = {width} um has no res_xhigh_po model in the kit")
+    if models not in MODEL_SETS or corner not in RESISTOR_CORNERS:
+        raise TechError(f"unknown model set {models!r} or resistor corner {corner!r}")
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
     if not root:
         raise TechError("PDK_ROOT is not set, the res_xhigh_po models cannot be read")
-    return Path(root) / KIT / MODEL_FOLDER
+    kit = Path(root) / KIT
+    files = MODEL_SETS[models]
+    device = f"sky130_fd_pr__res_xhigh_po_{size_tag(width)}"
+    names = {"device": device, "corner": corner, "corner_long": RESISTOR_CORNERS[corner]}
+    globals_ = {}
+    for path in files["globals"]:
+        globals_.update(_global_params(kit / path.format(**names)))
+
+    # the width's wrapper and the one model it instantiates
+    wrapper = _subcircuit(kit / files["wrapper"].format(**names), device)
+    calls = [s for s in wrapper.body if s.lower().startswith("x")]
+    if len(calls) != 1:
+        raise TechError(f"{wrapper.source}: {device} must instantiate one model, "
+                        f"it has {len(calls)} instances")
+    first = _NAME_EQUALS.search(calls[0])
+    words = (calls[0][:first.start()] if first else calls[0]).split()
+    model = _subcircuit(kit / files["model"], words[-1].lower())
+    passed = _assignments(calls[0][first.start():], wrapper.source) if first else {}
+
+    # instance values override a subcircuit's defaults and its own .param of the same name
+    outer = _scope({**wrapper.params, "l": float(length), "mult": 1.0}, globals_, DECK_PARAMS)
+    values = {key: expression.value(outer) for key, expression in passed.items()}
+    inner = _scope({**model.params, **values}, globals_, DECK_PARAMS)
+    return sum(inner(name) for name in _series_resistors(model))
 
 
-def check_width_model(folder, width):
-    """The kit's model of this width must hand w and l to the base model."""
-    name = f"sky130_fd_pr__res_xhigh_po_{size_tag(width)}"
-    body = _subcircuit(Path(folder) / f"{name}.model.spice", name)
-    calls = [s.lower().split() for s in body if s.lower().startswith("x")]
-    if len(calls) != 1 or BASE_MODEL not in calls[0]:
-        raise TechError(f"{name} does not instantiate {BASE_MODEL} once")
-    passed = dict(_ASSIGNMENT.findall(" ".join(calls[0][1:])))
-    if passed.get("w") != "{w}" or passed.get("l") != "{l}":
-        raise TechError(f"{name} does not pass w and l to {BASE_MODEL}")
-    return name
-
-
-def hand_resistance(width, length, segments, temperature=TNOM, variation=0.0, pdk_root=None,
-                    model_path=None):
+def hand_resistance(width, length, segments, models="combined", corner="nom", pdk_root=None):
     """Resistance of a ladder of equal segments in ohm, from the kit's model files."""
-    if not any(abs(width - w) < 1e-9 for w in XHPO_WIDTHS):
-        raise ParameterError(f"width = {width} um has no res_xhigh_po model in the kit")
-    folder = kit_model_folder(pdk_root)
-    check_width_model(folder, width)
-    model = read_xhpo_model(model_path or folder / f"{BASE_MODEL}.model.spice")
-    return segments * model.segment(width, length, temperature, variation)
+    return segments * segment_resistance(width, length, models, corner, pdk_root)
