@@ -7,10 +7,10 @@ import gdstk
 import pytest
 
 from spotbiaslib.checks.rings import check_record
-from spotbiaslib.primitives import nfet_iso, pfet_ring
+from spotbiaslib.primitives import nfet_iso, pfet_ring, xhpo_ladder
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "ring_mutants.toml").read_text())["case"]
-GENERATORS = {"nfet_iso": nfet_iso, "pfet_ring": pfet_ring}
+GENERATORS = {"nfet_iso": nfet_iso, "pfet_ring": pfet_ring, "xhpo_ladder": xhpo_ladder}
 
 
 def within(polygon, box):

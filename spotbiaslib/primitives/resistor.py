@@ -42,15 +42,13 @@ class LadderParams:
         for name, value in (("width", self.width), ("length", self.length)):
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise ParameterError(f"{name} must be a number in um, not {value!r}")
-        if not any(abs(self.width - width) < 1e-9 for width in XHPO_WIDTHS):
-            raise ParameterError(f"width = {self.width} um has no res_xhigh_po model in the kit "
-                                 f"(widths {', '.join(f'{w:g}' for w in XHPO_WIDTHS)} um)")
+        refuse_width(self.width)
         if not on_grid(self.length):
             raise ParameterError(f"length = {self.length} um is off the 0.005 um grid")
         if self.length < XHPO_LMIN - 1e-9:
-            raise ParameterError(f"length = {self.length} um is below {XHPO_LMIN} um (the body "
-                                 "between the heads must be 0.35 um long, Magic's uhrpoly width "
-                                 "rule)")
+            raise ParameterError(f"length = {self.length} um is below {XHPO_LMIN} um: the body "
+                                 "between the heads, l - 0.16 um, must be 0.35 um long (P+ "
+                                 "poly.1a, Magic's uhrpoly width)")
         if (not isinstance(self.segments, int) or isinstance(self.segments, bool)
                 or self.segments < 1):
             raise ParameterError(f"segments must be a whole number of at least 1, "
@@ -76,13 +74,23 @@ class LadderParams:
 
     @property
     def model(self):
-        return f"sky130_fd_pr__res_xhigh_po_{size_tag(self.width)}"
+        return xhpo_model(self.width)
+
+
+def refuse_width(width):
+    if not any(abs(width - kit) < 1e-9 for kit in XHPO_WIDTHS):
+        raise ParameterError(f"width = {width} um has no res_xhigh_po model in the kit "
+                             f"(widths {', '.join(f'{w:g}' for w in XHPO_WIDTHS)} um)")
+
+
+def xhpo_model(width):
+    return f"sky130_fd_pr__res_xhigh_po_{size_tag(width)}"
 
 
 def ladder_name(params):
     joints = params.tap_joints()
     name = f"spot_xhpo_ladder_w{size_tag(params.width)}_l{size_tag(params.length)}_s{params.segments}"
-    if params.taps == "all":
+    if joints == list(range(1, params.segments)):
         return name
     return name + ("_t" + "_".join(str(j) for j in joints) if joints else "_notaps")
 
@@ -187,8 +195,8 @@ def xhpo_ladder(width=0.35, length=10.0, segments=4, taps="all", name=None):
     device = f"{params.model} x{segments}"
     tap, metal, ring = drawing.contact_ring(inner, "psdm", "sub_tap", device, array,
                                             device_layer="poly")
-    # one psdm over the whole cell: the resistor needs it, and a separate patch would sit
-    # closer than psd.1 to the ring's own
+    # one psdm over the whole cell: the resistor needs it, and a patch of its own would sit
+    # closer to the ring's psdm than their 0.38 um spacing
     drawing.rect("psdm", tap.grow(rule("psd.5a")))
     _label_ring(drawing, "sub", metal)
 
@@ -300,6 +308,8 @@ def _subcircuit(path, name):
                                 if first else {}, [], str(path))
         elif found is not None and lowered[:1] == [".ends"]:
             return found
+        elif found is not None and lowered[:1] == [".subckt"]:
+            raise TechError(f"{path}: .subckt {name} has no .ends before the next .subckt")
         elif found is not None and lowered[:1] == [".param"]:
             found.params.update(_assignments(statement[len(".param"):], f"{path} {name}"))
         elif found is not None:
@@ -370,8 +380,7 @@ RESISTOR_CORNERS = {"nom": "typical", "high": "high", "low": "low"}
 
 def segment_resistance(width, length, models="combined", corner="nom", pdk_root=None):
     """DC resistance of one res_xhigh_po in ohm at zero bias and the model's own temperature."""
-    if not any(abs(width - w) < 1e-9 for w in XHPO_WIDTHS):
-        raise ParameterError(f"width = {width} um has no res_xhigh_po model in the kit")
+    refuse_width(width)
     if models not in MODEL_SETS or corner not in RESISTOR_CORNERS:
         raise TechError(f"unknown model set {models!r} or resistor corner {corner!r}")
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
@@ -379,7 +388,7 @@ def segment_resistance(width, length, models="combined", corner="nom", pdk_root=
         raise TechError("PDK_ROOT is not set, the res_xhigh_po models cannot be read")
     kit = Path(root) / KIT
     files = MODEL_SETS[models]
-    device = f"sky130_fd_pr__res_xhigh_po_{size_tag(width)}"
+    device = xhpo_model(width)
     names = {"device": device, "corner": corner, "corner_long": RESISTOR_CORNERS[corner]}
     globals_ = {}
     for path in files["globals"]:

@@ -107,3 +107,50 @@ cut = "notch"
 depth = 0.13
 length = 1.0
 expect = "fail"
+
+# the substrate ring of the 10 MOhm res_xhigh_po ladder, whose left and right sides are 74 um long
+
+[[case]]
+name = "ladder_left_two_licons"
+about = "ladder substrate ring, two adjacent licons gone from the middle of its left side"
+cell = { generator = "xhpo_ladder", width = 0.35, length = 67.82, segments = 20 }
+ring = "sub_tap"
+layer = "licon1"
+side = "left"
+cut = "contacts"
+remove = 2
+expect = "fail"
+
+[[case]]
+name = "ladder_right_one_mcon"
+about = "ladder substrate ring, one mcon gone from the middle of its right side"
+cell = { generator = "xhpo_ladder", width = 0.35, length = 67.82, segments = 20 }
+ring = "sub_tap"
+layer = "mcon"
+side = "right"
+cut = "contacts"
+remove = 1
+expect = "pass"
+
+[[case]]
+name = "ladder_top_without_mcons"
+about = "ladder substrate ring, its top side without mcons"
+cell = { generator = "xhpo_ladder", width = 0.35, length = 67.82, segments = 20 }
+ring = "sub_tap"
+layer = "mcon"
+side = "top"
+cut = "contacts"
+remove = "all"
+expect = "fail"
+
+[[case]]
+name = "ladder_met1_left_notch"
+about = "ladder substrate ring, a notch cut through the met1 of its left side"
+cell = { generator = "xhpo_ladder", width = 0.35, length = 67.82, segments = 20 }
+ring = "sub_tap"
+layer = "met1"
+side = "left"
+cut = "notch"
+depth = 0.29
+length = 0.3
+expect = "fail"
