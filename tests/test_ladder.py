@@ -117,6 +117,34 @@ def test_limits_themselves_build():
     xhpo_ladder(width=0.35, length=10.0, segments=4, taps=[1, 3])
 
 
+def boxes(cell, layer, purpose="drawing"):
+    number = layer_map()(layer, purpose)
+    return [tuple(round(v, 3) for corner in p.bounding_box() for v in corner)
+            for p in cell.polygons if (p.layer, p.datatype) == number]
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2]
+            and inner[3] <= outer[3])
+
+
+def test_every_head_has_its_contacts(ladders):
+    # Magic takes a head as a contact from urpm and poly alone, so a head without licon passes
+    # drc, lvs and the bench while the resistor is open; this test is what catches it
+    for primitive in ladders:
+        markers = boxes(primitive.cell, "poly", "res")
+        licons = boxes(primitive.cell, "licon1")
+        locals_ = boxes(primitive.cell, "li1")
+        bars = boxes(primitive.cell, "poly")
+        assert len(bars) == len(markers) == primitive.params["segments"]
+        for bar, marker in zip(sorted(bars), sorted(markers)):
+            for head in ((bar[0], bar[1], bar[2], marker[1]), (bar[0], marker[3], bar[2], bar[3])):
+                slots = [cut for cut in licons if inside(cut, head)
+                         and round(cut[2] - cut[0], 3) == 0.19 and round(cut[3] - cut[1], 3) == 2.0]
+                assert slots, f"{primitive.name}: no resistor contact in the head {head}"
+                assert all(any(inside(cut, local) for local in locals_) for cut in slots)
+
+
 def test_ring_record_passes_and_a_cut_fails(tmp_path):
     primitive = xhpo_ladder(width=0.35, length=5.0, segments=3)
     primitive.write(tmp_path)

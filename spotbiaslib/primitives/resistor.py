@@ -109,16 +109,15 @@ def urpm_layer(path):
     raise TechError(f"layer urpm is not in {path}")
 
 
-def _slots(drawing, head):
-    """Resistor contacts 0.19 um wide along the whole head, as many as fit across it."""
-    inner = head.width - 2 * rule("licon.8a")
+def _slots(drawing, x0, width, y0):
+    """Resistor contacts of 0.19 x 2.0 um from y0, as many as fit across the head."""
+    inner = width - 2 * rule("licon.8a")
     count = max(1, math.floor((inner + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE) + 1e-6))
     span = count * SLOT_WIDTH + (count - 1) * SLOT_SPACE
-    x = snap(head.x0 + (head.width - span) / 2)
-    y0, y1 = head.y0 + rule("licon.8a"), head.y1 - rule("licon.8a")
+    x = snap(x0 + (width - span) / 2)
     for i in range(count):
-        x0 = snap(x + i * (SLOT_WIDTH + SLOT_SPACE))
-        drawing.rect("licon1", Box(x0, y0, x0 + SLOT_WIDTH, y1))
+        left = snap(x + i * (SLOT_WIDTH + SLOT_SPACE))
+        drawing.rect("licon1", Box(left, y0, left + SLOT_WIDTH, y0 + SLOT_LENGTH))
 
 
 def _draw_segments(drawing, params):
@@ -131,11 +130,11 @@ def _draw_segments(drawing, params):
         x0 = snap(k * pitch)
         drawing.rect("poly", Box(x0, 0.0, x0 + w, total))
         drawing.rect("poly", Box(x0, HEAD, x0 + w, HEAD + l), purpose="res")
+        # each head's contacts run from 0.08 um inside the poly end up to the marker
         column = []
-        for y0, y1 in ((0.0, HEAD), (HEAD + l, total)):
-            _slots(drawing, Box(x0, y0, x0 + w, y1))
-            local = Box(x0, 0.0, x0 + w, HEAD_LI) if y0 == 0.0 else Box(x0, total - HEAD_LI,
-                                                                         x0 + w, total)
+        for slot_y0, local in ((rule("licon.8a"), Box(x0, 0.0, x0 + w, HEAD_LI)),
+                               (HEAD + l, Box(x0, total - HEAD_LI, x0 + w, total))):
+            _slots(drawing, x0, w, slot_y0)
             drawing.rect("li1", local)
             drawing.mcons(local, rule("m1.5"), rule("m1.5"))
             column.append(drawing.rect("met1", local))
