@@ -6,7 +6,7 @@ res_xhigh_po ladder
 Segment
 -------
 
-A segment is one poly bar of the kit width w. Its body is covered by the poly resistor marker (poly.res), and a contact head of 2.08 um of bare poly is left at each end. Magic recognises the body as uhrpoly (urpm, the marker, poly and npc) and the head as xpc, the resistor contact (urpm and poly outside the marker, plus 0.08 um into it). It extracts ``l`` as the body plus 0.16 um, which is exactly the length of the marker, so the marker length is the ``l`` of our SPICE. Each head carries the kit's resistor contacts, 0.19 um wide (licon.1b) and 2.0 um long (licon.1c) along the current, as many as fit across the width at Magic's 0.52 um spacing. li1 covers the head and reaches 0.08 um into the marker, and a column of mcons ties it to met1.
+A segment is one poly bar of the kit width w. Its body is covered by the poly resistor marker (poly.res), and a contact head of 2.08 um of bare poly is left at each end. Magic recognises the body as uhrpoly (urpm, the marker, poly and npc) and the head as xpc, the resistor contact (urpm and poly outside the marker, plus 0.08 um into it). It extracts ``l`` as the body plus 0.16 um, which is exactly the length of the marker, so the marker length is the ``l`` of our SPICE. Each head carries the kit's resistor contacts, 0.19 um wide (licon.1b) and 2.0 um long (licon.1c) along the current from 0.08 um inside the poly end up to the marker, as many as fit across the width at Magic's 0.52 um spacing. li1 covers the head and reaches 0.08 um into the marker, and a column of mcons ties it to met1.
 
 Over the array go one npc rectangle 0.095 um beyond the poly, one urpm rectangle 0.2 um beyond it and at least 1.27 um wide (urpm.1a), and one psdm rectangle over the whole cell, ring included. The psdm is drawn whole because a patch around the resistor would sit closer than the 0.38 um psdm spacing to the ring's own. The tap ring keeps 0.48 um from the poly (poly.9). Four ladder cases in ``tests/cases/ring_mutants.toml`` cut its ring: two adjacent licons gone from the left side, a met1 notch and a top side without mcons must fail the ring check, and one missing mcon must pass. All four hold. The kit's layer file names urpm without a purpose, so the generator reads its number (79/20) with a small reader of its own rather than through ``layer_map()``.
 
@@ -75,6 +75,11 @@ Refused parameters
      - the joints of the ladder
 
 Magic's own device generator for the kit starts at 0.50 um. A probe outside CI drew ladders of 0.35 and 5.73 um at l = 0.50, 0.505 and 0.51 um with the refusal taken out and ran ``signoff run --only drc,lvs``. Magic reported "uhrpoly resistor width < 0.35um (P+ poly.1a)" at 0.50 and 0.505 um and passed 0.51 um, so our minimum is 0.51 um.
+
+Head contacts
+~~~~~~~~~~~~~
+
+Sign-off does not see the head contacts. Magic takes a head as a resistor contact from urpm and poly outside the marker alone and writes its own cuts, and the kit's KLayout deck has no rule on the length of a resistor contact. A probe outside CI drew the 10 MOhm ladder with no licon in any head, an open resistor on silicon, and it passed drc, lvs and pex, and the bench read 9.9957 MOhm. The same blind spot hid a bug of the first draft, whose contacts were 1.92 um long instead of 2.0 um. ``tests/test_ladder.py`` therefore checks every head of every ladder cell for a licon of 0.19 x 2.0 um under li1. The planted fault ``tests/faults/ladder_head_contacts.patch`` leaves the contacts out, and its ``[[fault]]`` entry expects ``make test`` to fail that test.
 
 Cells
 -----
