@@ -77,7 +77,7 @@ Refused parameters
 Magic's own device generator for the kit starts at 0.50 um. A probe outside CI drew ladders of 0.35 and 5.73 um at l = 0.50, 0.505 and 0.51 um with the refusal taken out and ran ``signoff run --only drc,lvs``. Magic reported "uhrpoly resistor width < 0.35um (P+ poly.1a)" at 0.50 and 0.505 um and passed 0.51 um, so our minimum is 0.51 um.
 
 Head contacts
-~~~~~~~~~~~~~
+-------------
 
 Sign-off does not see the head contacts. Magic takes a head as a resistor contact from urpm and poly outside the marker alone and writes its own cuts, and the kit's KLayout deck has no rule on the length of a resistor contact. A probe outside CI drew the 10 MOhm ladder with no licon in any head, an open resistor on silicon, and it passed drc, lvs and pex, and the bench read 9.9957 MOhm. The same blind spot hid a bug of the first draft, whose contacts were 1.92 um long instead of 2.0 um. ``tests/test_ladder.py`` therefore checks every head of every ladder cell for a licon of 0.19 x 2.0 um under li1. The planted fault ``tests/faults/ladder_head_contacts.patch`` leaves the contacts out, and its ``[[fault]]`` entry expects ``make test`` to fail that test.
 

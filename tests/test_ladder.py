@@ -290,5 +290,7 @@ def test_layer_file_without_urpm_fails(tmp_path):
         urpm_layer(str(path))
     garbled = tmp_path / "garbled.lyp"
     garbled.write_text("<layer-properties><properties>")
-    with pytest.raises(TechError, match="cannot be parsed"):
+    with pytest.raises(TechError, match="cannot be read"):
         urpm_layer(str(garbled))
+    with pytest.raises(TechError, match="cannot be read"):
+        urpm_layer(str(tmp_path / "missing.lyp"))

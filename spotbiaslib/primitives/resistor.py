@@ -100,8 +100,8 @@ def urpm_layer(path):
     """urpm's number from the kit's layer file, which names it without a purpose."""
     try:
         root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise TechError(f"layer file {path} cannot be parsed: {error}") from error
+    except (OSError, ElementTree.ParseError) as error:
+        raise TechError(f"layer file {path} cannot be read: {error}") from error
     for props in root.iter("properties"):
         match = re.match(r"^\s*urpm\s*-\s*(\d+)/(\d+)\s*$", props.findtext("name") or "")
         if match:
