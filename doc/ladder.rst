@@ -10,7 +10,7 @@ A segment is one poly bar of the kit width w. Its body is covered by the poly re
 
 Over the array go one npc rectangle 0.095 um beyond the poly, one urpm rectangle 0.2 um beyond it and at least 1.27 um wide (urpm.1a), and one psdm rectangle over the whole cell, ring included. The psdm is drawn whole because a patch around the resistor would sit closer than the 0.38 um psdm spacing to the ring's own. The tap ring keeps 0.48 um from the poly (poly.9). Four ladder cases in ``tests/cases/ring_mutants.toml`` cut its ring: two adjacent licons gone from the left side, a met1 notch and a top side without mcons must fail the ring check, and one missing mcon must pass. All four hold. The kit's layer file names urpm without a purpose, so the generator reads its number (79/20) with a small reader of its own rather than through ``layer_map()``.
 
-The kit has a res_xhigh_po model for five widths only: 0.35, 0.69, 1.41, 2.85 and 5.73 um. Magic extracts each within 0.01 um of its width as ``sky130_fd_pr__res_xhigh_po_0p35`` and so on, and our SPICE uses the same names. The width is in the name, and both the kit's subcircuit of that name and Magic's extraction carry ``l`` alone, so our instances have ``l`` and no ``w``.
+The kit has a res_xhigh_po model for five widths only: 0.35, 0.69, 1.41, 2.85 and 5.73 um. Magic extracts each within 0.01 um of its width as ``sky130_fd_pr__res_xhigh_po_0p35`` and so on, and our SPICE uses the same names. The width is in the name, and both the kit's subcircuit of that name in the model set that signoff simulates and Magic's extraction carry ``l`` alone, so our instances have ``l`` and no ``w``.
 
 Parameters and ports
 --------------------
@@ -164,7 +164,7 @@ with rs = 2000 ohm per square. The first term is the body with its length and wi
      - 2.4987
      - 1.875 to 3.125, and 2.4251 to 2.5751 at tt
 
-Under ``taskset -c 4``, ``signoff sim signoff/primitives.toml ladder`` took 2.1 s at tt, 1.9 s at ss_cold and 1.4 s at ff_hot, extraction included.
+Under ``taskset -c 4``, ``signoff sim signoff/primitives.toml ladder`` took 2.1 s at tt, 1.9 s at ss_cold and 1.4 s at ff_hot on its first runs, and 1.1 s at each corner when repeated on the final cells.
 
 Temperature and corner spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
