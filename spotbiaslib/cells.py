@@ -3,8 +3,10 @@
 import itertools
 import sys
 
-from spotbiaslib.primitives import ParameterError, ccpair, mim_array, mirror, nfet_iso, pfet_ring
-from spotbiaslib.tech.rules import GRID, MIM_SIZE_MIN, MOS_MODELS, MOS_WMAX, snap
+from spotbiaslib.primitives import (ParameterError, ccpair, mim_array, mirror, nfet_iso, pfet_ring,
+                                    xhpo_ladder)
+from spotbiaslib.tech.rules import (GRID, MIM_SIZE_MIN, MOS_MODELS, MOS_WMAX, XHPO_LMIN, XHPO_WIDTHS,
+                                    snap)
 
 GENERATORS = {"n": nfet_iso, "p": pfet_ring}
 
@@ -79,6 +81,14 @@ MIM_LIBRARY = [
     (8.0, 8.08, 3, 2, [0, 1, 0, 1, 1, 0]),
 ]
 
+# res_xhigh_po ladders: width, length, segments, taps
+LADDERS = [
+    (0.35, 67.82, 20, "all"),                 # about 10 MOhm, the POR divider
+    (0.35, XHPO_LMIN, 3, "all"),
+    (1.41, 5.0, 4, "all"),
+    (0.35, 20.0, 10, [3, 5, 8]),
+] + [(width, XHPO_LMIN, 2, "all") for width in XHPO_WIDTHS if width not in (0.35, 1.41)]
+
 
 def primitives():
     """Every cell that make builds, in the order of signoff/primitives.toml."""
@@ -87,6 +97,8 @@ def primitives():
     yield from [mirror(**params) for params in MIRRORS] + [ccpair(**params) for params in PAIRS]
     for w, l, rows, columns, groups in MIM_LIBRARY:
         yield mim_array(w=w, l=l, rows=rows, columns=columns, groups=groups)
+    for width, length, segments, taps in LADDERS:
+        yield xhpo_ladder(width=width, length=length, segments=segments, taps=taps)
 
 
 def build(folder="build"):
