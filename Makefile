@@ -17,7 +17,9 @@ $(VENV)/done: pyproject.toml
 
 cells: $(BUILD)/cells.done
 
+# built views are cleared first, so that a renamed cell leaves no stale record behind
 $(BUILD)/cells.done: $(VENV)/done $(SOURCES)
+	rm -rf $(BUILD)/gds $(BUILD)/spice $(BUILD)/rings
 	$(PYTHON) -m spotbiaslib.cells $(BUILD)
 	touch $@
 
