@@ -44,6 +44,8 @@ Rings
 * the n-well ring, whose hole is the isolated p-well. The hole starts 0.13 um (difftap.11) outside the p+ ring, and the ring is 1.43 um wide, so that it overlaps the deep n-well edge by 1.03 um inside (nwell.6) and 0.40 um outside (nwell.5);
 * an n+ tap ring with nsdm inside the n-well ring, 0.18 um from the hole (difftap.10), which ties the n-well and the deep n-well to w.
 
+The rings are drawn by two shared functions of ``spotbiaslib/primitives/mos.py``, ``isolated_rings`` for the nfet and ``guard_ring`` for the pfet, and the matched groups (see the design notes of the matched MOS groups) use the same two, as they use the device core's drawing pieces. The planted guard ring fault cuts ``pfet_ring`` after ``guard_ring`` has drawn its ring.
+
 Every ring is drawn as four overlapping sides, so its corners cannot open. Each generator records, for every ring, the device it encloses, the outer box and width of each layer band (tap, implant, li1, met1, and the n-well band of the isolated cell), and the box of each contact row: the licon row in the tap and the mcon row in the metal, on each of the four sides. ``make`` writes these records to ``build/rings/CELL.json``.
 
 Two wells are recorded as bands from their edge in to the diffusion: the deep n-well of the isolated cell, in its n+ ring, and the n-well of ``pfet_ring``, in its guard ring. We added the first after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``). The pfet's n-well band came with the contact rows (below), so that a notch in it fails the ring check as well as DRC.
@@ -117,7 +119,7 @@ Refused parameters
 Cells
 -----
 
-``make`` builds the eight library cells below and 36 range cells. 32 of those put each model at the corners of w (its minimum and 7 um), l (its minimum and 4 um) and fingers (1 and 8), and four are the widest cells of the latch-up section above. All 44 are listed in ``signoff/primitives.toml`` and pass drc, lvs and pex there. The range cells hold the generators to the kit's rules at the corners of their parameter space. They did not reach the latch-up limit until the widest cells were added. A sweep of 40 random sizes (seed 7) through drc and lvs, run once outside CI while the generators were written, found the li.5 corner fault of the ring contacts that is now fixed.
+``make`` builds the eight library MOS cells below and 36 MOS range cells. 32 of those put each model at the corners of w (its minimum and 7 um), l (its minimum and 4 um) and fingers (1 and 8), and four are the widest cells of the latch-up section above. All 44 are listed in ``signoff/primitives.toml`` and pass drc, lvs and pex there, together with the 24 cells of the other four generators (68 in all). The range cells hold the generators to the kit's rules at the corners of their parameter space. They did not reach the latch-up limit until the widest cells were added. A sweep of 40 random sizes (seed 7) through drc and lvs, run once outside CI while the generators were written, found the li.5 corner fault of the ring contacts that is now fixed.
 
 .. list-table:: Library cells, from ``signoff run signoff/primitives.toml`` of delivery step 1
    :header-rows: 1

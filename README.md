@@ -2,14 +2,18 @@
 
 spotbiaslib is a Python library of gdstk layout generators for 1.8 V analog primitives on sky130A. Every cell is drawn from the kit's layer map and design rules, and each generator writes the GDS, its own SPICE subcircuit of the kit's `sky130_fd_pr` devices and its port list from one set of parameters. The library is proved on the block it ships, a four-stage switched-polarity charge pump with its start-up cell, current-starved ring oscillator, inverter driver and power-on reset (see `doc/chargepump.rst`).
 
-Built so far are the two MOS primitives:
+The six primitive generators are built:
 
-| Generator | Cell | Models | Parameters |
-|---|---|---|---|
-| `nfet_iso` | `spot_nfet_iso_*` | nfet_01v8, nfet_01v8_lvt | w, l, fingers; ports d, g, s, b (p-well), w (deep n-well) |
-| `pfet_ring` | `spot_pfet_ring_*` | pfet_01v8, pfet_01v8_lvt | w, l, fingers; ports d, g, s, b (n-well) |
+| Generator | Cell | Devices | Parameters | Ports |
+|---|---|---|---|---|
+| `nfet_iso` | `spot_nfet_iso_*` | nfet_01v8, nfet_01v8_lvt | w, l, fingers | d, g, s, b (p-well), w (deep n-well) |
+| `pfet_ring` | `spot_pfet_ring_*` | pfet_01v8, pfet_01v8_lvt | w, l, fingers | d, g, s, b (n-well) |
+| `mirror` | `spot_mirror_*` | the four MOS models | w, l, ratio, dummies | in, out, s, b, w (nfet) |
+| `ccpair` | `spot_ccpair_*` | the four MOS models | w, l, fingers, pattern (ABBA or 2d), dummies | ga, gb, da, db, s, b, w (nfet) |
+| `mim_array` | `spot_mim_array_*` | cap_mim_m3_1 | w, l, rows, columns, groups | t0, t1, b |
+| `xhpo_ladder` | `spot_xhpo_ladder_*` | res_xhigh_po, five widths | width, length, segments, taps | a, b, t1 ..., sub |
 
-Their design, cells and characterisation are in `doc/primitives.rst`.
+Their design, cells and characterisation are in `doc/primitives.rst` (MOS), `doc/matched.rst` (mirror and pair), `doc/mim.rst` and `doc/ladder.rst`.
 
 ## Use
 
@@ -44,8 +48,8 @@ The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all 
 |---|---|
 | spotbiaslib/tech | layer map reader and design rules |
 | spotbiaslib/primitives | generators |
-| spotbiaslib/checks | ring continuity check |
-| scripts | random draws of sizes and ring mutants (scores, not gates) |
+| spotbiaslib/checks | ring continuity check, Pelgrom hand value |
+| scripts | random draws of sizes, ring mutants, matched groups and MIM arrays (scores, not gates) |
 | spotbiaslib/cells.py | the cells that `make` builds |
 | benches | ngspice decks |
 | signoff | configuration, copies of the locked specification, open list |
