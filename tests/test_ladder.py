@@ -1,7 +1,5 @@
 """res_xhigh_po ladder: ports, devices, taps, refusals, ring record and the hand value."""
 
-import os
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -11,9 +9,9 @@ import pytest
 from spotbiaslib.cells import LADDERS
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, hand_resistance, xhpo_ladder
-from spotbiaslib.primitives.resistor import (HAND_TOLERANCE, MODEL_SETS, segment_resistance,
-                                             urpm_layer)
-from spotbiaslib.tech import TechError, layer_map
+from spotbiaslib.primitives.resistor import HAND_TOLERANCE, MODEL_FILES, segment_resistance
+from spotbiaslib.tech import layer_map
+from spotbiaslib.tech.models import ModelError
 from spotbiaslib.tech.rules import XHPO_LMIN, XHPO_WIDTHS
 
 POR_LADDER = "spot_xhpo_ladder_w0p35_l67p82_s20"
@@ -225,72 +223,20 @@ def test_tap_row_tells_the_ends_apart():
     assert hand_resistance(0.35, 67.82, 15) > tap * (1 + HAND_TOLERANCE)
 
 
-# missing or garbled model files
+# model files the chain cannot be read from
 
-@pytest.fixture
-def kit_copy(tmp_path):
-    """The files of the simulated model set for 0.35 um, copied under a kit root of their own."""
-    root = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    names = {"device": "sky130_fd_pr__res_xhigh_po_0p35", "corner": "nom",
-             "corner_long": "typical"}
-    files = MODEL_SETS["combined"]
-    for path in [files["wrapper"], files["model"]] + files["globals"]:
-        target = tmp_path / "sky130A" / path.format(**names)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(root / path.format(**names), target)
-    assert segment_resistance(0.35, 67.82, pdk_root=str(tmp_path)) == segment_resistance(0.35, 67.82)
-    return tmp_path
-
-
-def edit(root, path, old, new):
-    target = root / "sky130A" / path
-    text = target.read_text()
-    assert old in text
-    target.write_text(text.replace(old, new, 1))
-
-
-def test_missing_model_file_fails(kit_copy):
-    (kit_copy / "sky130A" / MODEL_SETS["combined"]["model"]).unlink()
-    with pytest.raises(TechError, match="not found"):
-        segment_resistance(0.35, 10.0, pdk_root=str(kit_copy))
-
-
-def test_empty_pdk_root_fails(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "")
-    with pytest.raises(TechError, match="PDK_ROOT is not set"):
-        segment_resistance(0.35, 10.0)
+RESISTOR = MODEL_FILES["combined"]["model"]
 
 
 @pytest.mark.parametrize("path, old, new, message", [
-    (MODEL_SETS["combined"]["model"], "rbody t1 t2 resbody", "rbodx t1 t3 resbody",
-     r"do not run in one chain"),
-    (MODEL_SETS["combined"]["model"], "rend2 t2 r1 reshead r = {rhead}",
-     "rend2 t2 r1 reshead r = 1k", r"is not r = \{NAME\}"),
-    (MODEL_SETS["combined"]["model"], "+ rhead0 = {188.2/(weff", "+ rhead0 = {188.2/*(weff",
-     r"cannot be parsed"),
-    (MODEL_SETS["combined"]["model"], ".ends sky130_fd_pr__res_xhigh_po\n", "\n",
-     r"sky130_fd_pr__res_xhigh_po has no .ends"),
-    (MODEL_SETS["combined"]["globals"][0].format(corner="nom"),
-     ".param sw_sky130_fd_pr__res_xhigh_po_rs", ".param sw_sky130_fd_pr__res_xhigh_po_rsx",
-     r"'sw_sky130_fd_pr__res_xhigh_po_rs' is not defined"),
-    (MODEL_SETS["combined"]["wrapper"], "x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=0.35",
+    (RESISTOR, "rbody t1 t2 resbody", "rbodx t1 t3 resbody", r"do not run in one chain"),
+    (RESISTOR, "rend2 t2 r1 reshead r = {rhead}", "rend2 t2 r1 reshead r = 1k",
+     r"is not r = \{NAME\}"),
+    (RESISTOR, "rend2 t2 r1 reshead r = {rhead}",
+     "rend2 t2 r1 reshead r = {rhead}\nrx t2 r1 r = {rhead}", r"do not run in one chain"),
+    (MODEL_FILES["combined"]["wrapper"], "x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=0.35",
      "x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=0.35\nx1 r0 r1 sub short", r"2 instances"),
 ])
-def test_garbled_model_file_fails(kit_copy, path, old, new, message):
-    edit(kit_copy, path, old, new)
-    with pytest.raises(TechError, match=message):
-        segment_resistance(0.35, 67.82, pdk_root=str(kit_copy))
-
-
-def test_layer_file_without_urpm_fails(tmp_path):
-    path = tmp_path / "sky130A.lyp"
-    path.write_text("<layer-properties><properties><name>poly.drawing - 66/20</name>"
-                    "<source>66/20@1</source></properties></layer-properties>")
-    with pytest.raises(TechError, match="urpm is not in"):
-        urpm_layer(str(path))
-    garbled = tmp_path / "garbled.lyp"
-    garbled.write_text("<layer-properties><properties>")
-    with pytest.raises(TechError, match="cannot be read"):
-        urpm_layer(str(garbled))
-    with pytest.raises(TechError, match="cannot be read"):
-        urpm_layer(str(tmp_path / "missing.lyp"))
+def test_unusable_chain_fails(xhpo_models, path, old, new, message):
+    with pytest.raises(ModelError, match=message):
+        segment_resistance(0.35, 67.82, pdk_root=xhpo_models((path, old, new)))

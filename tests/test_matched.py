@@ -8,11 +8,12 @@ import gdstk
 import pytest
 
 from spotbiaslib.cells import MIRRORS, PAIRS
-from spotbiaslib.checks.pelgrom import MismatchError, pair_offset_sigma, vth_sigma
+from spotbiaslib.checks.pelgrom import pair_offset_sigma, vth_sigma
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, ccpair, mirror
 from spotbiaslib.primitives.matched import DUMMY, _column_nets, centroid_row, mirror_fingers
 from spotbiaslib.tech import layer_map
+from spotbiaslib.tech.models import ModelError
 
 
 @pytest.fixture(scope="module")
@@ -227,67 +228,33 @@ def test_pelgrom_row_band_is_the_hand_value_over_and_times_one_and_a_half():
     assert hand / 2 < row["min"] and 2 * hand > row["max"]
 
 
-FET = """* test models
-.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
-.param  l = 1 w = 1 nrd = {0.14/w}
-+ swx_vth = {SWX}
-Mx d g s b nshort l = {l} w = {w}
-+ delvto = {DELVTO}
-.model nshort nmos
-+ toxe = {TOXE}
-.ends
-"""
-GLOBAL = """.param
-+ sw_mm_vth0_n = 4.0e-03 ;  Nmos VT
-"""
+# the draws of delvto, checked on model files made here
 
-
-SWX = "sw_vth0_n+sw_mm_vth0_n*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
-
-
-def fake_kit(tmp_path, delvto="swx_vth*(0.5*2/l+0.5)", toxe="4e-9", shared=GLOBAL, fet=True,
-             swx=SWX):
-    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
-    folder.mkdir(parents=True)
-    if fet:
-        (folder / "models_fet.spice").write_text(FET.replace("DELVTO", delvto)
-                                                 .replace("TOXE", toxe).replace("SWX", swx))
-    (folder / "models_global.spice").write_text(shared)
-    return tmp_path
-
-
-def test_fake_kit_gives_its_own_hand_value(tmp_path):
-    root = fake_kit(tmp_path)
-    assert vth_sigma("nfet_01v8", 1.0, 4.0, root) == pytest.approx(4e-3 / 2 * 0.75, rel=1e-9)
-
-
-def test_two_draws_add_in_quadrature(tmp_path):
-    root = fake_kit(tmp_path, delvto="swx_vth+3e-3*AGAUSS(0,1.0,1)")
+def test_two_draws_add_in_quadrature(fet_models):
+    root = fet_models(delvto="swx_vth+3e-3*AGAUSS(0,1.0,1)")
     assert vth_sigma("nfet_01v8", 1.0, 1.0, root) == pytest.approx(5e-3, rel=1e-9)
 
 
+def test_a_parameter_read_twice_draws_once(fet_models):
+    root = fet_models(delvto="(swx_vth+swx_vth)/2")
+    assert vth_sigma("nfet_01v8", 1.0, 1.0, root) == pytest.approx(4e-3, rel=1e-9)
+
+
 @pytest.mark.parametrize("kwargs, message", [
-    (dict(fet=False), r"models_fet.spice not found"),
-    (dict(shared="* nothing\n"), r"names sw_mm_vth0_n, which is not defined"),
-    (dict(delvto="swx_vth*(0.5*2/l+"), r"cannot be parsed"),
-    (dict(delvto="swx_vth*2u"), r"cannot be parsed"),
-    (dict(delvto="swx_vth*max(l,w)"), r"does not evaluate"),
     (dict(delvto="0.01*sw_vth0_n"), r"swx_vth carries a mismatch draw outside delvto"),
     (dict(swx="sw_vth0_n"), r"delvto carries no mismatch draw"),
     (dict(delvto="swx_vth*(1+sw_vth0_n)"), r"depends on a corner shift"),
     (dict(toxe="4e-9*(1+0.003*AGAUSS(0,1.0,1))"), r"toxe carries a mismatch draw outside delvto"),
-    (dict(toxe="4e-9} vth0 = '0.5+0.003*AGAUSS(0,1.0,1)' x = {1"), r"unreadable mismatch line"),
+    (dict(toxe="4e-9} vth0 = '0.5+0.003*AGAUSS(0,1.0,1)' x = {1"),
+     r"vth0 carries a mismatch draw outside delvto"),
+    (dict(toxe="4e-9}\nrx d s 'AGAUSS(0,1.0,1)' x = {1"), r"unreadable mismatch statement"),
+    (dict(delvto="swx_vth+GAUSS(0,0.01,1)"), r"gauss\(\) is a process draw"),
 ])
-def test_unusable_model_fails(tmp_path, kwargs, message):
-    root = fake_kit(tmp_path, **kwargs)
-    with pytest.raises(MismatchError, match=message):
-        vth_sigma("nfet_01v8", 1.0, 1.0, root)
+def test_unusable_draw_fails(fet_models, kwargs, message):
+    with pytest.raises(ModelError, match=message):
+        vth_sigma("nfet_01v8", 1.0, 1.0, fet_models(**kwargs))
 
 
-def test_missing_subckt_and_root_fail(tmp_path):
-    with pytest.raises(MismatchError, match=r"no .subckt sky130_fd_pr__pfet_01v8"):
-        vth_sigma("pfet_01v8", 1.0, 1.0, fake_kit(tmp_path))
-    with pytest.raises(MismatchError, match=r"not found"):
-        vth_sigma("nfet_01v8", 1.0, 1.0, tmp_path / "nothere")
-    with pytest.raises(MismatchError, match=r"fingers must be a whole number"):
+def test_pair_needs_whole_fingers():
+    with pytest.raises(ModelError, match=r"fingers must be a whole number"):
         pair_offset_sigma("nfet_01v8", 1.0, 1.0, 0)

@@ -9,9 +9,11 @@ import pytest
 
 from spotbiaslib.cells import MIM_LIBRARY, MIM_UNIT_1PF, primitives
 from spotbiaslib.primitives import ParameterError, mim_array
-from spotbiaslib.primitives.mim import (HAND_TOLERANCE, MODEL, STUB, ModelError, group_pattern,
-                                        hand_capacitance, kit_parameters, spice_number)
+from conftest import MIM_MODEL, MIM_RC
+from spotbiaslib.primitives.mim import (HAND_TOLERANCE, MODEL, STUB, group_pattern,
+                                        hand_capacitance, kit_parameters)
 from spotbiaslib.tech import layer_map
+from spotbiaslib.tech.models import ModelError
 from spotbiaslib.tech.rules import rule
 
 
@@ -236,84 +238,20 @@ def test_toml_rows_hold_the_hand_value(row, units):
     assert spec["max"] < 2 * spec["min"] and spec["min"] > hand / 2
 
 
-@pytest.mark.parametrize("text, value", [("2.00e-15", 2e-15), ("0.19e-15", 0.19e-15),
-                                         ("-0.025u", -0.025e-6), ("0.0", 0.0), ("1meg", 1e6)])
-def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["abc", "'2e-15*mim'", "2e-15x", ""])
-def test_garbled_spice_number_fails(text):
-    with pytest.raises(ModelError, match="not a number"):
-        spice_number(text)
-
-
-# model files made here, each garbled in one way
-
-LIBRARY = """* library
-.lib tt
-.include "r+c/typical.spice"
-.endl tt
-"""
-TYPICAL = """* typical
-.param
-+ camimc=  2.00e-15  ; Units: farad/micrometer^2
-+ cpmimc = 0.19e-15 ; Units: farad/micrometer
-+ tol_m3 = 0.0
-.include "../rc.model.spice"
-.include "../mim.model.spice"
-"""
-RC = """.param
-+ m3_dw = -0.025u
-"""
-MIM = """.subckt  sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
-.param wc = 'w+m3_dw*1e6+tol_m3*1e6'
-.param lc = 'l+m3_dw*1e6+tol_m3*1e6'
-.param carea = 'camimc*(wc)*(lc)'
-.param cperim = 'cpmimc*((wc)+(lc))*2'
-c1 c0 c1 'carea + cperim'
-.ends sky130_fd_pr__cap_mim_m3_1
-"""
-
-
-def model_tree(root, **replace):
-    files = {"sky130.lib.spice": LIBRARY, "r+c/typical.spice": TYPICAL, "rc.model.spice": RC,
-             "mim.model.spice": MIM}
-    folder = root / "sky130A" / "libs.tech" / "ngspice"
-    for name, text in files.items():
-        key = name.split(".")[0].replace("r+c/", "")
-        text = replace.get(key, text)
-        if text is None:
-            continue
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_text(text)
-    return str(root)
-
-
-def test_model_tree_made_here_reads_like_the_kit(tmp_path):
-    assert hand_capacitance(22.195, 22.195, pdk_root=model_tree(tmp_path)) == \
-        pytest.approx(hand_capacitance(22.195, 22.195))
-
+# the kit's formula and parameters, checked on model files made here
 
 @pytest.mark.parametrize("replace, message", [
-    (dict(sky130=None), r"sky130.lib.spice not found"),
-    (dict(mim=None), r"which is missing"),
     (dict(rc="* no parameters\n"), r"m3_dw is not set"),
-    (dict(sky130=LIBRARY.replace("tt", "ss")), r"no section for corner 'tt'"),
-    (dict(typical=TYPICAL.replace("2.00e-15", "2.00e-15x")), r"not a number"),
-    (dict(typical=TYPICAL.replace("cpmimc = 0.19e-15", "cpmimc = '0.19e-15*mim'")),
-     r"not a number"),
-    (dict(rc=RC + ".param m3_dw = 0.025u\n"), r"m3_dw is set to different values"),
-    (dict(mim=MIM.replace("*2'", "*4'")), r"cperim is .*expected"),
-    (dict(mim=MIM.replace(".param carea", "* .param carea")), r"carea is None"),
-    (dict(mim=MIM.replace("cap_mim_m3_1", "cap_mim_m3_9")), r"no subcircuit"),
+    (dict(rc=MIM_RC + ".param m3_dw = 0.025u\n"), r"m3_dw is set to different values"),
+    (dict(mim=MIM_MODEL.replace("*2'", "*4'")), r"cperim is .*expected"),
+    (dict(mim=MIM_MODEL.replace(".param carea", "* .param carea")), r"carea is None"),
 ])
-def test_missing_or_garbled_model_fails(tmp_path, replace, message):
+def test_other_formula_or_parameters_fail(mim_models, replace, message):
     with pytest.raises(ModelError, match=message):
-        hand_capacitance(22.195, 22.195, pdk_root=model_tree(tmp_path, **replace))
+        hand_capacitance(22.195, 22.195, pdk_root=mim_models(**replace))
 
 
-def test_unset_pdk_root_fails(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "")
-    with pytest.raises(ModelError, match="PDK_ROOT is not set"):
-        hand_capacitance(2.0, 2.0)
+def test_parameters_set_twice_alike_read(mim_models):
+    root = mim_models(rc=MIM_RC + ".param m3_dw = -0.025u\n")
+    assert hand_capacitance(22.195, 22.195, pdk_root=root) == \
+        pytest.approx(hand_capacitance(22.195, 22.195), rel=1e-12)

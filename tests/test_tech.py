@@ -3,7 +3,7 @@
 import pytest
 
 from spotbiaslib.tech import TechError, layer_map, rules
-from spotbiaslib.tech.layers import parse_layer_properties
+from spotbiaslib.tech.layers import LayerMap, parse_layer_properties
 
 
 def test_kit_layers_read():
@@ -67,3 +67,43 @@ def test_rules_by_name():
 def test_grid():
     assert rules.on_grid(0.155) and not rules.on_grid(0.152)
     assert rules.snap_up(0.151) == 0.155 and rules.snap_up(0.15) == 0.15
+
+
+def layer_file(tmp_path, *entries):
+    path = tmp_path / "sky130A.lyp"
+    path.write_text("<layer-properties>" + "".join(
+        f"<properties><name>{name}</name><source>{source}</source></properties>"
+        for name, source in entries) + "</layer-properties>")
+    return LayerMap(parse_layer_properties(path), str(path))
+
+
+def test_layer_without_purpose_is_found():
+    assert layer_map()("urpm", None) == (79, 20)
+    with pytest.raises(TechError, match="urpm.drawing is not in"):
+        layer_map()("urpm")
+
+
+def test_layer_without_purpose_from_a_file(tmp_path):
+    layers = layer_file(tmp_path, ("poly.drawing - 66/20", "66/20@1"), ("urpm - 79/20", "79/20@1"))
+    assert layers("urpm", None) == (79, 20)
+    assert layers("poly") == (66, 20)
+    with pytest.raises(TechError, match="layer poly is not in"):
+        layers("poly", None)
+
+
+def test_garbled_layer_without_purpose_fails(tmp_path):
+    with pytest.raises(TechError, match="disagrees"):
+        layer_file(tmp_path, ("urpm - 79/20", "79/21@1"))
+    layers = layer_file(tmp_path, ("poly.drawing - 66/20", "66/20@1"), ("urpm - 79/2x", "79/20@1"))
+    with pytest.raises(TechError, match="layer urpm is not in"):
+        layers("urpm", None)
+
+
+@pytest.mark.parametrize("first, second", [("235/0", "236/0"), ("236/0", "235/0")])
+def test_name_with_two_numbers_fails(tmp_path, first, second):
+    entries = [(f"boundary - {number}", f"{number}@1") for number in (first, second, first)]
+    layers = layer_file(tmp_path, *entries)
+    with pytest.raises(TechError, match="boundary has more than one number"):
+        layers("boundary", None)
+    with pytest.raises(TechError, match="boundary has more than one number"):
+        layer_map()("boundary", None)

@@ -50,6 +50,11 @@ def refuse_past_reach(diffs, tap, rule_name):
     return worst
 
 
+def label_ring(drawing, port, metal):
+    """Port label on the middle of the bottom side of a ring's met1."""
+    drawing.label("met1", port, ((metal.x0 + metal.x1) / 2, metal.y0 + RING_METAL / 2))
+
+
 @dataclass
 class Box:
     x0: float

@@ -1,13 +1,12 @@
 """cap_mim_m3_1 arrays on one met3 bottom plate, the top plates joined per group in met4."""
 
-import os
 import re
 from functools import lru_cache
-from pathlib import Path
 
 from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
 from spotbiaslib.primitives.mos import size_tag
-from spotbiaslib.tech.layers import KIT, TechError
+from spotbiaslib.tech.models import (ModelError, Scope, model_folder, param_definitions,
+                                     section_files, subcircuit)
 from spotbiaslib.tech.rules import MIM_SIZE_MAX, MIM_SIZE_MIN, on_grid, rule, snap, snap_up
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -183,10 +182,6 @@ def _join_tops(drawing, plates, pattern, columns):
 
 # hand value from the kit's model
 
-class ModelError(TechError):
-    pass
-
-
 # the area and perimeter terms of the kit's subcircuit, spaces removed
 FORMULA = {
     "wc": "'w+m3_dw*1e6+tol_m3*1e6'",
@@ -196,112 +191,35 @@ FORMULA = {
 }
 PARAMETERS = ("camimc", "cpmimc", "m3_dw", "tol_m3")
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$")
-_INCLUDE = re.compile(r'^\s*\.include\s+"([^"]+)"', re.IGNORECASE)
-_ASSIGN = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s;]+)")
-
-
-def spice_number(text):
-    match = _NUMBER.match(text.strip().lower())
-    if not match:
-        raise ModelError(f"{text!r} is not a number")
-    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
-
-
-def model_folder(pdk_root=None):
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise ModelError("PDK_ROOT is not set, the kit's models cannot be read")
-    folder = Path(root) / KIT / "libs.tech" / "ngspice"
-    if not (folder / "sky130.lib.spice").is_file():
-        raise ModelError(f"model library {folder / 'sky130.lib.spice'} not found")
-    return folder
-
-
-def _statements(text):
-    """SPICE statements with their + continuation lines joined, comments dropped."""
-    statements = []
-    for line in text.splitlines():
-        line = line.split(";")[0].split("$ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and statements:
-            statements[-1] += " " + line.lstrip()[1:]
-        else:
-            statements.append(line.strip())
-    return statements
-
-
-def _corner_files(folder, corner):
-    """Every file that the library's section for the corner includes, nested includes too."""
-    library = folder / "sky130.lib.spice"
-    section = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl\s+{re.escape(corner)}\s*$",
-                        library.read_text(errors="replace"), re.MULTILINE | re.DOTALL)
-    if not section:
-        raise ModelError(f"{library} has no section for corner {corner!r}")
-    files, pending = [], [(library, line) for line in section.group(1).splitlines()]
-    seen = set()
-    while pending:
-        parent, line = pending.pop(0)
-        match = _INCLUDE.match(line)
-        if not match:
-            continue
-        path = Path(os.path.normpath(parent.parent / match.group(1)))
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise ModelError(f"{parent} includes {path}, which is missing")
-        seen.add(path)
-        files.append(path)
-        pending.extend((path, included) for included in path.read_text(errors="replace")
-                       .splitlines() if _INCLUDE.match(included))
-    return files
-
 
 def kit_parameters(corner="tt", pdk_root=None):
-    """camimc, cpmimc, m3_dw and tol_m3 from the corner's model files, in SI units, and the
-    kit's formula of the capacitor, which must be the one FORMULA expects."""
-    return dict(_read_parameters(corner, str(model_folder(pdk_root))))
+    """camimc, cpmimc, m3_dw and tol_m3 from the corner's section of the ngspice model set, in
+    SI units, once the kit's formula of the capacitor is found to be the one FORMULA expects."""
+    return dict(_read_parameters(corner, str(model_folder("ngspice", pdk_root))))
 
 
 @lru_cache(maxsize=None)
 def _read_parameters(corner, folder):
-    files = _corner_files(Path(folder), corner)
-    found, formula = {}, None
-    for path in files:
-        inside = None
-        for statement in _statements(path.read_text(errors="replace")):
-            words = statement.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                inside = words[1] if len(words) > 1 else ""
-                if inside == MODEL:
-                    formula = {}
-            elif keyword == ".ends":
-                inside = None
-            elif keyword == ".param":
-                for key, value in _ASSIGN.findall(statement[len(".param"):]):
-                    key = key.lower()
-                    if inside == MODEL and key in FORMULA:
-                        formula[key] = re.sub(r"\s+", "", value)
-                    elif inside is None and key in PARAMETERS:
-                        found.setdefault(key, []).append((spice_number(value), path))
-    if formula is None:
-        raise ModelError(f"no subcircuit {MODEL} in the models of corner {corner!r}")
+    files = section_files(f"{folder}/sky130.lib.spice", corner)
+    device = subcircuit(files, MODEL)
     for key, expected in FORMULA.items():
-        if formula.get(key) != expected:
-            raise ModelError(f"{MODEL}: {key} is {formula.get(key)!r}, expected {expected}")
+        found = re.sub(r"\s+", "", device.params[key].text) if key in device.params else None
+        if found != expected:
+            raise ModelError(f"{MODEL}: {key} is {found!r}, expected {expected}")
+
+    # every file of the section must agree on each parameter
+    definitions = param_definitions(files)
+    shared = {name: expression for name, expression, _ in definitions}
     values = {}
     for key in PARAMETERS:
-        if key not in found:
+        numbers = [(Scope(shared).evaluate(expression), path)
+                   for name, expression, path in definitions if name == key]
+        if not numbers:
             raise ModelError(f"parameter {key} is not set in the models of corner {corner!r}")
-        numbers = {number for number, _ in found[key]}
-        if len(numbers) > 1:
+        if len({number for number, _ in numbers}) > 1:
             raise ModelError(f"parameter {key} is set to different values: "
-                             f"{', '.join(f'{n:g} in {p}' for n, p in found[key])}")
-        values[key] = numbers.pop()
+                             f"{', '.join(f'{n:g} in {p}' for n, p in numbers)}")
+        values[key] = numbers[0][0]
     return tuple(values.items())
 
 

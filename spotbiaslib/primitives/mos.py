@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from spotbiaslib.primitives.drawing import (RING_METAL, Box, Drawing, ParameterError, Primitive,
+from spotbiaslib.primitives.drawing import (Box, Drawing, ParameterError, Primitive, label_ring,
                                            refuse_past_reach)
 from spotbiaslib.tech.rules import MOS_LMAX, MOS_MODELS, MOS_WMAX, on_grid, rule, snap, snap_up
 
@@ -199,10 +199,6 @@ def _reach_in(outer, diff):
     return -snap_up(-reach)
 
 
-def _label_ring(drawing, port, metal):
-    drawing.label("met1", port, ((metal.x0 + metal.x1) / 2, metal.y0 + RING_METAL / 2))
-
-
 def _primitive(drawing, params, ports, rings):
     spice = netlist(drawing.cell.name, params, ports, "b")
     return Primitive(drawing.cell.name, drawing.cell, spice, ports, rings,
@@ -217,7 +213,7 @@ def isolated_rings(drawing, inner, device, diffs, encloses):
     the two ring records."""
     ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, encloses)
     refuse_past_reach(diffs, ptap, "lu.2.1")
-    _label_ring(drawing, "b", pmetal)
+    label_ring(drawing, "b", pmetal)
 
     # n-well ring and deep n-well
     hole = ptap.grow(rule("difftap.11"))
@@ -226,7 +222,7 @@ def isolated_rings(drawing, inner, device, diffs, encloses):
     nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
     nring["bands"].append(drawing.band("nwell", hole.grow(nwell_width), nwell_width))
     deep = drawing.rect("dnwell", hole.grow(rule("nwell.6")))
-    _label_ring(drawing, "w", nmetal)
+    label_ring(drawing, "w", nmetal)
 
     # the deep n-well is recorded as a band from its edge to the diffusion, so that a missing
     # or shrunk deep n-well, which no other check sees, fails the ring check
@@ -241,7 +237,7 @@ def guard_ring(drawing, inner, device, diffs, encloses):
     nwell = drawing.rect("nwell", tap.grow(rule("difftap.10")))
     # the n-well is recorded as a band from its edge to the diffusion, as the deep n-well is
     ring["bands"].append(drawing.record_band("nwell", nwell, _reach_in(nwell, encloses)))
-    _label_ring(drawing, "b", metal)
+    label_ring(drawing, "b", metal)
     return [ring]
 
 

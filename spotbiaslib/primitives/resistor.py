@@ -1,20 +1,13 @@
 """res_xhigh_po ladder: straight segments in parallel columns, joined in met1, inside a p+ tap ring."""
 
-import ast
 import math
-import os
 import re
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
-from functools import lru_cache
-from pathlib import Path
 
-import gdstk
-
-from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
-from spotbiaslib.primitives.mos import _label_ring, size_tag
-from spotbiaslib.tech import TechError
-from spotbiaslib.tech.layers import KIT, kit_layer_file
+from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive, label_ring
+from spotbiaslib.primitives.mos import size_tag
+from spotbiaslib.tech.models import (ModelError, Scope, global_params, kit_folder,
+                                     split_assignments, subcircuit)
 from spotbiaslib.tech.rules import XHPO_LMIN, XHPO_WIDTHS, on_grid, rule, snap, snap_up
 
 # contact heads, in um
@@ -95,20 +88,6 @@ def ladder_name(params):
     return name + ("_t" + "_".join(str(j) for j in joints) if joints else "_notaps")
 
 
-@lru_cache(maxsize=None)
-def urpm_layer(path):
-    """urpm's number from the kit's layer file, which names it without a purpose."""
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        raise TechError(f"layer file {path} cannot be read: {error}") from error
-    for props in root.iter("properties"):
-        match = re.match(r"^\s*urpm\s*-\s*(\d+)/(\d+)\s*$", props.findtext("name") or "")
-        if match:
-            return int(match.group(1)), int(match.group(2))
-    raise TechError(f"layer urpm is not in {path}")
-
-
 def _slots(drawing, x0, width, y0):
     """Resistor contacts of 0.19 x 2.0 um from y0, as many as fit across the head."""
     inner = width - 2 * rule("licon.8a")
@@ -149,9 +128,8 @@ def _implants(drawing, array):
     extra_x = max(0.0, (rule("urpm.1a") - urpm.width) / 2)
     extra_y = max(0.0, (rule("urpm.1a") - urpm.height) / 2)
     urpm = urpm.grow(snap_up(extra_x), snap_up(extra_y))
-    number = urpm_layer(str(kit_layer_file()))
-    x0, y0, x1, y1 = urpm.as_list()
-    drawing.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number[0], datatype=number[1]))
+    # the kit's layer file names urpm without a purpose
+    drawing.rect("urpm", urpm, purpose=None)
     return urpm
 
 
@@ -197,7 +175,7 @@ def xhpo_ladder(width=0.35, length=10.0, segments=4, taps="all", name=None):
     # one psdm over the whole cell: the resistor needs it, and a patch of its own would sit
     # closer to the ring's psdm than their 0.38 um spacing
     drawing.rect("psdm", tap.grow(rule("psd.5a")))
-    _label_ring(drawing, "sub", metal)
+    label_ring(drawing, "sub", metal)
 
     ports = ["a", "b"] + [f"t{k}" for k in joints] + ["sub"]
     spice = _netlist(name, params, ports, nodes)
@@ -208,160 +186,37 @@ def xhpo_ladder(width=0.35, length=10.0, segments=4, taps="all", name=None):
 
 # hand value from the kit's models
 
-class _Expression:
-    """A SPICE parameter expression, evaluated for plain arithmetic and the functions below."""
-
-    FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "min": min,
-                 "max": max, "pow": math.pow, "pwr": math.pow,
-                 # nominal values: the mean of each distribution
-                 "agauss": lambda mean, *rest: mean, "gauss": lambda mean, *rest: mean}
-    OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
-                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b,
-                 ast.Pow: lambda a, b: a ** b}
-
-    def __init__(self, text, where):
-        self.where = where
-        self.text = text.replace("{", " ").replace("}", " ").strip()
-        try:
-            self.tree = ast.parse(self.text.replace("^", "**").lower(), mode="eval").body
-        except SyntaxError as error:
-            raise TechError(f"{where}: expression {text!r} cannot be parsed") from error
-
-    def value(self, lookup, node=None):
-        node = self.tree if node is None else node
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            return lookup(node.id)
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            operand = self.value(lookup, node.operand)
-            return -operand if isinstance(node.op, ast.USub) else operand
-        if isinstance(node, ast.BinOp) and type(node.op) in self.OPERATORS:
-            return self.OPERATORS[type(node.op)](self.value(lookup, node.left),
-                                                 self.value(lookup, node.right))
-        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
-                and node.func.id in self.FUNCTIONS and not node.keywords):
-            return self.FUNCTIONS[node.func.id](*[self.value(lookup, a) for a in node.args])
-        raise TechError(f"{self.where}: {ast.unparse(node)!r} is not plain arithmetic")
-
-
-_NAME_EQUALS = re.compile(r"\b([A-Za-z_]\w*)\s*=(?!=)")
-
-
-def _assignments(text, where):
-    """name = value pairs of a .param or instance line; a value runs up to the next name =."""
-    marks = list(_NAME_EQUALS.finditer(text))
-    pairs = {}
-    for mark, following in zip(marks, marks[1:] + [None]):
-        value = text[mark.end():following.start() if following else len(text)]
-        pairs[mark.group(1).lower()] = _Expression(value, f"{where} {mark.group(1)}")
-    return pairs
-
-
-def _statements(path):
-    """The file's statements: comments dropped, continuation lines joined."""
-    if not path.is_file():
-        raise TechError(f"model file {path} not found")
-    statements = []
-    for line in path.read_text().splitlines():
-        text = re.split(r"[;$]", line, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not statements:
-                raise TechError(f"{path}: continuation line before any statement")
-            statements[-1] += " " + text[1:]
-        else:
-            statements.append(text)
-    return statements
-
-
-def _global_params(path):
-    params = {}
-    for statement in _statements(path):
-        if statement.lower().startswith(".param"):
-            params.update(_assignments(statement[len(".param"):], str(path)))
-    return params
-
-
-@dataclass
-class _Subcircuit:
-    name: str
-    ports: list
-    params: dict
-    body: list
-    source: str
-
-
-def _subcircuit(path, name):
-    """A subcircuit with its header defaults and .param assignments, and its other lines."""
-    found = None
-    for statement in _statements(path):
-        words = statement.split()
-        lowered = [word.lower() for word in words]
-        if lowered[:2] == [".subckt", name]:
-            head = statement.split(None, 2)[2] if len(words) > 2 else ""
-            first = _NAME_EQUALS.search(head)
-            ports = (head[:first.start()] if first else head).split()
-            found = _Subcircuit(name, ports, _assignments(head[first.start():], f"{path} {name}")
-                                if first else {}, [], str(path))
-        elif found is not None and lowered[:1] == [".ends"]:
-            return found
-        elif found is not None and lowered[:1] == [".subckt"]:
-            raise TechError(f"{path}: .subckt {name} has no .ends before the next .subckt")
-        elif found is not None and lowered[:1] == [".param"]:
-            found.params.update(_assignments(statement[len(".param"):], f"{path} {name}"))
-        elif found is not None:
-            found.body.append(statement)
-    raise TechError(f"{path}: no complete .subckt {name}")
-
-
-def _scope(*layers):
-    """A lookup through parameter layers, innermost first. Each maps names to numbers or
-    expressions, and an expression sees its own layer and those outside it."""
-    def lookup(key, depth=0, seen=()):
-        for index in range(depth, len(layers)):
-            if key in layers[index]:
-                value = layers[index][key]
-                if not isinstance(value, _Expression):
-                    return value
-                if (index, key) in seen:
-                    raise TechError(f"{value.where}: parameter {key!r} is circular")
-                return value.value(lambda inner: lookup(inner, index, seen + ((index, key),)))
-        raise TechError(f"parameter {key!r} is not defined in the kit's model files")
-    return lambda key: lookup(key)
-
-
-def _series_resistors(subcircuit):
+def _series_resistors(device):
     """The resistor elements of a subcircuit, which must run in one chain between its first two
     ports; each with the parameter that sets its value (r = {NAME} or r = {NAME*(...)})."""
     elements = []
-    for statement in subcircuit.body:
+    for statement in device.body:
         words = statement.split()
         if not words[0].lower().startswith("r"):
             continue
         match = re.search(r"\br\s*=\s*\{\s*([A-Za-z_]\w*)\s*[*}]", statement)
         if len(words) < 4 or match is None:
-            raise TechError(f"{subcircuit.source}: resistor {words[0]} in {subcircuit.name} "
-                            "is not r = {NAME} or r = {NAME*(...)}")
+            raise ModelError(f"{device.source}: resistor {words[0]} in {device.name} is not "
+                             "r = {NAME} or r = {NAME*(...)}")
         elements.append((words[1].lower(), words[2].lower(), match.group(1).lower()))
-    start, end = (port.lower() for port in subcircuit.ports[:2])
+    start, end = (port.lower() for port in device.ports[:2])
     node, chain, left = start, [], list(elements)
     while node != end:
         step = [e for e in left if node in e[:2]]
         if len(step) != 1:
-            raise TechError(f"{subcircuit.source}: the resistors of {subcircuit.name} do not run "
-                            f"in one chain from {start} to {end} (at node {node})")
+            raise ModelError(f"{device.source}: the resistors of {device.name} do not run "
+                             f"in one chain from {start} to {end} (at node {node})")
         left.remove(step[0])
         chain.append(step[0][2])
         node = step[0][1] if step[0][0] == node else step[0][0]
     if left or not chain:
-        raise TechError(f"{subcircuit.source}: {subcircuit.name} has resistors off its chain")
+        raise ModelError(f"{device.source}: {device.name} has resistors off its chain")
     return chain
 
 
-# the two model sets of the kit: what signoff simulates, and the older one under ngspice/
-MODEL_SETS = {
+# the files of the two model sets, from the kit's folder: what signoff simulates, and the
+# older set under ngspice/
+MODEL_FILES = {
     "combined": {"wrapper": "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice",
                  "model": "libs.tech/combined/continuous/models_resistors.spice",
                  "globals": ["libs.tech/combined/continuous/parameters_res_{corner}.spice",
@@ -380,34 +235,27 @@ RESISTOR_CORNERS = {"nom": "typical", "high": "high", "low": "low"}
 def segment_resistance(width, length, models="combined", corner="nom", pdk_root=None):
     """DC resistance of one res_xhigh_po in ohm at zero bias and the model's own temperature."""
     refuse_width(width)
-    if models not in MODEL_SETS or corner not in RESISTOR_CORNERS:
-        raise TechError(f"unknown model set {models!r} or resistor corner {corner!r}")
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise TechError("PDK_ROOT is not set, the res_xhigh_po models cannot be read")
-    kit = Path(root) / KIT
-    files = MODEL_SETS[models]
+    if models not in MODEL_FILES or corner not in RESISTOR_CORNERS:
+        raise ModelError(f"unknown model set {models!r} or resistor corner {corner!r}")
+    kit = kit_folder(pdk_root)
+    files = MODEL_FILES[models]
     device = xhpo_model(width)
     names = {"device": device, "corner": corner, "corner_long": RESISTOR_CORNERS[corner]}
-    globals_ = {}
-    for path in files["globals"]:
-        globals_.update(_global_params(kit / path.format(**names)))
+    shared = global_params([kit / path.format(**names) for path in files["globals"]])
 
     # the width's wrapper and the one model it instantiates
-    wrapper = _subcircuit(kit / files["wrapper"].format(**names), device)
+    wrapper = subcircuit(kit / files["wrapper"].format(**names), device)
     calls = [s for s in wrapper.body if s.lower().startswith("x")]
     if len(calls) != 1:
-        raise TechError(f"{wrapper.source}: {device} must instantiate one model, "
-                        f"it has {len(calls)} instances")
-    first = _NAME_EQUALS.search(calls[0])
-    words = (calls[0][:first.start()] if first else calls[0]).split()
-    model = _subcircuit(kit / files["model"], words[-1].lower())
-    passed = _assignments(calls[0][first.start():], wrapper.source) if first else {}
+        raise ModelError(f"{wrapper.source}: {device} must instantiate one model, "
+                         f"it has {len(calls)} instances")
+    words, passed = split_assignments(calls[0], wrapper.source)
+    model = subcircuit(kit / files["model"], words[-1])
 
     # instance values override a subcircuit's defaults and its own .param of the same name
-    outer = _scope({**wrapper.params, "l": float(length), "mult": 1.0}, globals_, DECK_PARAMS)
-    values = {key: expression.value(outer) for key, expression in passed.items()}
-    inner = _scope({**model.params, **values}, globals_, DECK_PARAMS)
+    outer = Scope({**wrapper.params, "l": float(length), "mult": 1.0}, shared, DECK_PARAMS)
+    values = {key: outer.evaluate(expression) for key, expression in passed.items()}
+    inner = Scope({**model.params, **values}, shared, DECK_PARAMS)
     return sum(inner(name) for name in _series_resistors(model))
 
 

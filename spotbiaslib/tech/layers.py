@@ -8,7 +8,8 @@ from pathlib import Path
 
 KIT = "sky130A"
 
-_NAME = re.compile(r"^\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*$")
+# a name without a purpose (urpm) is kept with the purpose None
+_NAME = re.compile(r"^\s*([A-Za-z0-9_]+)(?:\.([A-Za-z0-9_]+))?\s*-\s*(\d+)/(\d+)\s*$")
 _SOURCE = re.compile(r"^\s*(\d+)/(\d+)(@\d+)?\s*$")
 
 
@@ -22,9 +23,13 @@ class LayerMap:
         self.source = source
 
     def __call__(self, name, purpose="drawing"):
+        """Layer and datatype; purpose None finds an entry named without a purpose."""
         key = (name, purpose)
+        title = name if purpose is None else f"{name}.{purpose}"
         if key not in self.entries:
-            raise TechError(f"layer {name}.{purpose} is not in {self.source}")
+            raise TechError(f"layer {title} is not in {self.source}")
+        if self.entries[key] is None:
+            raise TechError(f"layer {title} has more than one number in {self.source}")
         return self.entries[key]
 
     def label(self, name):
@@ -65,7 +70,9 @@ def parse_layer_properties(path):
         pair = (int(numbers.group(1)), int(numbers.group(2)))
         if pair != (int(match.group(3)), int(match.group(4))):
             raise TechError(f"layer file {path}: {name!r} disagrees with its source {source!r}")
-        entries[(layer, purpose)] = pair
+        # the kit names boundary four times without a purpose, so such a name is ambiguous
+        key = (layer, purpose)
+        entries[key] = pair if entries.get(key, pair) == pair else None
     if not entries:
         raise TechError(f"layer file {path} holds no layers")
     return entries
