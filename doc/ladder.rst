@@ -8,7 +8,7 @@ Segment
 
 A segment is one poly bar of the kit width w. Its body is covered by the poly resistor marker (poly.res), and a contact head of 2.08 um of bare poly is left at each end. Magic recognises the body as uhrpoly (urpm, the marker, poly and npc) and the head as xpc, the resistor contact (urpm and poly outside the marker, plus 0.08 um into it). It extracts ``l`` as the body plus 0.16 um, which is exactly the length of the marker, so the marker length is the ``l`` of our SPICE. Each head carries the kit's resistor contacts, 0.19 um wide (licon.1b) and 2.0 um long (licon.1c) along the current from 0.08 um inside the poly end up to the marker, as many as fit across the width at Magic's 0.52 um spacing. li1 covers the head and reaches 0.08 um into the marker, and a column of mcons ties it to met1.
 
-Over the array go one npc rectangle 0.095 um beyond the poly, one urpm rectangle 0.2 um beyond it and at least 1.27 um wide (urpm.1a), and one psdm rectangle over the whole cell, ring included. The psdm is drawn whole because a patch around the resistor would sit closer than the 0.38 um psdm spacing to the ring's own. The tap ring keeps 0.48 um from the poly (poly.9). Four ladder cases in ``tests/cases/ring_mutants.toml`` cut its ring: two adjacent licons gone from the left side, a met1 notch and a top side without mcons must fail the ring check, and one missing mcon must pass. All four hold. The kit's layer file names urpm without a purpose, so the generator reads its number (79/20) with a small reader of its own rather than through ``layer_map()``.
+Over the array go one npc rectangle 0.095 um beyond the poly, one urpm rectangle 0.2 um beyond it and at least 1.27 um wide (urpm.1a), and one psdm rectangle over the whole cell, ring included. The psdm is drawn whole because a patch around the resistor would sit closer than the 0.38 um psdm spacing to the ring's own. The tap ring keeps 0.48 um from the poly (poly.9). Four ladder cases in ``tests/cases/ring_mutants.toml`` cut its ring: two adjacent licons gone from the left side, a met1 notch and a top side without mcons must fail the ring check, and one missing mcon must pass. All four hold. The kit's layer file names urpm without a purpose, and ``layer_map()("urpm", None)`` finds it (79/20).
 
 The kit has a res_xhigh_po model for five widths only: 0.35, 0.69, 1.41, 2.85 and 5.73 um. Magic extracts each within 0.01 um of its width as ``sky130_fd_pr__res_xhigh_po_0p35`` and so on, and our SPICE uses the same names. The width is in the name, and both the kit's subcircuit of that name in the model set that signoff simulates and Magic's extraction carry ``l`` alone, so our instances have ``l`` and no ``w``.
 
@@ -86,7 +86,7 @@ Cells
 
 ``make`` builds the seven ladders below. They are listed in ``signoff/primitives.toml`` and pass drc, lvs and pex there.
 
-.. list-table:: Ladder cells, from ``signoff run signoff/primitives.toml`` in the worktree (make check)
+.. list-table:: Ladder cells, from ``signoff run signoff/primitives.toml`` at the Primitives II landing
    :header-rows: 1
    :widths: 44 26 15 15
 
@@ -141,7 +141,7 @@ Hand value
 
 with rs = 2000 ohm per square. The first term is the body with its length and width offsets and a current-crowding term below 0.69 um, and the second is the two heads. For w = 0.35 um, w' = 0.2712 um, and a 67.82 um segment is 499.80 kOhm of body and 0.22 kOhm of heads. The reader fails on a missing file, an expression it cannot parse, a parameter that no file defines, a subcircuit without ``.ends``, a wrapper with other than one instance, and resistors that do not form one chain between the device's terminals (``tests/test_ladder.py``). A test holds the limits of the two hand rows to the value computed from the kit now.
 
-.. list-table:: 10 MOhm ladder (MOhm), from ``signoff run signoff/primitives.toml`` in the worktree (make check)
+.. list-table:: 10 MOhm ladder (MOhm), from ``signoff run signoff/primitives.toml`` at the Primitives II landing
    :header-rows: 1
    :widths: 16 14 14 14 14 28
 

@@ -102,7 +102,7 @@ A probe outside CI drew three groups at the widest w that the generators accept 
 Cells
 -----
 
-``make`` builds the twelve cells below, all listed in ``signoff/primitives.toml``. The first four mirrors and four pairs are the sizes of the blocks: mirrors with long unit fingers (1/2 um) for a 0.5 uA bias, and pairs of 4 fingers of 2/1 um a side for a comparator. The last two of each kind cover the range: a large lvt group with two dummies, and one at the smallest legal size. Areas and wiring capacitance are from ``signoff run signoff/primitives.toml`` in the worktree. The eight benched cells are extracted with wire resistance (``parasitics = "rc"``) and the four range cells with capacitance only.
+``make`` builds the twelve cells below, all listed in ``signoff/primitives.toml``. The first four mirrors and four pairs are the sizes of the blocks: mirrors with long unit fingers (1/2 um) for a 0.5 uA bias, and pairs of 4 fingers of 2/1 um a side for a comparator. The last two of each kind cover the range: a large lvt group with two dummies, and one at the smallest legal size. Areas and wiring capacitance are from ``signoff run signoff/primitives.toml`` at the Primitives II landing. The eight benched cells are extracted with wire resistance (``parasitics = "rc"``) and the four range cells with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ Benches
 
 ``benches/mirror.sp`` feeds each benched mirror with 0.5 uA per reference finger from an ideal source and holds its output at 0.9 V from its source rail (0.9 V for the nfet, VDD - 0.9 V for the pfet). It prints the ratio error Iout/(k Iin) - 1 in percent, where k is the output to reference finger ratio. ``benches/ccpair.sp`` diode-connects each side of each benched pair through an ideal 10 uA source, with the common source on its rail, and prints the input offset Vga - Vgb in mV. It also runs the nfet ABBA pair at 40 uA a side for the Pelgrom comparison below. Their rows in ``signoff/primitives.toml`` are our own characterisation. The nominal rows hold at the three corners, and the mismatch rows take 40 fixed-seed samples at tt with the statistic "3sigma", which gives mean - 3 sigma and mean + 3 sigma, both held in a symmetric band.
 
-.. list-table:: Mirror ratio error (%), from ``signoff run signoff/primitives.toml`` in the worktree
+.. list-table:: Mirror ratio error (%), from ``signoff run signoff/primitives.toml`` at the Primitives II landing
    :header-rows: 1
    :widths: 22 12 12 12 14 14 14
 
@@ -212,7 +212,7 @@ Benches
 
 The nfet mirrors copy 2.5 % high because the reference sits at Vgs = 0.64 V and the output at 0.9 V, and the channel length modulation of the 2 um fingers is not negligible. The pfet reference needs Vsg = 1.12 V, close to the 0.9 V of its output, so it copies within 0.3 %. The mismatch spread is large (sigma 3.7 to 4.1 %) because 0.5 uA through 1/2 um fingers keeps the devices in moderate inversion, where gm/I is high. A block that needs a tighter copy must run more current per finger or use larger units.
 
-.. list-table:: Pair offset (mV), from ``signoff run signoff/primitives.toml`` in the worktree
+.. list-table:: Pair offset (mV), from ``signoff run signoff/primitives.toml`` at the Primitives II landing
    :header-rows: 1
    :widths: 22 12 12 12 14 14 14
 
@@ -257,7 +257,7 @@ Without mismatch the pairs still show a small offset, which comes from the wire 
 Pelgrom comparison
 ~~~~~~~~~~~~~~~~~~
 
-The signoff runs load the kit's continuous models, in which every device of a mismatch run draws one Gaussian in its threshold shift ``delvto``. For nfet_01v8 the draw is the matching constant 3.356 mV um over sqrt(l w), scaled by the size factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999) with l and w in um. For pfet_01v8 and both lvt models the draw is added unscaled (5.856, 5.456 and 10.89 mV um). No other parameter of these devices carries a mismatch draw. ``spotbiaslib.checks.pelgrom`` reads the subcircuit of a model and the matching constants from the kit, evaluates ``delvto`` with each draw at one and at zero, and takes the difference as the sigma of the threshold. It fails on a missing file, a missing subcircuit, an expression it cannot evaluate, a name that is not defined, a draw in another parameter or written in another form, and a draw that depends on a corner shift.
+The signoff runs load the kit's continuous models, in which every device of a mismatch run draws one Gaussian in its threshold shift ``delvto``. For nfet_01v8 the draw is the matching constant 3.356 mV um over sqrt(l w), scaled by the size factor (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999) with l and w in um. For pfet_01v8 and both lvt models the draw is added unscaled (5.856, 5.456 and 10.89 mV um). No other parameter of these devices carries a mismatch draw. ``spotbiaslib.checks.pelgrom`` reads the subcircuit of a model and the matching constants from the kit, evaluates ``delvto`` with each draw at one and at zero, and takes the difference as the sigma of the threshold. It fails on a missing file, a missing subcircuit, an expression it cannot evaluate, a name that is not defined, a draw in another parameter or outside any name = value assignment, and a draw that depends on a corner shift. The files are read by the kit model reader ``spotbiaslib/tech/models.py``.
 
 For one 2/1 um nfet_01v8 finger the size factor is 1.179, so the threshold sigma is 3.356 x 1.179 / sqrt(2) = 2.80 mV. A pair of 4 such fingers a side has an offset sigma of 2.80 x sqrt(2/4) = 1.98 mV, or 5.94 mV at 3 sigma. This holds where the offset is the threshold difference, in strong inversion. The bench runs the ABBA pair at 40 uA a side (Vgs = 0.78 V, about 0.2 V above threshold) for that reason.
 

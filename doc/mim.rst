@@ -90,7 +90,7 @@ LVS compares MIM sizes only as the area of the devices that it merges in paralle
 Cells
 -----
 
-``make`` builds five arrays, listed in ``signoff/primitives.toml``. All five pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` in the worktree, which also gave the areas and wiring below.
+``make`` builds five arrays, listed in ``signoff/primitives.toml``. All five pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` at the Primitives II landing, which also gave the areas and wiring below.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +132,11 @@ We compare it with a hand value from the kit's model of the device, ``hand_capac
 
    wc = w + m3_dw + tol_m3, lc = l + m3_dw + tol_m3, C = camimc wc lc + 2 cpmimc (wc + lc)
 
-with w, l, wc and lc in um. At tt, camimc = 2.00 fF/um2, cpmimc = 0.19 fF/um, m3_dw = -0.025 um and tol_m3 = 0, so a 22.195 um unit has wc = lc = 22.17 um and C = 983.02 + 16.85 = 999.87 fF. A missing file or include, a parameter that is not a plain number or is set twice to different values, and a changed formula all stop the function with an error.
+with w, l, wc and lc in um. At tt, camimc = 2.00 fF/um2, cpmimc = 0.19 fF/um, m3_dw = -0.025 um and tol_m3 = 0, so a 22.195 um unit has wc = lc = 22.17 um and C = 983.02 + 16.85 = 999.87 fF. The files are read by the kit model reader ``spotbiaslib/tech/models.py``, which the ladder and the Pelgrom hand value share. A missing file or include, a parameter whose value cannot be evaluated or that is set twice to different values, and a changed formula all stop the function with an error.
 
 Two rows at tt hold the measurement within 10 % of the hand value, 0.8999 to 1.0999 pF for the 1 pF unit and 1.7998 to 2.1997 pF for one group of the pair. ``tests/test_mim.py`` recomputes both bounds from the kit's files, so they cannot drift from the model. The 10 % covers the wiring that extraction adds (4 to 6 % on these cells) and still fails a factor of 2 either way. The model has no process or temperature term, and the three corners of the specification use the typical capacitors, so the hand value is one number and the rows name only tt. Three more rows print the figures at every corner in a wide band (0.8 to 1.3 pF and 1.6 to 2.6 pF). All rows are our own characterisation, not rows of the specification.
 
-.. list-table:: Capacitance (pF), from ``signoff run signoff/primitives.toml`` in the worktree
+.. list-table:: Capacitance (pF), from ``signoff run signoff/primitives.toml`` at the Primitives II landing
    :header-rows: 1
    :widths: 36 12 12 12 14 14
 
