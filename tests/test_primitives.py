@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from spotbiaslib.cells import LIBRARY, generate, primitives, widest
+from spotbiaslib.cells import LIBRARY, primitives, widest
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives import ParameterError, nfet_iso, pfet_ring
 from spotbiaslib.tech import layer_map
