@@ -5,9 +5,9 @@ SOURCES := $(shell find spotbiaslib -name '*.py')
 # the working tree comes first, also in a copy that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells check check-rings test signoff clean
+.PHONY: all cells stages check check-rings test signoff clean
 
-all: cells
+all: cells stages
 
 # python environment: the kit-free packages of pyproject.toml, reusing what the system has
 $(VENV)/done: pyproject.toml
@@ -23,14 +23,22 @@ $(BUILD)/cells.done: $(VENV)/done $(SOURCES)
 	$(PYTHON) -m spotbiaslib.cells $(BUILD)
 	touch $@
 
+# pump stages: schematics, netlists and decks from the sizing module
+stages: $(BUILD)/stages.done
+
+$(BUILD)/stages.done: $(BUILD)/cells.done
+	$(PYTHON) -m spotbiaslib.sizing write $(BUILD)
+	touch $@
+
 check-rings: cells
 	$(PYTHON) -m spotbiaslib.checks.rings $(BUILD)/rings/*.json
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells stages
 	signoff run signoff/primitives.toml
+	signoff run signoff/stages.toml
 
 check: test check-rings signoff
 

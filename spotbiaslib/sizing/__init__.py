@@ -1,0 +1,1 @@
+"""Sizing of the pump from the Dickson relations, with beta from extraction."""

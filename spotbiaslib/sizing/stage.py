@@ -1,0 +1,98 @@
+"""Device table of the pump stage and the schematic written from it."""
+
+from dataclasses import dataclass
+
+from spotbiaslib.primitives.drawing import ParameterError
+
+STAGE = "spot_cp_stage"
+BYPASS = "spot_cp_stage_bypass"
+VARIANTS = (STAGE, BYPASS)
+
+PORTS = ["vin", "vout", "vpol", "fp", "fn", "wprev", "w", "VSS"]
+BYPASS_PORTS = PORTS + ["bgate"]
+
+# flying capacitor: one square cap_mim_m3_1 unit, 1 pF at tt
+CFLY_SIDE = 22.195
+
+
+@dataclass(frozen=True)
+class Size:
+    model: str
+    w: float          # per finger, um
+    l: float
+    fingers: int = 1
+
+
+# sizes by role; the doubler PMOS length is the one the length sweep chose
+SIZES = {
+    "doubler_n": Size("nfet_01v8", 2.0, 0.15),
+    "doubler_p": Size("pfet_01v8_lvt", 2.0, 0.5, 2),
+    "switch_n": Size("nfet_01v8_lvt", 1.0, 0.15),
+    "switch_p": Size("pfet_01v8_lvt", 2.0, 0.35),
+    "well": Size("pfet_01v8_lvt", 1.0, 0.35),
+    "bypass": Size("nfet_01v8_lvt", 1.0, 0.15),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    role: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    bypass_only: bool = False
+
+
+DEVICES = [
+    # doubler
+    Device("Mn21", "doubler_n", "x1", "x2", "vn", "vn"),
+    Device("Mn22", "doubler_n", "x2", "x1", "vn", "vn"),
+    Device("Mp21", "doubler_p", "x1", "x2", "vp", "w"),
+    Device("Mp22", "doubler_p", "x2", "x1", "vp", "w"),
+    # cross-switch
+    Device("Mn23", "switch_n", "vp", "vpol", "vin", "vn"),
+    Device("Mn24", "switch_n", "vout", "vpol", "vn", "vn"),
+    Device("Mp23", "switch_p", "vout", "vpol", "vp", "w"),
+    Device("Mp24", "switch_p", "vin", "vpol", "vn", "w"),
+    # well selector, Mw2 gated from vout
+    Device("Mw1", "well", "w", "wprev", "vp", "w"),
+    Device("Mw2", "well", "w", "vout", "wprev", "w"),
+    # bypass of stages 3 and 4
+    Device("Mb", "bypass", "vout", "bgate", "vin", "vn", True),
+    Device("Mh", "bypass", "vp", "bgate", "vin", "vn", True),
+    Device("Mv", "bypass", "vn", "bgate", "vin", "vn", True),
+]
+
+# flying capacitors, top plate first
+CAPACITORS = [("C21", "x1", "fp"), ("C22", "x2", "fn")]
+
+
+def devices(variant):
+    if variant not in VARIANTS:
+        raise ParameterError(f"no stage variant {variant!r}, known: {', '.join(VARIANTS)}")
+    return [device for device in DEVICES if variant == BYPASS or not device.bypass_only]
+
+
+def ports(variant):
+    devices(variant)
+    return list(BYPASS_PORTS if variant == BYPASS else PORTS)
+
+
+def schematic(variant, sizes=None, cfly_side=CFLY_SIDE):
+    """SPICE subcircuit of one stage, one kit device line for each finger."""
+    sizes = SIZES if sizes is None else sizes
+    lines = [f"* {variant}: pump stage written from the device table of spotbiaslib.sizing.stage",
+             f".subckt {variant} {' '.join(ports(variant))}"]
+    for device in devices(variant):
+        size = sizes[device.role]
+        for finger in range(size.fingers):
+            suffix = f"_{finger}" if size.fingers > 1 else ""
+            lines.append(f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} "
+                         f"{device.body} sky130_fd_pr__{size.model} w={size.w:g} l={size.l:g}")
+    for name, top, bottom in CAPACITORS:
+        lines.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={cfly_side:g} "
+                     f"l={cfly_side:g}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
