@@ -66,6 +66,9 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0),
                    max(self.x1, other.x1), max(self.y1, other.y1))
@@ -96,7 +99,9 @@ class Primitive:
     rings: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
 
-    def write(self, build):
+    def write(self, build, spice=True):
+        """GDS, ring record and, unless spice is false (a block whose schematic is written
+        apart from its layout), the SPICE subcircuit."""
         build = Path(build)
         for folder in ("gds", "spice", "rings"):
             (build / folder).mkdir(parents=True, exist_ok=True)
@@ -104,7 +109,8 @@ class Primitive:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)
         library.write_gds(str(gds))
-        (build / "spice" / f"{self.name}.spice").write_text(self.spice)
+        if spice:
+            (build / "spice" / f"{self.name}.spice").write_text(self.spice)
         # a cell without a ring (a MIM array) has no record for the ring check
         if self.rings:
             record = {"cell": self.name, "gds": str(gds), "rings": self.rings}
@@ -129,6 +135,11 @@ class Drawing:
             raise ParameterError(f"empty {layer} box {box}")
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
         return Box(x0, y0, x1, y1)
+
+    def place(self, cell, dx, dy):
+        """Copy the polygons of cell, moved by (dx, dy) on the grid; its labels stay behind."""
+        dx, dy = snap(dx), snap(dy)
+        self.cell.add(*[polygon.copy().translate(dx, dy) for polygon in cell.polygons])
 
     def label(self, layer, text, point):
         number, datatype = self.number(layer, "label")

@@ -17,6 +17,21 @@ SNAP_MARGIN = 0.02
 
 
 @dataclass
+class Core:
+    """Boxes of a drawn device core: its diffusion, the box that holds every shape, the drain
+    and source straps and the gate pad."""
+    diff: Box
+    extent: Box
+    drain: Box
+    source: Box
+    gate: Box
+
+    def moved(self, dx, dy):
+        return Core(*(box.moved(dx, dy) for box in (self.diff, self.extent, self.drain,
+                                                     self.source, self.gate)))
+
+
+@dataclass
 class MosParams:
     model: str
     w: float
@@ -100,12 +115,12 @@ def contact_columns(drawing, diff, l, fingers):
     return columns
 
 
-def draw_mos(drawing, params, implant):
+def draw_mos(drawing, params, implant, labels=("d", "g", "s")):
     """Fingers with contacted source and drain columns, a gate bar on top and met1 straps.
 
     Sources go down to a strap below the device, drains up to a strap above the gate bar,
-    and the gate leaves on li1 to a met1 pad at the left. Returns the diff box and the
-    box that holds every shape of the device."""
+    and the gate leaves on li1 to a met1 pad at the left. labels names the drain, gate and
+    source on met1, or None for no labels. Returns the Core."""
     w, l, fingers = params.w, params.l, params.fingers
     diff = draw_diffusion(drawing, w, l, fingers, implant, params.lvt)
 
@@ -145,12 +160,14 @@ def draw_mos(drawing, params, implant):
             y1 = strap.y1 if net == "d" else cuts.y1 + rule("m1.5")
             drawing.rect("met1", Box(local.x0 - rule("m1.4"), y0, local.x1 + rule("m1.4"), y1))
         straps[net] = strap
-    drawing.label("met1", "d", straps["d"].center)
-    drawing.label("met1", "s", straps["s"].center)
-    drawing.label("met1", "g", pad.center)
+    if labels:
+        drain, gate, source = labels
+        drawing.label("met1", drain, straps["d"].center)
+        drawing.label("met1", source, straps["s"].center)
+        drawing.label("met1", gate, pad.center)
 
     extent = Box(pad.x0, straps["s"].y0, diff.x1 + rule("m1.4"), straps["d"].y1)
-    return diff, extent
+    return Core(diff, extent, straps["d"], straps["s"], pad)
 
 
 def ring_inner(diff, extent):
@@ -189,8 +206,8 @@ def _device(kind, body, implant, model, w, l, fingers, name):
     params.check(body)
     name = name or cell_name(kind, params)
     drawing = Drawing(name)
-    diff, extent = draw_mos(drawing, params, implant)
-    return params, drawing, diff, ring_inner(diff, extent), f"{model} x{fingers}"
+    core = draw_mos(drawing, params, implant)
+    return params, drawing, core.diff, ring_inner(core.diff, core.extent), f"{model} x{fingers}"
 
 
 def _reach_in(outer, diff):
@@ -206,14 +223,15 @@ def _primitive(drawing, params, ports, rings):
                       "fingers": params.fingers})
 
 
-def isolated_rings(drawing, inner, device, diffs, encloses):
+def isolated_rings(drawing, inner, device, diffs, encloses, labels=True):
     """p+ tap ring b, then the n-well ring over the deep n-well edge with its n+ ring w.
 
-    Refuses a diffusion past the latch-up reach of the p+ ring, labels b and w, and returns
-    the two ring records."""
+    Refuses a diffusion past the latch-up reach of the p+ ring, labels b and w unless labels
+    is false, and returns the two ring records."""
     ptap, pmetal, pring = drawing.contact_ring(inner, "psdm", "pwell_tap", device, encloses)
     refuse_past_reach(diffs, ptap, "lu.2.1")
-    label_ring(drawing, "b", pmetal)
+    if labels:
+        label_ring(drawing, "b", pmetal)
 
     # n-well ring and deep n-well
     hole = ptap.grow(rule("difftap.11"))
@@ -222,7 +240,8 @@ def isolated_rings(drawing, inner, device, diffs, encloses):
     nwell_width = snap(rule("nwell.6") + rule("nwell.5"))
     nring["bands"].append(drawing.band("nwell", hole.grow(nwell_width), nwell_width))
     deep = drawing.rect("dnwell", hole.grow(rule("nwell.6")))
-    label_ring(drawing, "w", nmetal)
+    if labels:
+        label_ring(drawing, "w", nmetal)
 
     # the deep n-well is recorded as a band from its edge to the diffusion, so that a missing
     # or shrunk deep n-well, which no other check sees, fails the ring check
@@ -230,14 +249,15 @@ def isolated_rings(drawing, inner, device, diffs, encloses):
     return [pring, nring]
 
 
-def guard_ring(drawing, inner, device, diffs, encloses):
+def guard_ring(drawing, inner, device, diffs, encloses, labels=True):
     """n+ guard ring in an n-well, the body tap b of a pfet; returns its ring record."""
     tap, metal, ring = drawing.contact_ring(inner, "nsdm", "guard", device, encloses)
     refuse_past_reach(diffs, tap, "lu.3")
     nwell = drawing.rect("nwell", tap.grow(rule("difftap.10")))
     # the n-well is recorded as a band from its edge to the diffusion, as the deep n-well is
     ring["bands"].append(drawing.record_band("nwell", nwell, _reach_in(nwell, encloses)))
-    label_ring(drawing, "b", metal)
+    if labels:
+        label_ring(drawing, "b", metal)
     return [ring]
 
 

@@ -1,0 +1,203 @@
+"""Layout of the pump stage cells spot_cp_stage and spot_cp_stage_bypass.
+
+The nfets sit in one row in an isolated p-well (vn), the pfets in one row in a guard ring
+above it, both in one deep n-well island (w) inside a substrate ring (VSS). Every terminal
+drops a met2 stub to a met3 track of its net in the channel next to its row, and nets of
+several channels are joined by risers to the left of the island. C22 sits below the island
+and C21 above it, each reached from its x node by met4."""
+
+from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
+from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.island import Row, island, island_gap, guard_tap, pwell_hole, ring_terminal
+from spotbiaslib.primitives.mim import mim_array
+from spotbiaslib.primitives.mos import MosParams
+from spotbiaslib.sizing.stage import BYPASS, CFLY_SIDE, SIZES, STAGE
+from spotbiaslib.tech.rules import rule, snap, snap_up
+
+VARIANTS = (STAGE, BYPASS)
+
+# drawn connectivity: device, size role, drain, gate, source; nfet bodies are vn, pfet bodies w
+NFETS = [
+    ("Mn22", "doubler_n", "x2", "x1", "vn"),
+    ("Mn21", "doubler_n", "x1", "x2", "vn"),
+    ("Mn23", "switch_n", "vp", "vpol", "vin"),
+    ("Mn24", "switch_n", "vout", "vpol", "vn"),
+]
+BYPASS_NFETS = [
+    ("Mb", "bypass", "vout", "bgate", "vin"),
+    ("Mh", "bypass", "vp", "bgate", "vin"),
+    ("Mv", "bypass", "vn", "bgate", "vin"),
+]
+PFETS = [
+    ("Mp22", "doubler_p", "x2", "x1", "vp"),
+    ("Mp21", "doubler_p", "x1", "x2", "vp"),
+    ("Mp23", "switch_p", "vout", "vpol", "vp"),
+    ("Mp24", "switch_p", "vin", "vpol", "vn"),
+    ("Mw1", "well", "w", "wprev", "vp"),
+    ("Mw2", "well", "w", "vout", "wprev"),
+]
+# flying capacitors: name, top plate, bottom plate, placed above (True) or below the island
+FLYING = [("C21", "x1", "fp", True), ("C22", "x2", "fn", False)]
+
+PORTS = ["vin", "vout", "vpol", "fp", "fn", "wprev", "w", "VSS"]
+LABELLED_INNER = ["vp", "vn", "x1", "x2"]
+
+RISER_GAP = 0.60            # substrate ring to the first riser
+EDGE_GAP = 0.40             # last riser to the cell's left edge
+TOP_PLATE_REACH = 0.60      # via3 of an x node, left of its riser
+TOP_PLATE_STRAP = 0.50      # met4 from a top plate to its x node
+
+
+def _rows(variant, sizes):
+    if variant not in VARIANTS:
+        raise ParameterError(f"no stage variant {variant!r}, known: {', '.join(VARIANTS)}")
+    nfets = NFETS + (BYPASS_NFETS if variant == BYPASS else [])
+
+    def devices(table):
+        listed = []
+        for name, role, drain, gate, source in table:
+            size = sizes[role]
+            listed.append((name, MosParams(size.model, size.w, size.l, size.fingers),
+                           {"d": drain, "g": gate, "s": source}))
+        return listed
+    return Row(devices(nfets), "n"), Row(devices(PFETS), "p")
+
+
+def _place_pfets(drawing, nrow, prow, drains_n, sources_p):
+    """Lift the pfet row until its source channel clears the nfet drain channel and its guard
+    ring clears the p-well's n+ ring."""
+    lowest_source = prow.bottom_landing(up=False)
+    probe = Channel(sources_p, lowest_source, upward=False)
+    by_channel = drains_n.high + TRACK_PITCH - probe.low
+    _, ntap = pwell_hole(nrow)
+    by_wells = ntap.y1 + island_gap() - guard_tap(prow).y0
+    prow.place(drawing, 0.0, snap_up(max(by_channel, by_wells)))
+
+
+def _nets(row, up):
+    return [terminal.net for terminal in row.terminals if terminal.up == up]
+
+
+def _capacitor(drawing, side, x0, y_edge, above):
+    """One mim_array unit with its met3 plate's left edge at x0 and its near edge at y_edge;
+    returns the met3 bottom plate and met4 top plate."""
+    unit = mim_array(w=side, l=side)
+    met3 = drawing.number("met3")
+    met4 = drawing.number("met4")
+
+    def box(layer):
+        (a, b), (c, d) = next(p for p in unit.cell.polygons
+                              if (p.layer, p.datatype) == layer).bounding_box()
+        return Box(a, b, c, d)
+    plate, top = box(met3), box(met4)
+    dx = snap(x0 - plate.x0)
+    dy = snap(y_edge - plate.y0) if above else snap(y_edge - plate.y1)
+    drawing.place(unit.cell, dx, dy)
+    return plate.moved(dx, dy), top.moved(dx, dy)
+
+
+def stage(variant=STAGE, sizes=None, cfly_side=None):
+    """One pump stage, drawn from the sizes by role and the flying capacitor's side."""
+    sizes = SIZES if sizes is None else sizes
+    side = CFLY_SIDE if cfly_side is None else cfly_side
+    drawing = Drawing(variant)
+    nrow, prow = _rows(variant, sizes)
+
+    # rows and the channels between them
+    nrow.place(drawing, 0.0, 0.0)
+    sources_n = Channel(_nets(nrow, False) + ["vn", "w", "VSS"], nrow.bottom_landing(False),
+                        upward=False)
+    drains_n = Channel(_nets(nrow, True), nrow.top_landing(True), upward=True)
+    sources_p = _nets(prow, False)
+    _place_pfets(drawing, nrow, prow, drains_n, sources_p)
+    sources_p = Channel(sources_p, prow.bottom_landing(False), upward=False)
+    drains_p = Channel(_nets(prow, True) + ["w"], prow.top_landing(True), upward=True)
+    channels = [sources_n, drains_n, sources_p, drains_p]
+
+    # wells and rings, each ring tied to its net's track
+    wells = island(drawing, nrow, prow, variant)
+    for ring, net, channel in (("pwell_tap", "vn", sources_n), ("nwell_tap", "w", sources_n),
+                               ("substrate_tap", "VSS", sources_n), ("guard", "w", drains_p)):
+        up = channel is drains_p
+        channel.connect(ring_terminal(drawing, wells.metals[ring], net, up))
+    for row, below, above in ((nrow, sources_n, drains_n), (prow, sources_p, drains_p)):
+        for terminal in row.terminals:
+            (above if terminal.up else below).connect(terminal)
+
+    # stubs, risers left of the substrate ring, tracks; ports run to the left edge
+    router = Router(drawing, channels)
+    router.draw_stubs()
+    ports = PORTS + (["bgate"] if variant == BYPASS else [])
+    outer = wells.metals["substrate_tap"]
+    risers = router.draw_risers(snap(outer.x0 - RISER_GAP), first=["x1", "x2"])
+    edge = snap(min(list(risers.values()) + [outer.x0]) - EDGE_GAP)
+    tracks = router.draw_tracks(risers, edge, ports)
+    for (index, net), box in tracks.items():
+        if box.x0 == edge and net in ports:
+            drawing.label("met3", net, (edge + TRACK / 2, box.center[1]))
+    for net in LABELLED_INNER:
+        index = min(index for index, name in tracks if name == net)
+        box = tracks[index, net]
+        drawing.label("met3", net, (box.x1 - TRACK / 2, box.center[1]))
+
+    # flying capacitors, each met3 plate capm.2b from every track
+    low = min(box.y0 for box in tracks.values())
+    high = max(box.y1 for box in tracks.values())
+    for name, node, plate_net, above in FLYING:
+        y_edge = snap(high + rule("capm.2b")) if above else snap(low - rule("capm.2b"))
+        plate, top = _capacitor(drawing, side, edge, y_edge, above)
+        drawing.label("met3", plate_net, (plate.x0 + TRACK, plate.center[1]))
+        _top_plate_strap(drawing, tracks, channels, risers[node], node, top, above)
+
+    record = _record(variant, nrow, prow, sizes, side)
+    return Primitive(variant, drawing.cell, _netlist(variant, record, ports), ports,
+                     wells.rings, record)
+
+
+def _top_plate_strap(drawing, tracks, channels, riser, node, top, above):
+    """met4 from a top plate to a via3 on the x node's track nearest the capacitor, just left of
+    its riser, which that track is lengthened to reach."""
+    index = max(i for i, net in tracks if net == node) if above else \
+        min(i for i, net in tracks if net == node)
+    track = tracks[index, node]
+    y = channels[index].tracks[node]
+    half_via = rule("via2.1a") / 2
+    x = snap(max(riser - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2))
+    x0 = snap(x - half_via - rule("via3.5"))
+    if x0 < track.x0:
+        drawing.rect("met3", Box(x0, track.y0, track.x0 + TRACK, track.y1))
+    drawing.rect("via3", Box(x - half_via, y - half_via, x + half_via, y + half_via))
+    reach = half_via + rule("via3.5")
+    if above:
+        strap = Box(x - TOP_PLATE_STRAP / 2, y - reach, x + TOP_PLATE_STRAP / 2, top.y0 + TRACK)
+    else:
+        strap = Box(x - TOP_PLATE_STRAP / 2, top.y1 - TRACK, x + TOP_PLATE_STRAP / 2, y + reach)
+    drawing.rect("met4", strap)
+
+
+def _record(variant, nrow, prow, sizes, side):
+    devices = []
+    for row, body in ((nrow, "vn"), (prow, "w")):
+        for device in row.devices:
+            params = device.params
+            devices.append({"name": device.name, "model": params.model, "w": params.w,
+                            "l": params.l, "fingers": params.fingers, "drain": device.nets["d"],
+                            "gate": device.nets["g"], "source": device.nets["s"], "body": body})
+    capacitors = [{"name": name, "top": top, "bottom": bottom, "w": side, "l": side}
+                  for name, top, bottom, _ in FLYING]
+    return {"variant": variant, "devices": devices, "capacitors": capacitors}
+
+
+def _netlist(variant, record, ports):
+    lines = [f"* {variant}: as drawn by spotbiaslib.blocks.stage", f".subckt {variant} {' '.join(ports)}"]
+    for device in record["devices"]:
+        for finger in range(device["fingers"]):
+            suffix = f"_{finger}" if device["fingers"] > 1 else ""
+            lines.append(f"X{device['name']}{suffix} {device['drain']} {device['gate']} "
+                         f"{device['source']} {device['body']} sky130_fd_pr__{device['model']} "
+                         f"w={device['w']:g} l={device['l']:g}")
+    for capacitor in record["capacitors"]:
+        lines.append(f"X{capacitor['name']} {capacitor['top']} {capacitor['bottom']} "
+                     f"sky130_fd_pr__cap_mim_m3_1 w={capacitor['w']:g} l={capacitor['l']:g}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
