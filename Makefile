@@ -28,9 +28,10 @@ stages: $(BUILD)/stages.done
 
 $(BUILD)/stages.done: $(BUILD)/cells.done
 	$(PYTHON) -m spotbiaslib.sizing write $(BUILD)
+	$(PYTHON) -m spotbiaslib.blocks $(BUILD)
 	touch $@
 
-check-rings: cells
+check-rings: cells stages
 	$(PYTHON) -m spotbiaslib.checks.rings $(BUILD)/rings/*.json
 
 test: $(VENV)/done

@@ -79,7 +79,7 @@ class Router:
                 via2(self.drawing, terminal.x, y)
 
     def _claim(self, box, net):
-        space = rule("m2.2")
+        space = rule("m2.2") - 1e-6
         for other, owner in self.stubs:
             if owner != net and (box.x0 < other.x1 + space and other.x0 < box.x1 + space
                                  and box.y0 < other.y1 + space and other.y0 < box.y1 + space):

@@ -100,8 +100,8 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
     """One pump stage, drawn from the sizes by role and the flying capacitor's side."""
     sizes = SIZES if sizes is None else sizes
     side = CFLY_SIDE if cfly_side is None else cfly_side
-    drawing = Drawing(variant)
     nrow, prow = _rows(variant, sizes)
+    drawing = Drawing(variant)
 
     # rows and the channels between them
     nrow.place(drawing, 0.0, 0.0)
