@@ -70,17 +70,17 @@ RULES = {
     "m2.4": 0.055,          # enclosure of via
     "m2.5": 0.085,          # enclosure of via, one direction
     "m2.6": 0.0676,         # area, um2
-    # stage wells and routing
+    # stage well spacing
     "nsd.2": 0.38,          # nsdm spacing
+    # stage via2
     "via2.1a": 0.20,        # via2 size
-    "via2.2": 0.20,         # via2 spacing
     "via2.4": 0.04,         # m2 enclosure of via2
     "via2.4a": 0.085,       # m2 enclosure of via2, one direction
-    "m3.1": 0.30,           # width
+    # stage metal 3
     "m3.2": 0.30,           # spacing
     "m3.4": 0.065,          # enclosure of via2
     "m3.6": 0.24,           # area, um2
-    "via3.4": 0.06,         # m3 enclosure of via3
+    # stage via3 and plates
     "via3.5": 0.09,         # m3 enclosure of via3, one direction
     "capm.2b": 1.20,        # bottom plate to other met3
     # latch-up: reach from a tap contact's centre to any diffusion it guards
