@@ -1,0 +1,120 @@
+Pump stage layout
+=================
+
+``spotbiaslib.blocks.stage`` draws the two stage cells of the pump, ``spot_cp_stage`` (stages 1 and 2) and ``spot_cp_stage_bypass`` (stages 3 and 4, with Mb, Mh and Mv). Both are flat cells built from our own pieces: the MOS device core of the MOS primitives, their ring functions, and one unit of ``mim_array`` for each flying capacitor. The generator reads only the sizes by role and the capacitor side from the sizing module. Which terminal of which device goes to which net is written out again in the generator itself, so LVS compares the drawing against a schematic that was written apart from it (see "Switched-polarity charge pump", section Pump stage).
+
+Floorplan
+---------
+
+The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at the bottom, the transistor island in the middle, and C21 (top plate x1, bottom plate fp) at the top. The capacitors are 1 pF units of 22.195 um a side and make up two thirds of the area, so the island was kept short rather than narrow.
+
+Inside the island the nfets stand in one row at the bottom and the pfets in one row above it, each row side by side on one baseline, 0.8 um apart. The nfet row is Mn22, Mn21, Mn23, Mn24, then Mb, Mh and Mv on the bypass variant. The pfet row is Mp22, Mp21, Mp23, Mp24, Mw1 and Mw2. The doubler devices are placed at the left of each row, next to the risers, which keeps the x nodes short.
+
+Wells and rings
+---------------
+
+Every nfet sits in one isolated p-well, the body vn, with one p+ tap ring around the row. Every pfet has the body w. One deep n-well rectangle covers the p-well and the pfet row, and the n-well covers all of it (0.4 um beyond, nwell.5) except the hole of the p-well. The rings around the nfet row are the ones ``nfet_iso`` draws: the p+ ring, the hole 0.13 um outside it, the n+ ring w 0.18 um further out, and the deep n-well 1.03 um beyond the hole (nwell.6). The pfet row has the n+ guard ring of ``pfet_ring`` inside the same n-well, which keeps every p-diffusion within the latch-up reach of an n-tap (LU.3). A p+ substrate ring, labelled VSS, surrounds the n-well 0.13 um away (difftap.11). It gives the VSS port a pin and ties the substrate next to the island.
+
+The guard ring must stand at least 0.63 um from the n+ ring of the p-well, so that their nsdm bands are 0.38 um apart (nsd.2). In practice the routing channels between the rows put it 3.7 um away (5.0 um in the bypass variant).
+
+The four rings are recorded for the ring check (``make check-rings``) under the names below. The deep n-well and n-well bands of the two MOS generators stay in the records, so a missing deep n-well fails the check here too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Ring
+     - Net
+     - Encloses
+   * - pwell_tap
+     - vn
+     - the nfet row, with the n-well band and the deep n-well band
+   * - nwell_tap
+     - w
+     - the p-well hole
+   * - guard
+     - w
+     - the pfet row, with its n-well band
+   * - substrate_tap
+     - VSS
+     - the whole island
+
+Routing
+-------
+
+Every terminal has a via1 on its met1: the gate on a landing widened 0.02 um to the left of its pad, the drain in the middle of its strap, the source in the middle of its strap. Gates and drains leave upwards in met2, sources downwards, each stub 0.28 um wide to the one met3 track of its net in the channel next to its row. There are four channels: nfet sources below the nfet row, nfet gates and drains above it, pfet sources below the pfet row and pfet gates and drains above it. Each holds one track for every net it serves, 0.33 um wide at a 0.65 um pitch, and the stub of a net meets only its own track, with a via2. The tracks may pass over the rings and wells, since nothing else in the island is met3. A ring reaches its track by a stub from a via1 on its left side.
+
+Nets in more than one channel are joined by met2 risers, 0.44 um apart, in a zone 0.6 um to the left of the substrate ring. The generator checks every pair of met2 shapes of two nets against m2.2 as it draws them and refuses a layout in which two come too close.
+
+A top plate reaches its x node by a 0.5 um met4 strap that runs straight from the plate to a via3 on the x-node track nearest to it, 0.6 um left of the riser. C22 is reached from the track above the nfet row, C21 from the track above the pfet row. Every met3 track keeps 1.2 um from the bottom plates (capm.2b).
+
+Ports
+-----
+
+The ports are in the order of the schematic. Each is labelled once, on met3 at the left edge of the cell, except the two bottom plates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Port
+     - Layer
+     - Where
+   * - vin, vpol, vout, wprev, w, VSS
+     - met3
+     - the first track of the net, run out to the left edge
+   * - fp, fn
+     - met3
+     - the bottom plate of C21 (fp) or C22 (fn), at its left edge
+   * - bgate
+     - met3
+     - the track above the nfet row, at the left edge (bypass variant only)
+
+The inner nets vp, vn, x1 and x2 are labelled on one of their tracks, so that a testbench can probe them on the extracted netlist.
+
+Area and x-node capacitance
+---------------------------
+
+The figures below come from ``signoff run signoff/stages.toml`` in the worktree of this change, with the default "c" extraction. The x-node figures are summed from the coupling capacitors of build/signoff/stages/netlists/CELL.spice. The own capacitance of one 22.195 um MIM unit, extracted alone from ``spot_mim_array_w22p195_l22p195_r1c1_g0`` with ``signoff extract``, is 42.1 fF from top to bottom plate and 3.1 fF from top plate to substrate. Both appear in the stage netlists too. The first is parallel to the flying capacitor, and only the rest adds to β.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - spot_cp_stage
+     - spot_cp_stage_bypass
+   * - Bounding box (um)
+     - 23.075 x 66.86
+     - 23.155 x 68.16
+   * - CELL.area_um2
+     - 1542.8
+     - 1578.2
+   * - Island inside the substrate ring (um)
+     - 18.35 x 16.51
+     - 18.43 x 17.81
+   * - x1 to every net but fp (fF)
+     - 12.0
+     - 12.3
+   * - x2 to every net but fn (fF)
+     - 13.5
+     - 13.8
+   * - of which x1 to x2 (fF)
+     - 3.5
+     - 3.6
+
+Without the 3.1 fF of the MIM unit itself, the routing adds about 9 fF to x1 and 10 fF to x2. That is a β of about 0.01 from wiring, and the device capacitances come on top of it in simulation.
+
+Sizes and refusals
+------------------
+
+``stage(variant, sizes=None, cfly_side=None)`` draws from ``SIZES`` and ``CFLY_SIDE`` of the sizing module unless other values are given, so a changed size redraws the cell. Every device size is checked as in the MOS primitives (model and type, grid, smallest and largest bins). Each ring refuses a diffusion past its latch-up reach, with LU.2.1 for the nfet row and LU.3 for the pfet row.
+
+We checked those two limits against Magic once, outside CI, on the bypass variant with 12 doubler pfet fingers and with 16 bypass nfet fingers. The widest accepted finger was 27.88 um in both cases. Drawn at that width, both cells passed ``signoff run --only drc,lvs``. Drawn one grid step and ten grid steps wider with the refusal taken out, all four failed Magic's LU.3 or LU.2.1, and still matched in LVS. ``tests/test_stage_layout.py`` keeps the refusal one grid step past the widest.
+
+Checks
+------
+
+``tests/test_stage_layout.py`` reads the stage cells back from their GDS. It checks that every port is one label on met3 at the cell edge, that the gates (poly over diffusion, typed by implant and lvtn) equal the device table of the sizing module in model, w, l and count, that both capacitors have the table's side, and that the four rings are recorded and closed. It also checks that the cell follows changed sizes, that the drawing still builds the same netlist when the table's connectivity is removed, and each new shared piece: the device row, the island, the channels and the router.
+
+The planted fault ``tests/faults/stage_vp_vn_short.patch`` joins vp and vn of the bypass variant with a met4 bar between their tracks, and its ``[[fault]]`` entry in ``signoff/stages.toml`` expects LVS of ``spot_cp_stage_bypass`` to fail. It does, with vp and vn merged into one net.
