@@ -53,7 +53,8 @@ def drawn_devices(layout):
     found = []
     for gate in gates.each():
         single = db.Region(gate)
-        kind = "nfet" if not (single & nsdm).is_empty() else "pfet" if not (single & psdm).is_empty() else "?"
+        kind = ("nfet" if not (single & nsdm).is_empty()
+                else "pfet" if not (single & psdm).is_empty() else "?")
         model = f"{kind}_01v8" + ("_lvt" if not (single & lvtn).is_empty() else "")
         box = gate.bbox()
         found.append((model, round(box.height() * um, 3), round(box.width() * um, 3)))

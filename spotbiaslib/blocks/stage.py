@@ -1,14 +1,9 @@
-"""Layout of the pump stage cells spot_cp_stage and spot_cp_stage_bypass.
-
-The nfets sit in one row in an isolated p-well (vn), the pfets in one row in a guard ring
-above it, both in one deep n-well island (w) inside a substrate ring (VSS). Every terminal
-drops a met2 stub to a met3 track of its net in the channel next to its row, and nets of
-several channels are joined by risers to the left of the island. C22 sits below the island
-and C21 above it, each reached from its x node by met4."""
+"""Layout of the pump stage cells spot_cp_stage and spot_cp_stage_bypass."""
 
 from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
 from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
-from spotbiaslib.primitives.island import Row, island, island_gap, guard_tap, pwell_hole, ring_terminal
+from spotbiaslib.primitives.island import (Row, guard_tap, island, island_gap, pwell_hole,
+                                           ring_terminal)
 from spotbiaslib.primitives.mim import mim_array
 from spotbiaslib.primitives.mos import MosParams
 from spotbiaslib.sizing.stage import BYPASS, CFLY_SIDE, SIZES, STAGE
@@ -97,7 +92,12 @@ def _capacitor(drawing, side, x0, y_edge, above):
 
 
 def stage(variant=STAGE, sizes=None, cfly_side=None):
-    """One pump stage, drawn from the sizes by role and the flying capacitor's side."""
+    """One pump stage, drawn from the sizes by role and the flying capacitor's side.
+
+    The nfet row sits in an isolated p-well with the pfet row above it in one deep n-well
+    island, inside a substrate ring. Each terminal drops a stub to its net's track in the
+    channel next to its row, risers left of the island join the channels, and C22 below and
+    C21 above are strapped to their x nodes in met4."""
     sizes = SIZES if sizes is None else sizes
     side = CFLY_SIDE if cfly_side is None else cfly_side
     nrow, prow = _rows(variant, sizes)
@@ -149,7 +149,7 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
         drawing.label("met3", plate_net, (plate.x0 + TRACK, plate.center[1]))
         _top_plate_strap(drawing, tracks, channels, risers[node], node, top, above)
 
-    record = _record(variant, nrow, prow, sizes, side)
+    record = _record(variant, nrow, prow, side)
     return Primitive(variant, drawing.cell, _netlist(variant, record, ports), ports,
                      wells.rings, record)
 
@@ -161,7 +161,7 @@ def _top_plate_strap(drawing, tracks, channels, riser, node, top, above):
         min(i for i, net in tracks if net == node)
     track = tracks[index, node]
     y = channels[index].tracks[node]
-    half_via = rule("via2.1a") / 2
+    half_via = rule("via3.1") / 2
     x = snap(max(riser - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2))
     x0 = snap(x - half_via - rule("via3.5"))
     if x0 < track.x0:
@@ -175,7 +175,7 @@ def _top_plate_strap(drawing, tracks, channels, riser, node, top, above):
     drawing.rect("met4", strap)
 
 
-def _record(variant, nrow, prow, sizes, side):
+def _record(variant, nrow, prow, side):
     devices = []
     for row, body in ((nrow, "vn"), (prow, "w")):
         for device in row.devices:
@@ -189,7 +189,8 @@ def _record(variant, nrow, prow, sizes, side):
 
 
 def _netlist(variant, record, ports):
-    lines = [f"* {variant}: as drawn by spotbiaslib.blocks.stage", f".subckt {variant} {' '.join(ports)}"]
+    lines = [f"* {variant}: as drawn by spotbiaslib.blocks.stage",
+             f".subckt {variant} {' '.join(ports)}"]
     for device in record["devices"]:
         for finger in range(device["fingers"]):
             suffix = f"_{finger}" if device["fingers"] > 1 else ""

@@ -1,9 +1,8 @@
-"""Rows of MOS cores that share rings, and the deep n-well island that holds an nfet row and a
-pfet row of one stage."""
+"""Rows of MOS cores that share their rings, and the deep n-well island of a pump stage."""
 
 from dataclasses import dataclass
 
-from spotbiaslib.primitives.drawing import (RING_METAL, TAP_WIDTH, Box, Drawing, ParameterError)
+from spotbiaslib.primitives.drawing import RING_METAL, TAP_WIDTH, Box, Drawing, ParameterError
 from spotbiaslib.primitives.mos import MosParams, draw_mos, guard_ring, isolated_rings, ring_inner
 from spotbiaslib.tech.rules import rule, snap, snap_up
 
@@ -170,8 +169,10 @@ def island(drawing, nrow, prow, name):
     # one deep n-well under both rows, the n-well over it but for the p-well hole
     dnwell = drawing.rect("dnwell", hole.grow(rule("nwell.6")).union(gtap))
     nwell = dnwell.grow(rule("nwell.5"))
-    for box in (Box(nwell.x0, nwell.y0, nwell.x1, hole.y0), Box(nwell.x0, hole.y1, nwell.x1, nwell.y1),
-                Box(nwell.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, nwell.x1, hole.y1)):
+    for box in (Box(nwell.x0, nwell.y0, nwell.x1, hole.y0),
+                Box(nwell.x0, hole.y1, nwell.x1, nwell.y1),
+                Box(nwell.x0, hole.y0, hole.x0, hole.y1),
+                Box(hole.x1, hole.y0, nwell.x1, hole.y1)):
         drawing.rect("nwell", box)
 
     # substrate ring
