@@ -112,6 +112,8 @@ Sizes and refusals
 
 We checked those two limits against Magic once, outside CI, on the bypass variant with 12 doubler pfet fingers and with 16 bypass nfet fingers. The widest accepted finger was 27.88 um in both cases. Drawn at that width, both cells passed ``signoff run --only drc,lvs``. Drawn one grid step and ten grid steps wider with the refusal taken out, all four failed Magic's LU.3 or LU.2.1, and still matched in LVS. ``tests/test_stage_layout.py`` keeps the refusal one grid step past the widest.
 
+A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, w, l and finger count for every role and a capacitor side with seed 20261223, alternating the two variants, and writes each cell with the schematic of the sizing module for the same sizes. All 12 draws were drawn, and all 12 passed ``signoff run build/draw_stages.toml --only drc,lvs,pex``.
+
 Checks
 ------
 
