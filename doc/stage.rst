@@ -10,6 +10,8 @@ The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at
 
 Inside the island the nfets stand in one row at the bottom and the pfets in one row above it, each row side by side on one baseline, 0.8 um apart. The nfet row is Mn22, Mn21, Mn23, Mn24, then Mb, Mh and Mv on the bypass variant. The pfet row is Mp22, Mp21, Mp23, Mp24, Mw1 and Mw2. The doubler devices are placed at the left of each row, next to the risers, which keeps the x nodes short.
 
+The top level must leave at least 0.6 um between two stage cells placed side by side. Abutted, their bottom plates would stand 0.6 um apart, short of the 1.2 um of capm.2b. Their deep n-wells are 6.6 um apart when abutted, which already meets dnwell.2 (6.3 um).
+
 Wells and rings
 ---------------
 
@@ -112,7 +114,7 @@ Sizes and refusals
 
 We checked those two limits against Magic once, outside CI, on the bypass variant with 12 doubler pfet fingers and with 16 bypass nfet fingers. The widest accepted finger was 27.88 um in both cases. Drawn at that width, both cells passed ``signoff run --only drc,lvs``. Drawn one grid step and ten grid steps wider with the refusal taken out, all four failed Magic's LU.3 or LU.2.1, and still matched in LVS. ``tests/test_stage_layout.py`` keeps the refusal one grid step past the widest.
 
-A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, w, l and finger count for every role and a capacitor side with seed 20261223, alternating the two variants, and writes each cell with the schematic of the sizing module for the same sizes. All 12 draws were drawn, and all 12 passed ``signoff run build/draw_stages.toml --only drc,lvs,pex``.
+A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, w, l and finger count for every role and a capacitor side with seed 20261223, alternating the two variants, and writes each cell with the schematic of the sizing module for the same sizes. None of the 12 draws was refused, and all 12 cells passed ``signoff run build/draw_stages.toml --only drc,lvs,pex``.
 
 Checks
 ------
