@@ -6,7 +6,7 @@ Pump stage layout
 Floorplan
 ---------
 
-The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at the bottom, the transistor island in the middle, and C21 (top plate x1, bottom plate fp) at the top. The capacitors are 1 pF units of 22.195 um a side and make up two thirds of the area, so the island was kept short rather than narrow.
+The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at the bottom, the transistor island in the middle, and C21 (top plate x1, bottom plate fp) at the top. The capacitors are 1 pF units of 22.195 um a side. They take two thirds of the area and set the width of the cell, and the island with its risers fits within that width.
 
 Inside the island the nfets stand in one row at the bottom and the pfets in one row above it, each row side by side on one baseline, 0.8 um apart. The nfet row is Mn22, Mn21, Mn23, Mn24, then Mb, Mh and Mv on the bypass variant. The pfet row is Mp22, Mp21, Mp23, Mp24, Mw1 and Mw2. The doubler devices are placed at the left of each row, next to the risers, which keeps the x nodes short.
 
@@ -30,10 +30,10 @@ The four rings are recorded for the ring check (``make check-rings``) under the 
      - Encloses
    * - pwell_tap
      - vn
-     - the nfet row, with the n-well band and the deep n-well band
+     - the nfet row
    * - nwell_tap
      - w
-     - the p-well hole
+     - the p-well hole, with the n-well band and the deep n-well band
    * - guard
      - w
      - the pfet row, with its n-well band
@@ -53,7 +53,7 @@ A top plate reaches its x node by a 0.5 um met4 strap that runs straight from th
 Ports
 -----
 
-The ports are in the order of the schematic. Each is labelled once, on met3 at the left edge of the cell, except the two bottom plates.
+The ports are in the order of the schematic. Each is labelled once, on met3 at the left edge of the cell.
 
 .. list-table::
    :header-rows: 1
