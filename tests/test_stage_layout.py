@@ -176,6 +176,19 @@ def test_gap_in_the_guard_ring_fails_the_ring_check(tmp_path):
     assert faults and all("ring guard, band tap: gap" in fault for fault in faults)
 
 
+@pytest.mark.parametrize("layer", ["dnwell", "nwell"])
+def test_island_well_removed_fails_ring_check(tmp_path, layer):
+    primitive = stage(table.STAGE)
+    number = layer_map()(layer)
+    primitive.cell.remove(*[p for p in primitive.cell.polygons
+                            if (p.layer, p.datatype) == number])
+    primitive.cell.add(gdstk.rectangle((-50, -50), (-40, -40), layer=number[0],
+                                       datatype=number[1]))
+    primitive.write(tmp_path, spice=False)
+    faults = check_record(tmp_path / "rings" / f"{table.STAGE}.json")
+    assert faults and all(f"band {layer}: gap" in fault for fault in faults)
+
+
 # refusals
 
 def widest_accepted(role, low, high, **fixed):
