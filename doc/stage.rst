@@ -119,6 +119,6 @@ A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, 
 Checks
 ------
 
-``tests/test_stage_layout.py`` reads the stage cells back from their GDS. It checks that every port is one label on met3 at the cell edge, that the gates (poly over diffusion, typed by implant and lvtn) equal the device table of the sizing module in model, w, l and count, that both capacitors have the table's side, and that the four rings are recorded and closed. It also checks that the cell follows changed sizes, that the drawing still builds the same netlist when the table's connectivity is removed, and each new shared piece: the device row, the island, the channels and the router.
+``tests/test_stage_layout.py`` reads the stage cells back from their GDS. It checks that every port is one label on met3 at the cell edge, that the gates (poly over diffusion, typed by implant and lvtn) equal the device table of the sizing module in model, w, l and count, that both capacitors have the table's side, and that the four rings are recorded and closed, while a gap cut in the guard ring or a removed deep n-well or n-well fails the ring check. It also checks that the cell follows changed sizes, that the drawing still builds the same netlist when the table's connectivity is removed, and each new shared piece: the device row, the island, the channels and the router.
 
 The planted fault ``tests/faults/stage_vp_vn_short.patch`` joins vp and vn of the bypass variant with a met4 bar between their tracks, and its ``[[fault]]`` entry in ``signoff/stages.toml`` expects LVS of ``spot_cp_stage_bypass`` to fail. It does, with vp and vn merged into one net.
