@@ -1,0 +1,103 @@
+"""Choice of the flying capacitor, and the device sizes with their reasons."""
+
+from dataclasses import dataclass
+
+from spotbiaslib.sizing.relations import (F_CLOCK, SizingError, figures, spec_limit, typical)
+from spotbiaslib.sizing.stage import SIZES
+
+# the oscillator may run this much slow at ss_cold, which is the case the choice must hold
+SLOW = 0.40
+# every binding row must hold with this share of its limit to spare
+MARGIN = 0.10
+# flying capacitor per x node in whole CFLY_SIDE units; 8 per pump, so 4 units is 32 pF
+MAX_UNITS = 4
+
+# binding rows of the specification that the relations predict: row, bound, figure, scale
+ROWS = [("vout_unloaded_pos", "min", "vout_unloaded", 1.0),
+        ("vout_loaded", "min", "vout_loaded", 1.0),
+        ("ripple_loaded", "max", "ripple", 1e3)]
+
+REASONS = {
+    "doubler_n": "moves the stage charge from vn to the low x node with the full swing of gate "
+                 "drive and no body bias, so a regular threshold and the shortest length",
+    "doubler_p": "moves the charge on the high side; lvt because in negative mode its well sits "
+                 "up to 2V above its source, length from the sweep of design review R4 "
+                 "against leakage at ff_hot",
+    "switch_n": "passes only the output current (100 nA), so narrow; lvt since Mn23 has V of "
+                "drive against V of body bias in negative mode",
+    "switch_p": "the p side of the cross-switch with the same duty, shortest lvt length, twice "
+                "the width for the lower hole mobility",
+    "well": "charges only the well capacitance of w, so the smallest lvt device",
+    "bypass": "carries the output current through stages 3 and 4 in negative mode with 1.6 V of "
+              "drive, so the smallest lvt device",
+}
+
+
+@dataclass(frozen=True)
+class Check:
+    row: str
+    bound: str
+    limit: float
+    needed: float
+    value: float
+
+    @property
+    def holds(self):
+        return self.value >= self.needed if self.bound == "min" else self.value <= self.needed
+
+
+@dataclass(frozen=True)
+class Choice:
+    units: int
+    cfly: float
+    beta: float
+    frequency: float
+    checks: tuple
+
+
+def row_checks(result, limits):
+    found = []
+    for row, bound, attribute, scale in ROWS:
+        limit = limits[row]
+        needed = limit * (1 + MARGIN) if bound == "min" else limit * (1 - MARGIN)
+        found.append(Check(row, bound, limit, needed, getattr(result, attribute) * scale))
+    return tuple(found)
+
+
+def spec_limits():
+    return {row: spec_limit(row, bound) for row, bound, _, _ in ROWS}
+
+
+def choose_cfly(parasitic, unit, vdrv=None, frequency=F_CLOCK, limits=None, **conditions):
+    """Fewest units of `unit` F per x node that meet every row with margin at the slow clock.
+
+    parasitic is the x-node capacitance besides Cfly, in F. It is held as extracted when more
+    units are tried, which favours the larger choices a little; the extraction of the chosen
+    cell is what counts."""
+    vdrv = typical().vdrv if vdrv is None else vdrv
+    limits = spec_limits() if limits is None else limits
+    if parasitic < 0 or unit <= 0:
+        raise SizingError(f"parasitic {parasitic} F and unit {unit} F must not be negative")
+    slow = frequency * (1 - SLOW)
+    tried = []
+    for units in range(1, MAX_UNITS + 1):
+        cfly = units * unit
+        beta = parasitic / cfly
+        checks = row_checks(figures("positive", vdrv, slow, cfly, beta, **conditions), limits)
+        if all(check.holds for check in checks):
+            return Choice(units, cfly, beta, slow, checks)
+        tried.append(f"{units}: " + ", ".join(f"{c.row} {c.value:.4g} against {c.needed:.4g}"
+                                              for c in checks if not c.holds))
+    raise SizingError(f"no flying capacitor of 1 to {MAX_UNITS} units meets every row with "
+                      f"{MARGIN:.0%} margin at {slow / 1e6:g} MHz ({'; '.join(tried)})")
+
+
+def size_rows(sizes=None):
+    """(role, model, w, l, fingers, reason) of every role."""
+    sizes = SIZES if sizes is None else sizes
+    missing = sorted(set(sizes) ^ set(REASONS))
+    if missing:
+        raise SizingError(f"roles without a size or a reason: {', '.join(missing)}")
+    return [(role, size.model, size.w, size.l, size.fingers, REASONS[role])
+            for role, size in sizes.items()]
+
