@@ -45,10 +45,20 @@ def _kit(corner, pdk_root):
 
 def card(model, w, l, corner="tt", pdk_root=None):
     """The values of the bin of `model` that a w x l um device takes, in SI units."""
+    return dict(_card(model, float(w), float(l), corner, pdk_root))
+
+
+@lru_cache(maxsize=None)
+def _device(model, corner, pdk_root):
+    files, shared = _kit(corner, pdk_root)
+    return subcircuit(files, f"sky130_fd_pr__{model}"), shared
+
+
+@lru_cache(maxsize=None)
+def _card(model, w, l, corner, pdk_root):
     if model not in MOS_MODELS:
         raise ModelError(f"no device capacitance for {model!r}, known: {', '.join(MOS_MODELS)}")
-    files, shared = _kit(corner, pdk_root)
-    device = subcircuit(files, f"sky130_fd_pr__{model}")
+    device, shared = _device(model, corner, pdk_root)
     instance = {"w": float(w), "l": float(l), "nf": 1.0, "mult": 1.0}
 
     bins = []
@@ -83,7 +93,7 @@ def card(model, w, l, corner="tt", pdk_root=None):
         if key in pairs:
             raise ModelError(f"{name}: {key} is set apart from the source side, not handled")
     values["bin"] = name
-    return values
+    return tuple(values.items())
 
 
 def gate_capacitance(model, w, l, corner="tt", pdk_root=None):
