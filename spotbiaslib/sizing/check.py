@@ -139,12 +139,13 @@ def main(argv=None):
     except (SizingError, TechError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"beta_hand = {result.beta_hand:.5f}")
-    print(f"beta_simulated = {result.beta_simulated:.5f}")
-    print(f"beta_ratio = {result.beta_ratio:.4f}")
-    print(f"rout_hand_mohm = {result.rout_hand / 1e6:.4f}")
-    print(f"rout_simulated_mohm = {result.rout_simulated / 1e6:.4f}")
-    print(f"rout_ratio = {result.rout_ratio:.4f}")
+    for name, value in (("beta_hand", result.beta_hand),
+                        ("beta_simulated", result.beta_simulated),
+                        ("beta_ratio", result.beta_ratio),
+                        ("rout_hand_mohm", result.rout_hand / 1e6),
+                        ("rout_simulated_mohm", result.rout_simulated / 1e6),
+                        ("rout_ratio", result.rout_ratio)):
+        print(f"{name} = {value:.5g}")
     return 0
 
 
