@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spotbiaslib.sizing import chain, check, choice, decks, devicecap, extraction, nodes, relations
+from spotbiaslib.sizing import chain, check, choice, decks, devicecap, nodes, relations
 from spotbiaslib.sizing.__main__ import main as sizing_main
 from spotbiaslib.sizing.extraction import NetlistError, XNode, stage_beta, worst
 from spotbiaslib.sizing.relations import SizingError, figures

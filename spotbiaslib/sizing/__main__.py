@@ -55,7 +55,9 @@ def sizing(build, estimate=False):
         cell = worst([stages[name] for name in cells])
         betas[mode] = (cell.beta, f"{cell.path}, node {cell.worst.net}")
     node = worst([stages[name] for name in VARIANTS]).worst
-    return Sizing(vdrv, unit, node.cfly, node.parasitic, betas, stages)
+    # the plate wiring grows with the MIM, so a unit of the choice carries its share
+    units = max(1, round(node.mim / unit))
+    return Sizing(vdrv, node.cfly / units, node.cfly, node.parasitic, betas, stages)
 
 
 def table(header, rows):
