@@ -336,3 +336,44 @@ def test_extracted_stage_netlists_read():
     for path in netlists:
         result = stage_beta(path, 0.9)
         assert 0 < result.beta < 0.5
+
+
+RAMP = """* ramp in place of a stage
+vout vout 0 pwl(0 0 40u {end})
+.control
+tran 100n 40u
+meas tran unloaded avg v(vout) from=19u to=20u
+meas tran unloaded_before avg v(vout) from=18u to=19u
+meas tran loaded avg v(vout) from=39u to=40u
+{last}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* broken\nvout vout\n.end\n", "ngspice failed"),
+    (RAMP.format(end=0.001, last=""), "no loaded_before"),
+    (RAMP.format(end=0.4, last="meas tran loaded_before avg v(vout) from=38u to=39u"),
+     "unloaded vout still moves"),
+])
+def test_one_stage_run_fails_on_a_broken_or_unsettled_deck(tmp_path, deck, message):
+    with pytest.raises(SizingError, match=message):
+        check.run(deck, tmp_path)
+
+
+def test_one_stage_run_reads_a_settled_deck(tmp_path):
+    deck = RAMP.format(end=0.001, last="meas tran loaded_before avg v(vout) from=38u to=39u")
+    assert check.run(deck, tmp_path)["loaded"] == pytest.approx(0.001 * 39.5 / 40, rel=1e-3)
+
+
+def test_one_stage_deck_needs_known_ports(tmp_path):
+    path = tmp_path / "stage.spice"
+    path.write_text(CLEAN.read_text().replace("wprev w VSS", "wprev w VSS extra"))
+    with pytest.raises(SizingError, match="ports extra have no bench net"):
+        check.deck(path, [], 0.9, 0.85)
+
+
+def test_ic_lines_for_stages_placed_in_the_deck():
+    lines = chain.ic_lines("positive", 0.9, 0.0, instance=None)
+    assert ".ic v(xs2.vp)=1.8000" in lines and ".ic v(vout1)=0.9000" in lines

@@ -44,7 +44,10 @@ def subcircuit():
 def ic_lines(mode, vdrv, beta, instance="xchain"):
     """.ic lines for the nets of a chain instance, with fp low at t = 0.
 
-    The instance's own ports are left to the deck, except vout, which the deck must name vout."""
+    The instance's own ports are left to the deck, except vout, which the deck must name vout.
+    With instance None the stages are taken as placed in the deck itself, xs1 to xs4 on the
+    chain's net names."""
+    prefix = f"{instance}." if instance else ""
     levels = {}
     for nodes in predicted_nodes(mode, vdrv, beta):
         stage_levels = nodes.levels()
@@ -52,12 +55,12 @@ def ic_lines(mode, vdrv, beta, instance="xchain"):
             if net in CHAIN_PORTS or port not in stage_levels:
                 continue
             # a net shared by two stages must be predicted alike from both
-            previous = levels.setdefault(f"{instance}.{net}", stage_levels[port])
+            previous = levels.setdefault(f"{prefix}{net}", stage_levels[port])
             if abs(previous - stage_levels[port]) > 1e-9:
                 raise SizingError(f"{mode}: net {net} predicted at {previous:.4f} and "
                                   f"{stage_levels[port]:.4f} V")
         for net in INNER_NETS:
-            levels[f"{instance}.xs{nodes.stage}.{net}"] = stage_levels[net]
+            levels[f"{prefix}xs{nodes.stage}.{net}"] = stage_levels[net]
         if nodes.stage == CHAIN_STAGES:
             levels["vout"] = nodes.vout
     return [f".ic v({net})={level:.4f}" for net, level in levels.items()]
