@@ -377,3 +377,15 @@ def test_one_stage_deck_needs_known_ports(tmp_path):
 def test_ic_lines_for_stages_placed_in_the_deck():
     lines = chain.ic_lines("positive", 0.9, 0.0, instance=None)
     assert ".ic v(xs2.vp)=1.8000" in lines and ".ic v(vout1)=0.9000" in lines
+
+
+def test_write_fails_on_a_garbled_netlist_and_waits_for_a_missing_one(tmp_path, capsys):
+    decks_written = sizing_main(["write", str(tmp_path)])
+    assert decks_written == 0
+    assert "no extracted netlist yet" in (tmp_path / "sizing" / "chain_positive_tt.sp").read_text()
+    folder = tmp_path / "signoff" / "stages" / "netlists"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "stage_garbled.spice", folder / f"{STAGE}.spice")
+    shutil.copy(CLEAN, folder / f"{BYPASS}.spice")
+    assert sizing_main(["write", str(tmp_path)]) == 1
+    assert "spot_cp_stage.spice:21" in capsys.readouterr().err

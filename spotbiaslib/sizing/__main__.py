@@ -30,11 +30,14 @@ class Sizing:
     stages: dict       # cell: StageBeta, empty for the estimate
 
 
+def netlist_paths(build):
+    return [Path(build) / NETLISTS / f"{cell}.spice" for cell in VARIANTS]
+
+
 def extracted(build, vdrv):
     """beta of both stage cells from the netlists of `signoff run signoff/stages.toml`."""
     found = {}
-    for cell in VARIANTS:
-        path = Path(build) / NETLISTS / f"{cell}.spice"
+    for cell, path in zip(VARIANTS, netlist_paths(build)):
         if not path.is_file():
             raise NetlistError(f"no extracted netlist yet: {path} (run signoff run "
                                "signoff/stages.toml, or give --beta-estimate)")
@@ -122,31 +125,36 @@ def write(build, estimate=False):
     for variant in VARIANTS:
         (folder / f"{variant}.spice").write_text(schematic(variant))
     (folder / f"{chain.CHAIN}.spice").write_text(chain.subcircuit())
-    # make runs before any extraction, so the decks take the estimate until a netlist exists
-    try:
+    # make runs before any extraction, so the decks take the estimate until the netlists exist;
+    # a netlist that exists but does not read is still an error
+    missing = [str(path) for path in netlist_paths(build) if not path.is_file()]
+    if missing and not estimate:
+        source = f"design estimate, no extracted netlist yet: {', '.join(missing)}"
+        betas = {mode: (BETA_ESTIMATE, source) for mode in STAGES}
+    else:
         betas = sizing(build, estimate).betas
-    except NetlistError as error:
-        betas = {mode: (BETA_ESTIMATE, f"design estimate ({error})") for mode in STAGES}
     return write_decks(Path(build) / "sizing", folder, betas)
 
 
 def main(argv):
-    if argv[:1] == ["write"]:
-        if len(argv) != 2:
-            print("usage: python3 -m spotbiaslib.sizing write BUILD", file=sys.stderr)
-            return 2
-        write(argv[1])
-        return 0
     parser = argparse.ArgumentParser(prog="python3 -m spotbiaslib.sizing",
                                      description="Sizing table of the pump from the Dickson "
-                                                 "relations, with beta from extraction.")
+                                                 "relations, with beta from extraction; "
+                                                 "'write BUILD' writes the netlists and decks.")
+    parser.add_argument("write", nargs="?", choices=["write"])
+    parser.add_argument("folder", nargs="?", help="build folder for write")
     parser.add_argument("--build", default="build")
     parser.add_argument("--beta-estimate", action="store_true",
                         help=f"use the design estimate beta = {BETA_ESTIMATE} in place of "
                              "extraction")
     args = parser.parse_args(argv)
+    if bool(args.write) != bool(args.folder):
+        parser.error("write takes exactly one build folder")
     try:
-        print(report(sizing(args.build, args.beta_estimate)))
+        if args.write:
+            write(args.folder, args.beta_estimate)
+        else:
+            print(report(sizing(args.build, args.beta_estimate)))
     except (SizingError, TechError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
