@@ -83,7 +83,7 @@ The clock edges in this bench are 1 ns. With 10 ns edges a doubler loses about 3
      - 0.463 MOhm
      - 0.318 MOhm
 
-At ff and 125 C the stage reaches only 0.585 V unloaded, because the lvt devices leak (design review R4). Four such stages would give about 2.3 V against the 2.8 V limit. The relations do not model leakage, so the choice below holds only where leakage is small, and the doubler PMOS length must come from the sweep of R4. The ss and ff lines were run with the check's deck at those models, not through signoff.
+At ff and 125 C the stage reaches only 0.585 V unloaded, because the lvt devices leak (design review R4). Four such stages would give about 2.3 V against the 2.8 V limit. The relations do not model leakage, so the choice below holds only where leakage is small, and the doubler PMOS length must come from the sweep of R4. The ss and ff lines were run with the check's deck at those models, not through signoff. In the same deck at ff and 125 C, a doubler PMOS length of 1 um raised the unloaded level only to 0.654 V and 2 um gave 0.648 V, and longer doubler nfets or cross-switch devices on top of 1 um changed it by less than 5 mV. So length alone does not close this, and the sweep should try width as well.
 
 Choice of the flying capacitor
 ------------------------------
