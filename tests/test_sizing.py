@@ -36,7 +36,8 @@ def test_relations_match_the_hand_numbers():
     assert negative.rout == pytest.approx(0.9091e6, rel=1e-4)
 
 
-@pytest.mark.parametrize("arguments", [("sideways", 0.9, 1e6, PF, 0.1), ("positive", 0.9, 0, PF, 0.1),
+@pytest.mark.parametrize("arguments", [("sideways", 0.9, 1e6, PF, 0.1),
+                                       ("positive", 0.9, 0, PF, 0.1),
                                        ("positive", 0.9, 1e6, 0, 0.1),
                                        ("positive", 0.9, 1e6, PF, -0.1)])
 def test_relations_refuse_nonsense(arguments):
