@@ -321,6 +321,11 @@ def test_command_line_reads_beta_from_the_netlists(tmp_path, capsys):
 
 # second simulation
 
+def test_device_capacitance_alone_agrees_with_a_one_stage_simulation(tmp_path):
+    result = check.compare(CASES / "stage_devices_only.spice", tmp_path)
+    assert 0.7 < result.beta_ratio < 1.4
+
+
 def test_hand_beta_and_rout_agree_with_a_one_stage_simulation(tmp_path):
     result = check.compare(CLEAN, tmp_path)
     assert 0.7 < result.beta_ratio < 1.4
