@@ -82,8 +82,34 @@ The clock edges in this bench are 1 ns. With 10 ns edges a doubler loses about 3
      - 0.539
      - 0.463 MOhm
      - 0.318 MOhm
+   * - tt, 27 C, device capacitance only (stage_devices_only.spice)
+     - 0.0235
+     - 0.0268
+     - 0.489 MOhm
+     - 0.442 MOhm
 
-At ff and 125 C the stage reaches only 0.585 V unloaded, because the lvt devices leak (design review R4). Four such stages would give about 2.3 V against the 2.8 V limit. The relations do not model leakage, so the choice below holds only where leakage is small, and the doubler PMOS length must come from the sweep of R4. The ss and ff lines were run with the check's deck at those models, not through signoff. In the same deck at ff and 125 C, a doubler PMOS length of 1 um raised the unloaded level only to 0.654 V and 2 um gave 0.648 V, and longer doubler nfets or cross-switch devices on top of 1 um changed it by less than 5 mV. So length alone does not close this, and the sweep should try width as well.
+At ff and 125 C the stage reaches only 0.585 V unloaded, because the lvt devices leak (design review R4). Four such stages would give about 2.3 V against the 2.8 V limit. The relations do not model leakage, so the choice below holds only where leakage is small, and the doubler PMOS length must come from the sweep of R4. The ss and ff lines were run with the check's deck at those models, not through signoff.
+
+Most of that loss is the well selector, not the doubler. In positive mode Mw2 sits at Vgs = 0 between w and wprev, a full stage swing apart, and the lvt device leaks there. We ran the check's deck at ff and 125 C on ``tests/cases/sizing/stage_devices_only.spice`` with sizes edited by hand.
+
+.. list-table:: Unloaded one-stage level at ff and 125 C, device capacitance only
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Sizes
+     - Vout unloaded
+   * - as in the device table
+     - 0.581 V
+   * - doubler PMOS 1 um long (the nfets and cross-switch longer too, on the full test netlist)
+     - 0.654 V
+   * - Mw1 and Mw2 2 um long
+     - 0.743 V
+   * - Mw1 and Mw2 plain pfet_01v8 1/0.35
+     - 0.745 V
+   * - Mw1 and Mw2 2 um long, doubler PMOS 1 um long
+     - 0.842 V
+
+The same deck at tt gave 0.877 V for the table's sizes and 0.872 V for the last line. So the well devices must become long or regular-threshold, and the doubler PMOS longer. The sweep of R4 should include the well devices.
 
 Choice of the flying capacitor
 ------------------------------

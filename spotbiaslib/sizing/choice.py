@@ -27,7 +27,8 @@ REASONS = {
                 "drive against V of body bias in negative mode",
     "switch_p": "the p side of the cross-switch with the same duty, shortest lvt length, twice "
                 "the width for the lower hole mobility",
-    "well": "charges only the well capacitance of w, so the smallest lvt device",
+    "well": "charges only the well capacitance of w, so the smallest lvt device; Mw2 sits at "
+            "Vgs = 0 in positive mode and leaks at ff_hot, so this size is under review",
     "bypass": "carries the output current through stages 3 and 4 in negative mode with 1.6 V of "
               "drive, so the smallest lvt device",
 }
