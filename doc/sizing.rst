@@ -100,7 +100,7 @@ Most of that loss is the well selector, not the doubler. In positive mode Mw2 si
      - Vout unloaded
    * - as in the device table
      - 0.581 V
-   * - doubler PMOS 1 um long (the nfets and cross-switch longer too, on the full test netlist)
+   * - doubler PMOS 1 um long (run on stage_clean.spice, wiring included)
      - 0.654 V
    * - Mw1 and Mw2 2 um long
      - 0.743 V
@@ -148,7 +148,7 @@ Device sizes
    * - well
      - pfet_01v8_lvt
      - 1/0.35, 1
-     - charges only the well capacitance of w, so the smallest lvt device
+     - charges only the well capacitance of w, so the smallest lvt device. Mw2 sits at Vgs = 0 in positive mode and leaks at ff_hot (above), so this size is under review.
    * - bypass
      - nfet_01v8_lvt
      - 1/0.15, 1
