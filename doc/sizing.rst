@@ -111,6 +111,8 @@ Most of that loss is the well selector, not the doubler. In positive mode Mw2 si
 
 The same deck at tt gave 0.877 V for the table's sizes and 0.872 V for the last line. So the well devices must become long or regular-threshold, and the doubler PMOS longer. The sweep of R4 should include the well devices.
 
+The relations hold for the whole chain as well. We ran the positive tt deck of ``spot_cp_chain`` (schematic stages) for 80 us unloaded and 80 us with 100 nA drawn, with 1 ns edges and β = 0.0204 for the start levels, which is the gate capacitance alone by hand (the schematic gives ngspice no diffusion areas). It settled at 3.513 V unloaded against 3.528 V by hand, and dropped 180 mV against 196 mV by hand, so Rout by hand is 1.09 times the simulated one, as for one stage. That run took 10 s of one core.
+
 Choice of the flying capacitor
 ------------------------------
 
