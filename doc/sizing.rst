@@ -109,7 +109,26 @@ Most of that loss is the well selector, not the doubler. In positive mode Mw2 si
    * - Mw1 and Mw2 2 um long, doubler PMOS 1 um long
      - 0.842 V
 
-The same deck at tt gave 0.877 V for the table's sizes and 0.872 V for the last line. So the well devices must become long or regular-threshold, and the doubler PMOS longer. The sweep of R4 should include the well devices.
+The same deck at tt gave 0.877 V for the table's sizes and 0.872 V for the last line. The chain shows the same. We ran the ff_hot decks of ``spot_cp_chain`` for 60 us from the predicted levels, with the schematics written by ``schematic(variant, sizes=...)``, and the ss_cold negative deck with 100 nA drawn after 30 us.
+
+.. list-table:: Chain of schematic stages, ideal clocks with 10 ns edges
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Sizes of the device table
+     - Mw1, Mw2 2 um and doubler PMOS 1 um long
+   * - positive, ff_hot, unloaded, at 60 us
+     - 2.27 V
+     - 3.25 V
+   * - negative, ff_hot, unloaded, at 60 us
+     - -0.59 V
+     - -1.63 V
+   * - negative, ss_cold, 100 nA, at 90 us
+     - -1.675 V
+     - -1.672 V
+
+With the device table as it stands the positive chain misses the 2.8 V row at ff_hot. The well devices must become long or regular-threshold and the doubler PMOS longer, and the sweep of R4 should include the well devices.
 
 The relations hold for the whole chain as well. We ran the positive tt deck of ``spot_cp_chain`` (schematic stages) for 80 us unloaded and 80 us with 100 nA drawn, with 1 ns edges and β = 0.0204 for the start levels, which is the gate capacitance alone by hand (the schematic gives ngspice no diffusion areas). It settled at 3.513 V unloaded against 3.528 V by hand, and dropped 180 mV against 196 mV by hand, so Rout by hand is 1.09 times the simulated one, as for one stage. That run took 10 s of one core.
 

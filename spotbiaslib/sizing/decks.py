@@ -59,6 +59,7 @@ def deck(mode, corner, beta, spice_folder, beta_source, pdk_root=None):
               "* start from the predicted levels"]
     lines += chain.ic_lines(mode, corner.vdrv, beta)
     stop = PERIODS / F_CLOCK
+    # The measure named vout shadows the vector v(vout) for every later measure, so it stays last.
     lines += ["",
               ".control",
               f"tran {EDGE / 2:g} {stop:g}",
