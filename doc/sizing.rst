@@ -41,11 +41,11 @@ The corners and VDRV are read from the locked kit-and-corner file, and the limit
 
 So β = (other wiring + junction + gate)/(MIM + plate wiring). The cell's β is the larger of its two x nodes. In positive mode the larger of the two cells is used, and in negative mode ``spot_cp_stage`` alone, since only stages 1 and 2 pump there.
 
-The plate wiring sits in parallel with the MIM, and it is large. The extraction of the 1 pF unit alone writes 42 fF between its plates (``spot_mim_array_w22p195_l22p195_r1c1_g0``, signoff run signoff/primitives.toml). Counted as parasitic it would double β. On the test netlist ``tests/cases/sizing/stage_clean.spice`` the one-stage simulation below gives β = 0.040, against 0.0365 by our rule and 0.080 with the plate wiring counted as parasitic. The command line prints both figures. Capacitors to the opposite plate net and between x1 and x2 move against the node and really weigh about twice their value, but they are a few fF and are counted once.
+The plate wiring sits in parallel with the MIM, and it is large. The extraction of the 1 pF unit alone writes 42 fF between its plates (``spot_mim_array_w22p195_l22p195_r1c1_g0``, signoff run signoff/primitives.toml in the main tree). Counted as parasitic it would double β. On the test netlist ``tests/cases/sizing/stage_clean.spice`` the one-stage simulation below gives β = 0.040, against 0.0365 by our rule and 0.080 with the plate wiring counted as parasitic. The command line prints both figures. Capacitors to the opposite plate net and between x1 and x2 move against the node and really weigh about twice their value, but they are a few fF and are counted once.
 
 Device capacitance is computed by ``spotbiaslib.sizing.devicecap`` from the kit's continuous models (the set that signoff simulates). The bin is chosen by drawn w and l, exactly one bin must match, and the card's expressions are evaluated with the tt parameters. We approximate as follows.
 
-* The gate is taken as fully inverted, Coxe·Wcv·Lcv plus (cgso + cgdo + 2·cf)·Wcv, with Lcv = L - 2·dlc and Wcv = W - 2·dwc. This overstates the gate over the part of the swing where the device is off.
+* The gate is taken as fully inverted, Coxe·Wcv·Lcv plus (cgso + cgdo + 2·cf)·Wcv, with Lcv = L - 2·dlc and Wcv = W - 2·dwc. This overstates the gate over the part of the swing where the device is off. Even so, the simulated β of the test netlist without wiring comes out 14 % above the hand value (table below).
 * A junction is valued by its charge over a reverse bias from 0 to V, divided by V, for the area, the sidewall (pd less the gate edge, permod = 1) and the gate edge. V depends on β, so β and V are iterated to a fixed point.
 * Temperature terms are left out, since the cards are written at 30 C.
 

@@ -305,18 +305,20 @@ def test_command_line_needs_an_extracted_netlist(tmp_path, capsys):
     assert "ESTIMATE" in capsys.readouterr().out
 
 
-def test_command_line_reads_beta_from_the_netlists(tmp_path, capsys):
+@pytest.mark.parametrize("larger_cell", [BYPASS, STAGE])
+def test_command_line_reads_beta_from_the_netlists(tmp_path, capsys, larger_cell):
     folder = tmp_path / "signoff" / "stages" / "netlists"
     folder.mkdir(parents=True)
-    shutil.copy(CLEAN, folder / f"{STAGE}.spice")
     larger = CLEAN.read_text().replace("Cw5 x2 untied_substrate 5e-16",
                                        "Cw5 x2 untied_substrate 5e-14")
-    (folder / f"{BYPASS}.spice").write_text(larger)
+    for cell in (STAGE, BYPASS):
+        (folder / f"{cell}.spice").write_text(larger if cell == larger_cell else CLEAN.read_text())
     assert sizing_main(["--build", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    # positive mode takes the worse bypass cell, negative mode only the plain stage
-    assert re.search(rf"beta, positive: \S+ from .*{BYPASS}.spice, node x2", out)
-    assert re.search(rf"beta, negative: \S+ from .*{STAGE}.spice, node x1", out)
+    # positive mode takes the worse of both cells, negative mode only the plain stage
+    assert re.search(rf"beta, positive: \S+ from .*{larger_cell}.spice, node x2", out)
+    node = "x2" if larger_cell == STAGE else "x1"
+    assert re.search(rf"beta, negative: \S+ from .*{STAGE}.spice, node {node}", out)
 
 
 # second simulation
