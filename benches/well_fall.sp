@@ -7,7 +7,6 @@ Pump stage 1 in negative mode: fall of its well w1 from a positive start
 .param vstage = {vdrv/(1 + beta)}
 .param wstart = 0.82
 
-vdrv drv 0 {vdrv}
 vstart vpol 0 {vdrv}
 vfp fp 0 pulse({vdrv} 0 0.49u 10n 10n 0.49u 1u)
 vfn fn 0 pulse(0 {vdrv} 0.49u 10n 10n 0.49u 1u)

@@ -27,6 +27,10 @@ UNLOADED_SHARE = 2.8 / STAGES
 # the charge transfer is incomplete within a half period, so the criterion errs on the safe side.
 SLOW = 1.4
 
+# The sweep runs the schematic, which lacks the wiring on the x nodes. A beta of 0.05 from
+# extraction lowers a stage by about 40 mV, so the chosen length must leave 50 mV on both criteria.
+MARGIN = 0.05
+
 # windows, in clock periods of 1 us
 PERIOD = 1e-6
 UNLOADED_END = 15
@@ -45,13 +49,20 @@ class LengthError(Exception):
 @dataclass(frozen=True)
 class Case:
     name: str
-    vin: str          # expressions of the deck's parameters
-    vpol: str
+    vin: int          # levels in stage swings
+    vpol: int
     sign: int         # +1 where the stage adds +V
+
+    def level(self, node):
+        """Start level of a node as a deck expression; x1 is high while fp is high at t = 0."""
+        high = self.vin + max(self.sign, 0)
+        stages = {"in": self.vin, "out": self.vin + self.sign, "pol": self.vpol,
+                  "vp": high, "vn": high - 1, "x1": high, "x2": high - 1}[node]
+        return f"{{{stages}*vstage}}"
 
 
 # stage 1 in positive mode, and stage 2 in negative mode with its well held at 0 V by wprev
-CASES = (Case("pos", "0", "-vstage", 1), Case("neg", "-vstage", "0", -1))
+CASES = (Case("pos", 0, -1, 1), Case("neg", -1, 0, -1))
 
 
 def label(length):
@@ -70,34 +81,48 @@ def variant(length, sizes=None):
     return name, text.replace(head, f".subckt {name} ")
 
 
+def changed(changes, sizes=None):
+    """Sizes with fields changed by 'role.field=value' words, for studies of the other roles."""
+    sizes = dict(SIZES if sizes is None else sizes)
+    for change in changes:
+        key, _, text = change.partition("=")
+        role, _, field = key.partition(".")
+        if role not in sizes or field not in ("model", "w", "l", "fingers") or not text:
+            raise LengthError(f"{change!r} is not role.field=value with a role of the size table "
+                              f"and a field model, w, l or fingers")
+        try:
+            value = {"model": str, "fingers": int}.get(field, float)(text)
+        except ValueError:
+            raise LengthError(f"{change!r}: {text!r} is not a {field}") from None
+        sizes[role] = replace(sizes[role], **{field: value})
+    return sizes
+
+
 # deck
 
 def deck(case, instances, header, netlist, subcircuits):
     """One deck of a case with every instance (label, subcircuit name) side by side."""
-    start = f"{{{case.vin}}}", f"{{{case.vin} + {case.sign}*vstage}}"
-    load_node = ("0", "{out}") if case.sign < 0 else ("{out}", "0")
+    clock = f"{PERIOD * 0.49:g} 10n 10n {PERIOD * 0.49:g} {PERIOD:g}"
     lines = [f"Doubler length sweep, {case.name} case",
              f".include {header}",
              f".include {netlist}",
              *subcircuits,
              f".param vstage = {{vdrv/(1 + {BETA})}}",
-             f"vin in 0 {{{case.vin}}}",
-             f"vpol pol 0 {{{case.vpol}}}",
-             f"vfp fp 0 pulse({{vdrv}} 0 {PERIOD * 0.49:g} 10n 10n {PERIOD * 0.49:g} {PERIOD:g})",
-             f"vfn fn 0 pulse(0 {{vdrv}} {PERIOD * 0.49:g} 10n 10n {PERIOD * 0.49:g} {PERIOD:g})"]
+             f"vin in 0 {case.level('in')}",
+             f"vpol pol 0 {case.level('pol')}",
+             f"vfp fp 0 pulse({{vdrv}} 0 {clock})",
+             f"vfn fn 0 pulse(0 {{vdrv}} {clock})"]
     step = UNLOADED_END * PERIOD
     measures = []
     for tag, name in instances:
         out = f"out_{tag}"
+        # the load pulls the output back towards the input, so its sign follows the mode
+        load = f"{out} 0" if case.sign > 0 else f"0 {out}"
+        starts = " ".join(f"v(x{tag}.{node})={case.level(node)}" for node in ("vp", "vn", "x1", "x2"))
         lines += [f"x{tag} in {out} pol fp fn 0 w_{tag} 0 {name}",
                   f"c{tag} {out} 0 {LOAD_CAP:g}",
-                  f"i{tag} {load_node[0].format(out=out)} {load_node[1].format(out=out)} "
-                  f"pwl(0 0 {step:g} 0 {step + 10e-9:g} {LOAD:g})",
-                  f".ic v({out})={start[1]} v(x{tag}.vp)={start[0]} v(x{tag}.vn)={start[1]} "
-                  f"v(x{tag}.x1)={start[0]} v(x{tag}.x2)={start[1]}"
-                  if case.sign < 0 else
-                  f".ic v({out})={start[1]} v(x{tag}.vp)={start[1]} v(x{tag}.vn)={start[0]} "
-                  f"v(x{tag}.x1)={start[1]} v(x{tag}.x2)={start[0]}"]
+                  f"i{tag} {load} pwl(0 0 {step:g} 0 {step + 10e-9:g} {LOAD:g})",
+                  f".ic v({out})={case.level('out')} {starts}"]
         for window, end in (("unloaded", UNLOADED_END), ("loaded", LOADED_END)):
             measures.append(f"meas tran {window}_{tag} avg v({out}) "
                             f"from={(end - 1) * PERIOD:g} to={end * PERIOD:g}")
@@ -140,10 +165,10 @@ def figures(case, tag, values, vin):
     return result
 
 
-def run_case(case, folder, header, netlist, lengths, vdrv):
+def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
     subcircuits, instances = [], [("drawn", STAGE)]
     for length in lengths:
-        name, text = variant(length)
+        name, text = variant(length, sizes)
         subcircuits.append(text.rstrip("\n"))
         instances.append((label(length), name))
     text, names = deck(case, instances, header, netlist, subcircuits)
@@ -156,22 +181,64 @@ def run_case(case, folder, header, netlist, lengths, vdrv):
     if result.returncode != 0:
         raise LengthError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
     values = printed(log.read_text(), names)
-    vin = {"0": 0.0, "-vstage": -vdrv / (1 + BETA)}[case.vin]
+    vin = case.vin * vdrv / (1 + BETA)
     return {tag: figures(case, tag, values, vin) for tag, _ in instances}
 
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def sweep(folder, header, netlist, vdrv, lengths=LENGTHS):
+def sweep(folder, header, netlist, vdrv, lengths=LENGTHS, sizes=None):
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     table = {}
     for case in CASES:
-        for tag, values in run_case(case, folder, header, netlist, lengths, vdrv).items():
+        for tag, values in run_case(case, folder, header, netlist, lengths, vdrv, sizes).items():
             table.setdefault(tag, {}).update(values)
     return table
 
+
+# choice
+
+def choose(weak, leaky):
+    """Shortest length that meets both criteria with MARGIN to spare, and every length's margin.
+
+    weak maps each length to neg_slow_gain at ss_cold, leaky to pos_gain at ff_hot. A length's
+    margin is the smaller of its two."""
+    if not weak or set(weak) != set(leaky):
+        raise LengthError(f"the two corners give lengths {sorted(weak)} and {sorted(leaky)}")
+    margins = {length: min(weak[length] - LOADED_SHARE, leaky[length] - UNLOADED_SHARE)
+               for length in sorted(weak)}
+    for length, margin in margins.items():
+        if margin >= MARGIN:
+            return length, margins
+    best = max(margins, key=margins.get)
+    raise LengthError(f"no length meets both criteria with {MARGIN * 1e3:.0f} mV to spare, the "
+                      f"best is {best:g} um with {margins[best] * 1e3:.0f} mV")
+
+
+def figures_of(path, name):
+    """Per-length values of one figure from a printout of the bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise LengthError(f"{path}: printout not found")
+    found = {}
+    pattern = re.compile(rf"^{name}_l(\d+)p(\d+)\s*=\s*(\S+)\s*$")
+    for line in path.read_text().splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            length = float(f"{match.group(1)}.{match.group(2)}")
+            try:
+                found[length] = float(match.group(3))
+            except ValueError:
+                raise LengthError(f"{path}: {line.strip()!r} has no number") from None
+    missing = [length for length in LENGTHS if length not in found]
+    if missing:
+        raise LengthError(f"{path}: no {name} for the lengths {', '.join(map(str, missing))} um")
+    return found
+
+
+# command line
 
 def environment(name):
     value = os.environ.get(name, "")
@@ -180,19 +247,46 @@ def environment(name):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m spotbiaslib.sizing.length")
-    parser.parse_args(argv)
-    try:
-        table = sweep(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
-                      environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDRV")))
-    except LengthError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def run(changes):
+    table = sweep(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
+                  environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDRV")),
+                  sizes=changed(changes))
     for tag, values in table.items():
         suffix = "" if tag == "drawn" else f"_{tag}"
         for name, value in values.items():
             print(f"{name}{suffix} = {value:.6g}")
+
+
+def report_choice(ss_cold, ff_hot):
+    weak, leaky = figures_of(ss_cold, "neg_slow_gain"), figures_of(ff_hot, "pos_gain")
+    print(f"{'l um':>6} {'ss_cold neg_slow_gain V':>24} {'ff_hot pos_gain V':>18}")
+    for length in sorted(weak):
+        print(f"{length:6.2f} {weak[length]:24.3f} {leaky[length]:18.3f}")
+    print(f"criteria: neg_slow_gain >= {LOADED_SHARE:.3f} V, pos_gain >= {UNLOADED_SHARE:.3f} V, "
+          f"both with {MARGIN * 1e3:.0f} mV to spare")
+    best, margins = choose(weak, leaky)
+    print(f"chosen_l_um = {best:g}")
+    print(f"margin_mv = {margins[best] * 1e3:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spotbiaslib.sizing.length")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep_command = commands.add_parser("run", help="the sweep at the corner signoff sets")
+    sweep_command.add_argument("--size", action="append", default=[], metavar="ROLE.FIELD=VALUE",
+                               help="a changed size of another role, for a study")
+    choice = commands.add_parser("choose", help="the length from the printouts of both corners")
+    choice.add_argument("--ss-cold", required=True)
+    choice.add_argument("--ff-hot", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "run":
+            run(arguments.size)
+        else:
+            report_choice(arguments.ss_cold, arguments.ff_hot)
+    except LengthError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
