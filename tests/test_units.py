@@ -188,9 +188,16 @@ def test_printout_missing_a_length_fails(tmp_path):
 
 
 def test_garbled_printout_fails(tmp_path):
-    path = printout(tmp_path, "pos_gain", {length: 0.8 for length in sweep.LENGTHS},
-                    "pos_gain_l1p00 = 0.8x\n")
+    values = {length: 0.8 for length in sweep.LENGTHS if length != 1.0}
+    path = printout(tmp_path, "pos_gain", values, "pos_gain_l1p00 = 0.8x\n")
     with pytest.raises(LengthError, match="has no number"):
+        figures_of(path, "pos_gain")
+
+
+def test_length_printed_twice_fails(tmp_path):
+    path = printout(tmp_path, "pos_gain", {length: 0.8 for length in sweep.LENGTHS},
+                    "pos_gain_l1p00 = 0.8\n")
+    with pytest.raises(LengthError, match="printed twice"):
         figures_of(path, "pos_gain")
 
 
@@ -220,7 +227,7 @@ def test_printed_values():
 @pytest.mark.parametrize("text, message", [
     ("unloaded_drawn = -8.1e-01\n", "not printed by ngspice: loaded_drawn"),
     ("unloaded_drawn = 1\nunloaded_drawn = 1\nloaded_drawn = 1\n", "printed twice"),
-    ("unloaded_drawn = 1\nloaded_drawn = nope\n", "is not a number"),
+    ("unloaded_drawn = 1\nloaded_drawn = nope\n", "has no number"),
 ])
 def test_bad_ngspice_output_fails(text, message):
     with pytest.raises(LengthError, match=message):

@@ -135,19 +135,26 @@ def deck(case, instances, header, netlist, subcircuits):
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def printed(text, names):
-    """Values of the named vectors from ngspice's output, each printed exactly once."""
+def _values(text, where, key):
+    """Numbers of the 'name = value' lines whose name key() maps to a key, each key once."""
     found = {}
     for line in text.splitlines():
         match = _PRINTED.match(line)
-        if match and match.group(1).lower() in names:
-            name = match.group(1).lower()
-            if name in found:
-                raise LengthError(f"{name} printed twice")
-            try:
-                found[name] = float(match.group(2))
-            except ValueError:
-                raise LengthError(f"{name} = {match.group(2)!r} is not a number") from None
+        wanted = key(match.group(1).lower()) if match else None
+        if wanted is None:
+            continue
+        if wanted in found:
+            raise LengthError(f"{where}: {match.group(1)} printed twice")
+        try:
+            found[wanted] = float(match.group(2))
+        except ValueError:
+            raise LengthError(f"{where}: {line.strip()!r} has no number") from None
+    return found
+
+
+def printed(text, names):
+    """Values of the named vectors from ngspice's output, each printed exactly once."""
+    found = _values(text, "ngspice", lambda name: name if name in names else None)
     missing = [name for name in names if name not in found]
     if missing:
         raise LengthError(f"not printed by ngspice: {', '.join(missing)}")
@@ -222,16 +229,13 @@ def figures_of(path, name):
     path = Path(path)
     if not path.is_file():
         raise LengthError(f"{path}: printout not found")
-    found = {}
-    pattern = re.compile(rf"^{name}_l(\d+)p(\d+)\s*=\s*(\S+)\s*$")
-    for line in path.read_text().splitlines():
-        match = pattern.match(line.strip())
-        if match:
-            length = float(f"{match.group(1)}.{match.group(2)}")
-            try:
-                found[length] = float(match.group(3))
-            except ValueError:
-                raise LengthError(f"{path}: {line.strip()!r} has no number") from None
+    pattern = re.compile(rf"^{name}_l(\d+)p(\d+)$")
+
+    def length(word):
+        match = pattern.match(word)
+        return float(f"{match.group(1)}.{match.group(2)}") if match else None
+
+    found = _values(path.read_text(), path, length)
     missing = [length for length in LENGTHS if length not in found]
     if missing:
         raise LengthError(f"{path}: no {name} for the lengths {', '.join(map(str, missing))} um")
