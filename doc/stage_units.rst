@@ -1,0 +1,184 @@
+Unit cases of the pump stage
+============================
+
+Two findings of the design review concern a single stage, and each has a testbench of its own on ``spot_cp_stage``: the well selector of stage 1 in negative mode (R2) and the channel length of the doubler PMOS Mp21 and Mp22 (R4). Both run in ``signoff run signoff/stages.toml``. Until the stage layout is merged they run on the schematic that ``python -m spotbiaslib.sizing write`` produces, and every figure below comes from ``signoff sim signoff/stages.toml BENCH --corner CORNER --schematic`` in the worktree, with the sizes of the device table as they stand (Mw1 and Mw2 pfet_01v8_lvt 1/0.35, Mp21 and Mp22 two fingers of pfet_01v8_lvt 2/0.5). No figure here has been simulated on an extracted netlist yet.
+
+Well selector in negative mode (R2)
+-----------------------------------
+
+In negative mode stage 1 has vp1 = wprev1 = 0 V, so a plain maximum selector has no gate drive and w1 stays near the positive level it had before the flip. Mw2 therefore takes its gate from vout, which sits V below ground in negative mode. The ``well_fall`` testbench (``benches/well_fall.sp``) checks that this brings w1 down.
+
+.. list-table:: Conditions of ``well_fall``
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Node
+     - Drive or start
+   * - vin, wprev, VSS
+     - 0 V
+   * - vpol (VSTART)
+     - ideal source at +VDRV
+   * - fp, fn
+     - complementary ideal clocks, 1 MHz, VDRV swing, 10 ns edges, fp high at t = 0
+   * - vout
+     - 10 pF standing in for the rest of the chain, started at -VDRV/1.1
+   * - vp, vn, x1, x2
+     - started at 0 V, -VDRV/1.1, 0 V and -VDRV/1.1
+   * - w
+     - started at 0.82 V, with 0.3 pF to ground
+
+The 0.3 pF on w stands for the wprev of stage 2, the bgate of stage 3 and the island's junction to the substrate, which the schematic does not contain. Magic extracts that junction as well, so on the extracted netlist it will be counted twice, which makes the case slower than the real one.
+
+The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` prints the first time w falls through 50 mV (``w1_fall_us``, interpolated between the simulator's points) and the level at 20 us (``w1_20us_mv``). A w that never falls through 50 mV reports the whole 30 us window, which fails the row, and a wave that ends before 20 us or cannot be read is an error.
+
+.. list-table:: ``well_fall`` on the schematic
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - w1_fall_us
+     - w1_20us_mv
+     - One-core time
+   * - tt
+     - 0.010
+     - 2.9
+     - 1.9 s
+   * - ss_cold
+     - 0.014
+     - 1.6
+     - 2.0 s
+   * - ff_hot
+     - 0.008
+     - 4.5
+     - 1.7 s
+
+The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes nanoseconds because Mw2 starts with 1.64 V of gate drive. With Mw2's gate on vp instead, as planned before the review, the same deck leaves w1 at 249 mV after 20 us and never below 50 mV within 30 us (a run with the kit's ss library at -40 C, repeated for both selectors in ``tests/test_units.py``). With Mw1 and Mw2 made 1/1.0 lvt, or 1/0.15 pfet_01v8, w1 still falls through 50 mV in 49 ns and 122 ns at ss_cold (single ngspice runs of the same deck with the kit's ss library, outside signoff).
+
+Doubler PMOS length (R4)
+------------------------
+
+The doubler PMOS carry the whole output charge. In negative mode stage 2 has its PMOS sources at vp = -V with the well at 0 V, so they see V of gate drive against V of body bias, which is their weakest point at ss and -40 C. At ff and 125 C one PMOS of each doubler sits at Vgs = 0 across the full swing and leaks. The ``doubler_length`` command bench (``python -m spotbiaslib.sizing.length run``) builds two decks at the corner that signoff sets, each with the drawn cell from ``$SIGNOFF_NETLIST`` and one schematic variant for each length of 0.35, 0.5, 0.75, 1.0, 1.5 and 2.0 um. The variants come from the device table with only the doubler PMOS length changed.
+
+.. list-table:: Cases of ``doubler_length``
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case
+     - Bias
+   * - neg
+     - stage 2 in negative mode: vin = -VDRV/1.1 and vpol = 0 V from ideal sources, wprev = 0 V, so the selector holds w at 0 V
+   * - pos
+     - stage 1 in positive mode: vin = 0 V, vpol = -VDRV/1.1, wprev = 0 V, so w follows vp
+
+Each case runs 15 periods unloaded and 15 periods with 100 nA drawn towards the input, into 2 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. Windows of 60 and 120 periods moved no figure of the drawn cell or of the lengths 0.35, 1.0 and 2.0 um by more than 0.1 mV at ss_cold and ff_hot.
+
+The criteria share the specification's binding rows evenly among the four stages of positive mode:
+
+* At ss_cold, ``neg_slow_gain`` = neg gain - 1.4 x neg drop must reach 0.6 V, a quarter of the 2.4 V loaded limit. The factor 1.4 is the oscillator running 40 % slow, which raises Rout by the same factor. Scaling the drop measured at 1 MHz overstates it where the charge transfer is incomplete within a half period, so this errs on the safe side.
+* At ff_hot, the unloaded ``pos_gain`` must reach 0.7 V, a quarter of the 2.8 V unloaded limit, which is 78 % of VDRV.
+
+The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.05 from extraction lowers a stage by about 40 mV, so ``python -m spotbiaslib.sizing.length choose --ss-cold LOG --ff-hot LOG`` takes the shortest length that meets both criteria with 50 mV to spare, from the bench's printouts at the two corners (its ``command.log``).
+
+.. list-table:: ``doubler_length`` on the schematic, device table as it stands
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - L (um)
+     - neg_gain, ss_cold (V)
+     - neg_drop_mv, ss_cold
+     - neg_slow_gain, ss_cold (V)
+     - pos_gain, ff_hot (V)
+   * - 0.35
+     - 0.882
+     - 36.2
+     - 0.831
+     - 0.513
+   * - 0.5 (drawn)
+     - 0.884
+     - 37.1
+     - 0.832
+     - 0.600
+   * - 0.75
+     - 0.883
+     - 37.9
+     - 0.830
+     - 0.654
+   * - 1.0
+     - 0.882
+     - 39.3
+     - 0.827
+     - 0.664
+   * - 1.5
+     - 0.880
+     - 41.0
+     - 0.822
+     - 0.663
+   * - 2.0
+     - 0.877
+     - 44.4
+     - 0.815
+     - 0.659
+
+The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.600 V to 0.724 V, while lengthening the doubler PMOS alone reaches at most 0.664 V. The row ``char_doubler_pos_gain`` (0.600 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.832 V against at least 0.6 V at ss_cold) holds.
+
+With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, also with the doubler width changed, from a scratch configuration that differs from ``signoff/stages.toml`` only in that option, ss_cold and ff_hot with ``--schematic``):
+
+.. list-table:: pos_gain at ff_hot (V) with Mw1 and Mw2 at 1/1.0 lvt
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Doubler PMOS
+     - 0.35
+     - 0.5
+     - 0.75
+     - 1.0
+     - 1.5
+     - 2.0
+   * - 2 fingers of 2 um (as drawn)
+     - 0.558
+     - 0.724
+     - 0.794
+     - 0.807
+     - 0.810
+     - 0.806
+   * - 1 finger of 2 um
+     - 0.608
+     - 0.785
+     - 0.826
+     - 0.835
+     - 0.838
+     - 0.836
+   * - 2 fingers of 1 um
+     - 0.590
+     - 0.755
+     - 0.816
+     - 0.828
+     - 0.832
+     - 0.835
+   * - 3 fingers of 2 um
+     - 0.535
+     - 0.674
+     - 0.767
+     - 0.783
+     - 0.785
+     - 0.779
+
+In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (94 mV to spare), 0.5 um for one finger of 2 um (85 mV) or two fingers of 1 um (55 mV), and 0.75 um for three fingers (67 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt with Mp21 and Mp22 at two fingers of 2/0.75 lvt. That keeps the drawn width, which leaves the most drive for the current limit at start-up and flips, and it meets the ff_hot criterion by 94 mV on the schematic. One finger of 2/0.5 would meet it as well, with less gate capacitance on the x nodes. The device table belongs to the sizing module, and neither change is made here.
+
+Running the cases
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it does
+   * - ``signoff sim signoff/stages.toml well_fall --corner ss_cold``
+     - R2 case at one corner, add ``--schematic`` before the layout exists
+   * - ``signoff sim signoff/stages.toml doubler_length --corner ff_hot``
+     - R4 sweep at one corner, printing every length's figures
+   * - ``python -m spotbiaslib.sizing.length choose --ss-cold A --ff-hot B``
+     - the length, from the ``command.log`` of the two runs above
+
+One-core times of ``doubler_length`` (``taskset -c 6``, schematic) were 8.3 s at tt, 6.7 s at ss_cold and 6.2 s at ff_hot. In ``signoff run`` it runs at ss_cold and ff_hot only, the corners of its rows.
