@@ -70,7 +70,7 @@ The doubler PMOS carry the whole output charge. In negative mode stage 2 has its
    * - pos
      - stage 1 in positive mode: vin = 0 V, vpol = -VDRV/1.1, wprev = 0 V, so w follows vp
 
-Each case runs 15 periods unloaded and 15 periods with 100 nA drawn towards the input, into 2 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. Windows of 60 and 120 periods moved no figure of the drawn cell or of the lengths 0.35, 1.0 and 2.0 um by more than 0.1 mV at ss_cold and ff_hot.
+Each case runs 25 periods unloaded and 25 periods with 100 nA drawn towards the input, into 10 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. Windows of 60 and 120 periods at tt, and of 80 and 160 at ff_hot, moved no figure of the drawn cell or of the lengths 0.35 and 2.0 um by more than 0.3 mV. The drop at tt, 37.5 mV for the drawn cell, is 0.38 MOhm a stage, against 0.45 to 0.5 MOhm from 1/(2·f·Cfly·(1 + β)) with Cfly = 1 pF and β between 0 and 0.1. A 2 pF load gave a leak-limited level at ff_hot 30 mV higher, so the smaller load would flatter the stage.
 
 The criteria share the specification's binding rows evenly among the four stages of positive mode:
 
@@ -89,37 +89,37 @@ The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.0
      - neg_slow_gain, ss_cold (V)
      - pos_gain, ff_hot (V)
    * - 0.35
-     - 0.882
-     - 36.2
-     - 0.831
-     - 0.513
+     - 0.881
+     - 41.2
+     - 0.823
+     - 0.492
    * - 0.5 (drawn)
-     - 0.884
-     - 37.1
-     - 0.832
-     - 0.600
+     - 0.883
+     - 42.0
+     - 0.824
+     - 0.571
    * - 0.75
      - 0.883
-     - 37.9
-     - 0.830
-     - 0.654
+     - 42.8
+     - 0.823
+     - 0.632
    * - 1.0
      - 0.882
-     - 39.3
-     - 0.827
-     - 0.664
-   * - 1.5
-     - 0.880
-     - 41.0
-     - 0.822
-     - 0.663
-   * - 2.0
-     - 0.877
      - 44.4
-     - 0.815
-     - 0.659
+     - 0.819
+     - 0.643
+   * - 1.5
+     - 0.879
+     - 46.2
+     - 0.814
+     - 0.645
+   * - 2.0
+     - 0.876
+     - 49.5
+     - 0.807
+     - 0.642
 
-The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.600 V to 0.724 V, while lengthening the doubler PMOS alone reaches at most 0.664 V. The row ``char_doubler_pos_gain`` (0.600 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.832 V against at least 0.6 V at ss_cold) holds.
+The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.571 V to 0.708 V, while lengthening the doubler PMOS alone reaches at most 0.645 V. The row ``char_doubler_pos_gain`` (0.571 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.824 V against at least 0.6 V at ss_cold) holds.
 
 With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, also with the doubler width changed, from a scratch configuration that differs from ``signoff/stages.toml`` only in that option, ss_cold and ff_hot with ``--schematic``):
 
@@ -135,35 +135,35 @@ With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --siz
      - 1.5
      - 2.0
    * - 2 fingers of 2 um (as drawn)
-     - 0.558
-     - 0.724
-     - 0.794
-     - 0.807
-     - 0.810
-     - 0.806
+     - 0.536
+     - 0.708
+     - 0.788
+     - 0.803
+     - 0.808
+     - 0.805
    * - 1 finger of 2 um
-     - 0.608
-     - 0.785
-     - 0.826
+     - 0.578
+     - 0.776
+     - 0.823
+     - 0.833
+     - 0.837
      - 0.835
-     - 0.838
-     - 0.836
    * - 2 fingers of 1 um
-     - 0.590
-     - 0.755
-     - 0.816
-     - 0.828
-     - 0.832
-     - 0.835
+     - 0.560
+     - 0.742
+     - 0.811
+     - 0.826
+     - 0.830
+     - 0.834
    * - 3 fingers of 2 um
-     - 0.535
-     - 0.674
-     - 0.767
+     - 0.520
+     - 0.652
+     - 0.759
+     - 0.778
      - 0.783
-     - 0.785
-     - 0.779
+     - 0.778
 
-In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (94 mV to spare), 0.5 um for one finger of 2 um (85 mV) or two fingers of 1 um (55 mV), and 0.75 um for three fingers (67 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt with Mp21 and Mp22 at two fingers of 2/0.75 lvt. That keeps the drawn width, which leaves the most drive for the current limit at start-up and flips, and it meets the ff_hot criterion by 94 mV on the schematic. One finger of 2/0.5 would meet it as well, with less gate capacitance on the x nodes. The device table belongs to the sizing module, and neither change is made here.
+In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (88 mV to spare), 0.5 um for one finger of 2 um (76 mV), 0.75 um for two fingers of 1 um (112 mV) and 0.75 um for three fingers of 2 um (59 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt and Mp21 and Mp22 at two fingers of 1/0.75 lvt. That gives the largest margin at ff_hot, with half the gate capacitance of the drawn width on the x nodes, while the drive at ss_cold is still 0.82 V against 0.6 V. Keeping the drawn width at 0.75 um would also pass, by 88 mV. The device table belongs to the sizing module, and neither change is made here.
 
 Running the cases
 -----------------
@@ -181,4 +181,4 @@ Running the cases
    * - ``python -m spotbiaslib.sizing.length choose --ss-cold A --ff-hot B``
      - the length, from the ``command.log`` of the two runs above
 
-One-core times of ``doubler_length`` (``taskset -c 6``, schematic) were 8.3 s at tt, 6.7 s at ss_cold and 6.2 s at ff_hot. In ``signoff run`` it runs at ss_cold and ff_hot only, the corners of its rows.
+One-core times of ``doubler_length`` (``taskset -c 6``, schematic) were 13.4 s at tt, 11.5 s at ss_cold and 11.9 s at ff_hot. In ``signoff run`` it runs at ss_cold and ff_hot only, the corners of its rows.

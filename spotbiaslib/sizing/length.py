@@ -33,10 +33,10 @@ MARGIN = 0.05
 
 # windows, in clock periods of 1 us
 PERIOD = 1e-6
-UNLOADED_END = 15
-LOADED_END = 30
+UNLOADED_END = 25
+LOADED_END = 50
 LOAD = 100e-9
-LOAD_CAP = 2e-12
+LOAD_CAP = 10e-12
 
 # predicted stage swing for the start levels, VDRV/(1 + beta) with the design estimate of beta
 BETA = 0.1
