@@ -97,32 +97,45 @@ def test_missing_wave_exits_non_zero(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-# the well fall deck on the schematic, with the well selector as planned before review R2
+# the well fall deck on the schematic
 
-def run_well_fall(folder, stage):
-    """The well_fall deck at ss and -40 C with the kit's library in place of signoff's header."""
+def run_well_fall(folder, stage, measure=False):
+    """The well_fall deck at ss and -40 C with the kit's library in place of signoff's header,
+    and with ngspice's own crossing measure as a second reading of the fall."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     title, *body = (ROOT / "benches/well_fall.sp").read_text().splitlines(keepends=True)
     header = (f".lib {library}/sky130.lib.spice ss\n.temp -40\n.param vdd=1.8\n"
               f".param vdrv=0.9\n")
-    (folder / "deck.sp").write_text(title + header + stage + "".join(body))
+    text = title + header + stage + "".join(body)
+    if measure:
+        text = text.replace(".endc", "meas tran wfall when v(w)=0.05 fall=1\n"
+                                     "print wfall > wfall.txt\n.endc")
+    (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(sweep.SPICEINIT)
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
     times, values = read_wave(folder / "well_fall.dat")
     return fall_time(times, values, 0.05), value_at(times, values, 20e-6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_well_fall_deck_tells_the_selectors_apart(tmp_path):
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
+
+
+@needs_ngspice
+def test_well_fall_holds_on_the_schematic(tmp_path):
+    fall, level = run_well_fall(tmp_path, schematic(STAGE), measure=True)
+    assert fall is not None and fall < 20e-6, "w1 never fell below 50 mV within 20 us"
+    assert abs(level) < 0.05, f"w1 at {level * 1e3:.0f} mV after 20 us"
+    second = printed((tmp_path / "wfall.txt").read_text(), ["wfall"])["wfall"]
+    assert fall == pytest.approx(second, rel=0.02)
+
+
+@needs_ngspice
+def test_well_fall_fails_with_the_gate_on_vp(tmp_path):
     stage = schematic(STAGE)
     old = stage.replace("XMw2 w vout wprev w", "XMw2 w vp wprev w")
     assert old != stage
-    (tmp_path / "new").mkdir()
-    (tmp_path / "old").mkdir()
-    new_fall, new_level = run_well_fall(tmp_path / "new", stage)
-    old_fall, old_level = run_well_fall(tmp_path / "old", old)
-    assert new_fall is not None and new_fall < 20e-6 and abs(new_level) < 0.05
-    assert old_fall is None and old_level > 0.05
+    fall, level = run_well_fall(tmp_path, old)
+    assert fall is None and level > 0.05
 
 
 # doubler length: the choice
@@ -245,11 +258,12 @@ def test_figures_take_the_sign_of_the_mode():
 
 def test_deck_loads_towards_the_input_and_starts_at_the_predicted_levels():
     positive, negative = CASES
-    text, names = deck(positive, [("drawn", STAGE)], "h.spice", "c.spice", [])
+    text, names = deck(positive, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn out_drawn 0 pwl" in text
+    assert "print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\n.endc" in text
     assert ".ic v(out_drawn)={1*vstage} v(xdrawn.vp)={1*vstage} v(xdrawn.vn)={0*vstage}" in text
     assert names == ["unloaded_drawn", "loaded_drawn"]
-    text, _ = deck(negative, [("drawn", STAGE)], "h.spice", "c.spice", [])
+    text, _ = deck(negative, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn 0 out_drawn pwl" in text
     assert ".ic v(out_drawn)={-2*vstage} v(xdrawn.vp)={-1*vstage} v(xdrawn.vn)={-2*vstage}" in text
     assert "vin in 0 {-1*vstage}" in text and "vpol pol 0 {0*vstage}" in text

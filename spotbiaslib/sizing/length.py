@@ -100,8 +100,9 @@ def changed(changes, sizes=None):
 
 # deck
 
-def deck(case, instances, header, netlist, subcircuits):
-    """One deck of a case with every instance (label, subcircuit name) side by side."""
+def deck(case, instances, header, netlist, subcircuits, results):
+    """One deck of a case with every instance (label, subcircuit name) side by side, which
+    prints its measures into the file results."""
     clock = f"{PERIOD * 0.49:g} 10n 10n {PERIOD * 0.49:g} {PERIOD:g}"
     lines = [f"Doubler length sweep, {case.name} case",
              f".include {header}",
@@ -127,8 +128,11 @@ def deck(case, instances, header, netlist, subcircuits):
             measures.append(f"meas tran {window}_{tag} avg v({out}) "
                             f"from={(end - 1) * PERIOD:g} to={end * PERIOD:g}")
     names = [line.split()[2] for line in measures]
+    # meas echoes some results in the same form as print, so only the file is read
+    prints = [f"print {name} {'>' if index == 0 else '>>'} {results}"
+              for index, name in enumerate(names)]
     lines += [".control", "set num_threads=1", f"tran 5n {LOADED_END * PERIOD:g}", *measures,
-              *(f"print {name}" for name in names), ".endc", ".end"]
+              *prints, ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
@@ -178,7 +182,9 @@ def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
         name, text = variant(length, sizes)
         subcircuits.append(text.rstrip("\n"))
         instances.append((label(length), name))
-    text, names = deck(case, instances, header, netlist, subcircuits)
+    results = folder / f"length_{case.name}.txt"
+    results.unlink(missing_ok=True)
+    text, names = deck(case, instances, header, netlist, subcircuits, results.name)
     path = folder / f"length_{case.name}.sp"
     path.write_text(text)
     log = folder / f"length_{case.name}.log"
@@ -187,7 +193,9 @@ def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise LengthError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    values = printed(log.read_text(), names)
+    if not results.is_file():
+        raise LengthError(f"ngspice wrote no {results}, see {log}")
+    values = printed(results.read_text(), names)
     vin = case.vin * vdrv / (1 + BETA)
     return {tag: figures(case, tag, values, vin) for tag, _ in instances}
 
