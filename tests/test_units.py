@@ -1,7 +1,6 @@
 """Unit cases R2 and R4 of the pump stage: the fall time of w1 and the doubler length choice."""
 
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -99,14 +98,17 @@ def test_missing_wave_exits_non_zero(tmp_path, capsys):
 
 # the well fall deck on the schematic
 
-def run_well_fall(folder, stage, measure=False):
-    """The well_fall deck at ss and -40 C with the kit's library in place of signoff's header,
-    and with ngspice's own crossing measure as a second reading of the fall."""
+def ss_cold_header():
+    """The kit's library at ss and -40 C, in place of the header that signoff writes."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    return f".lib {library}/sky130.lib.spice ss\n.temp -40\n.param vdd=1.8\n.param vdrv=0.9\n"
+
+
+def run_well_fall(folder, stage, measure=False):
+    """The well_fall deck at ss_cold, with ngspice's own crossing measure as a second reading
+    of the fall."""
     title, *body = (ROOT / "benches/well_fall.sp").read_text().splitlines(keepends=True)
-    header = (f".lib {library}/sky130.lib.spice ss\n.temp -40\n.param vdd=1.8\n"
-              f".param vdrv=0.9\n")
-    text = title + header + stage + "".join(body)
+    text = title + ss_cold_header() + stage + "".join(body)
     if measure:
         text = text.replace(".endc", "meas tran wfall when v(w)=0.05 fall=1\n"
                                      "print wfall > wfall.txt\n.endc")
@@ -117,10 +119,6 @@ def run_well_fall(folder, stage, measure=False):
     return fall_time(times, values, 0.05), value_at(times, values, 20e-6)
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
-
-
-@needs_ngspice
 def test_well_fall_holds_on_the_schematic(tmp_path):
     fall, level = run_well_fall(tmp_path, schematic(STAGE), measure=True)
     assert fall is not None and fall < 20e-6, "w1 never fell below 50 mV within 20 us"
@@ -129,7 +127,6 @@ def test_well_fall_holds_on_the_schematic(tmp_path):
     assert fall == pytest.approx(second, rel=0.02)
 
 
-@needs_ngspice
 def test_well_fall_fails_with_the_gate_on_vp(tmp_path):
     stage = schematic(STAGE)
     old = stage.replace("XMw2 w vout wprev w", "XMw2 w vp wprev w")
@@ -304,3 +301,20 @@ def test_sweep_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sweep.main(["run"]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# doubler length: the drive criterion on the schematic
+
+def test_drive_criterion_refuses_a_plain_pfet(tmp_path):
+    (tmp_path / "header.spice").write_text(ss_cold_header())
+    drawn = SIZES["doubler_p"].l
+    for model in ("pfet_01v8_lvt", "pfet_01v8"):
+        sizes = changed([f"doubler_p.model={model}"])
+        (tmp_path / model).mkdir()
+        (tmp_path / model / "cells.spice").write_text(schematic(STAGE, sizes))
+        table = sweep.sweep(tmp_path / model, tmp_path / "header.spice",
+                            tmp_path / model / "cells.spice", 0.9, lengths=(drawn,), sizes=sizes,
+                            cases=[case for case in CASES if case.name == "neg"])
+        assert table["drawn"] == pytest.approx(table[sweep.label(drawn)])
+        passes = table["drawn"]["neg_slow_gain"] >= LOADED_SHARE
+        assert passes == (model == "pfet_01v8_lvt"), f"{model}: {table['drawn']}"

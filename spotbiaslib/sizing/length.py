@@ -203,11 +203,11 @@ def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def sweep(folder, header, netlist, vdrv, lengths=LENGTHS, sizes=None):
+def sweep(folder, header, netlist, vdrv, lengths=LENGTHS, sizes=None, cases=CASES):
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     table = {}
-    for case in CASES:
+    for case in cases:
         for tag, values in run_case(case, folder, header, netlist, lengths, vdrv, sizes).items():
             table.setdefault(tag, {}).update(values)
     return table
