@@ -52,7 +52,9 @@ The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` pr
      - 4.5
      - 1.7 s
 
-The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes nanoseconds because Mw2 starts with 1.64 V of gate drive. With Mw2's gate on vp instead, as planned before the review, the same deck leaves w1 at 249 mV after 20 us and never below 50 mV within 30 us (a run with the kit's ss library at -40 C, repeated for both selectors in ``tests/test_units.py``). With Mw1 and Mw2 made 1/1.0 lvt, or 1/0.15 pfet_01v8, w1 still falls through 50 mV in 49 ns and 122 ns at ss_cold (single ngspice runs of the same deck with the kit's ss library, outside signoff).
+The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes nanoseconds because Mw2 starts with 1.64 V of gate drive. With Mw1 and Mw2 made 1/1.0 lvt, or 1/0.15 pfet_01v8, w1 still falls through 50 mV in 49 ns and 122 ns at ss_cold (single ngspice runs of the same deck with the kit's ss library, outside signoff).
+
+With Mw2's gate on vp instead, as planned before the review, the same deck leaves w1 at 249 mV after 20 us and never below 50 mV within 30 us (a run with the kit's ss library at -40 C). ``tests/test_units.py`` runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which agrees within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, where the schematic case of that test must fail.
 
 Doubler PMOS length (R4)
 ------------------------
@@ -119,7 +121,7 @@ The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.0
      - 0.807
      - 0.642
 
-The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.571 V to 0.708 V, while lengthening the doubler PMOS alone reaches at most 0.645 V. The row ``char_doubler_pos_gain`` (0.571 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.824 V against at least 0.6 V at ss_cold) holds.
+The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. It does tell a weak device apart: with Mp21 and Mp22 as plain pfet_01v8 (``run --size doubler_p.model=pfet_01v8`` at ss_cold), the drop at 100 nA grows to 203 mV at every length and neg_slow_gain falls to 0.54 V, which ``tests/test_units.py`` checks at the drawn length. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.571 V to 0.708 V, while lengthening the doubler PMOS alone reaches at most 0.645 V. The row ``char_doubler_pos_gain`` (0.571 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.824 V against at least 0.6 V at ss_cold) holds.
 
 With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, also with the doubler width changed, from a scratch configuration that differs from ``signoff/stages.toml`` only in that option, ss_cold and ff_hot with ``--schematic``):
 
