@@ -246,9 +246,9 @@ def test_bad_ngspice_output_fails(text, message):
 
 def test_figures_take_the_sign_of_the_mode():
     positive, negative = CASES
-    assert figures(positive, "a", {"unloaded_a": 0.8, "loaded_a": 0.76}, 0.0) == pytest.approx(
-        {"pos_gain": 0.8, "pos_drop_mv": 40.0})
-    found = figures(negative, "a", {"unloaded_a": -1.62, "loaded_a": -1.58}, -0.82)
+    found = figures(positive, "a", {"unloaded_a": 0.8, "loaded_a": 0.76, "input": 0.0})
+    assert found == pytest.approx({"pos_gain": 0.8, "pos_drop_mv": 40.0})
+    found = figures(negative, "a", {"unloaded_a": -1.62, "loaded_a": -1.58, "input": -0.82})
     assert found == pytest.approx({"neg_gain": 0.8, "neg_drop_mv": 40.0,
                                    "neg_slow_gain": 0.8 - sweep.SLOW * 0.04})
 
@@ -257,9 +257,9 @@ def test_deck_loads_towards_the_input_and_starts_at_the_predicted_levels():
     positive, negative = CASES
     text, names = deck(positive, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn out_drawn 0 pwl" in text
-    assert "print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\n.endc" in text
+    assert "print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\nprint input >> r.txt\n" in text
     assert ".ic v(out_drawn)={1*vstage} v(xdrawn.vp)={1*vstage} v(xdrawn.vn)={0*vstage}" in text
-    assert names == ["unloaded_drawn", "loaded_drawn"]
+    assert names == ["unloaded_drawn", "loaded_drawn", "input"]
     text, _ = deck(negative, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn 0 out_drawn pwl" in text
     assert ".ic v(out_drawn)={-2*vstage} v(xdrawn.vp)={-1*vstage} v(xdrawn.vn)={-2*vstage}" in text
@@ -313,7 +313,7 @@ def test_drive_criterion_refuses_a_plain_pfet(tmp_path):
         (tmp_path / model).mkdir()
         (tmp_path / model / "cells.spice").write_text(schematic(STAGE, sizes))
         table = sweep.sweep(tmp_path / model, tmp_path / "header.spice",
-                            tmp_path / model / "cells.spice", 0.9, lengths=(drawn,), sizes=sizes,
+                            tmp_path / model / "cells.spice", lengths=(drawn,), sizes=sizes,
                             cases=[case for case in CASES if case.name == "neg"])
         assert table["drawn"] == pytest.approx(table[sweep.label(drawn)])
         passes = table["drawn"]["neg_slow_gain"] >= LOADED_SHARE

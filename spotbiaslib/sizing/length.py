@@ -127,6 +127,7 @@ def deck(case, instances, header, netlist, subcircuits, results):
         for window, end in (("unloaded", UNLOADED_END), ("loaded", LOADED_END)):
             measures.append(f"meas tran {window}_{tag} avg v({out}) "
                             f"from={(end - 1) * PERIOD:g} to={end * PERIOD:g}")
+    measures.append(f"meas tran input avg v(in) from=0 to={LOADED_END * PERIOD:g}")
     names = [line.split()[2] for line in measures]
     # meas echoes some results in the same form as print, so only the file is read
     prints = [f"print {name} {'>' if index == 0 else '>>'} {results}"
@@ -165,10 +166,10 @@ def printed(text, names):
     return found
 
 
-def figures(case, tag, values, vin):
+def figures(case, tag, values):
     """Stage gain unloaded and its drop at the load, both positive in a working stage."""
     unloaded, loaded = values[f"unloaded_{tag}"], values[f"loaded_{tag}"]
-    gain = case.sign * (unloaded - vin)
+    gain = case.sign * (unloaded - values["input"])
     drop = case.sign * (unloaded - loaded)
     result = {f"{case.name}_gain": gain, f"{case.name}_drop_mv": drop * 1e3}
     if case.sign < 0:
@@ -176,7 +177,7 @@ def figures(case, tag, values, vin):
     return result
 
 
-def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
+def run_case(case, folder, header, netlist, lengths, sizes=None):
     subcircuits, instances = [], [("drawn", STAGE)]
     for length in lengths:
         name, text = variant(length, sizes)
@@ -196,19 +197,18 @@ def run_case(case, folder, header, netlist, lengths, vdrv, sizes=None):
     if not results.is_file():
         raise LengthError(f"ngspice wrote no {results}, see {log}")
     values = printed(results.read_text(), names)
-    vin = case.vin * vdrv / (1 + BETA)
-    return {tag: figures(case, tag, values, vin) for tag, _ in instances}
+    return {tag: figures(case, tag, values) for tag, _ in instances}
 
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def sweep(folder, header, netlist, vdrv, lengths=LENGTHS, sizes=None, cases=CASES):
+def sweep(folder, header, netlist, lengths=LENGTHS, sizes=None, cases=CASES):
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     table = {}
     for case in cases:
-        for tag, values in run_case(case, folder, header, netlist, lengths, vdrv, sizes).items():
+        for tag, values in run_case(case, folder, header, netlist, lengths, sizes).items():
             table.setdefault(tag, {}).update(values)
     return table
 
@@ -261,8 +261,7 @@ def environment(name):
 
 def run(changes):
     table = sweep(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
-                  environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDRV")),
-                  sizes=changed(changes))
+                  environment("SIGNOFF_NETLIST"), sizes=changed(changes))
     for tag, values in table.items():
         suffix = "" if tag == "drawn" else f"_{tag}"
         for name, value in values.items():
