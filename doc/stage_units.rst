@@ -165,7 +165,7 @@ With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --siz
      - 0.783
      - 0.778
 
-In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (88 mV to spare), 0.5 um for one finger of 2 um (76 mV), 0.75 um for two fingers of 1 um (112 mV) and 0.75 um for three fingers of 2 um (59 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt and Mp21 and Mp22 at two fingers of 1/0.75 lvt. That gives the largest margin at ff_hot, with half the gate capacitance of the drawn width on the x nodes, while the drive at ss_cold is still 0.82 V against 0.6 V. Keeping the drawn width at 0.75 um would also pass, by 88 mV. The device table belongs to the sizing module, and neither change is made here.
+In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (88 mV to spare), 0.5 um for one finger of 2 um (76 mV), 0.75 um for two fingers of 1 um (112 mV) and 0.75 um for three fingers of 2 um (59 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt and Mp21 and Mp22 at two fingers of 1/0.75 lvt. That gives the largest margin at ff_hot, with half the gate capacitance of the drawn width on the x nodes, while the drive at ss_cold is still 0.82 V against 0.6 V. Keeping the drawn width at 0.75 um would also pass, by 88 mV. At the crossing of ff and 125 C with VDRV = 0.81 V (``--at vdrv=0.81``, ff_hot) the recommended sizes give a pos_gain of 0.736 V and the drawn width at 0.75 um gives 0.716 V, while the drawn cell as it stands gives 0.517 V. At ss_cold with VDRV = 0.81 V the drawn cell's neg_slow_gain is 0.710 V. The device table belongs to the sizing module, and neither change is made here.
 
 Running the cases
 -----------------
