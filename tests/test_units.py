@@ -257,7 +257,8 @@ def test_deck_loads_towards_the_input_and_starts_at_the_predicted_levels():
     positive, negative = CASES
     text, names = deck(positive, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn out_drawn 0 pwl" in text
-    assert "print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\nprint input >> r.txt\n" in text
+    assert ("print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\n"
+            "print input >> r.txt\n") in text
     assert ".ic v(out_drawn)={1*vstage} v(xdrawn.vp)={1*vstage} v(xdrawn.vn)={0*vstage}" in text
     assert names == ["unloaded_drawn", "loaded_drawn", "input"]
     text, _ = deck(negative, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")

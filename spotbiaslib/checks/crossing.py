@@ -73,7 +73,8 @@ def main(argv=None):
         level = value_at(times, values, arguments.at)
         # a wave that ends at the time printed could pass a fall bound of that time unfallen
         if times[-1] <= arguments.at:
-            raise WaveError(f"the wave ends at {times[-1]:g} s, it must run past {arguments.at:g} s")
+            raise WaveError(f"the wave ends at {times[-1]:g} s, it must run past "
+                            f"{arguments.at:g} s")
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

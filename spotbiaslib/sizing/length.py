@@ -1,7 +1,7 @@
 """Channel length of the doubler PMOS (Mp21, Mp22), swept on one stage at the corner it runs at.
 
-The length trades drive at ss and -40 C, where stage 2 in negative mode has its doubler PMOS 2V
-below a grounded well, against leakage at ff and 125 C, where one PMOS of each doubler sits at
+The length trades drive at ss and -40 C, where stage 2 in negative mode has its doubler PMOS up to
+2V below a grounded well, against leakage at ff and 125 C, where one PMOS of each doubler sits at
 Vgs = 0. Each corner's run prints the figures of every length and of the drawn cell, and
 `choose` picks the length from the figures of both corners."""
 
@@ -119,7 +119,8 @@ def deck(case, instances, header, netlist, subcircuits, results):
         out = f"out_{tag}"
         # the load pulls the output back towards the input, so its sign follows the mode
         load = f"{out} 0" if case.sign > 0 else f"0 {out}"
-        starts = " ".join(f"v(x{tag}.{node})={case.level(node)}" for node in ("vp", "vn", "x1", "x2"))
+        starts = " ".join(f"v(x{tag}.{node})={case.level(node)}"
+                          for node in ("vp", "vn", "x1", "x2"))
         lines += [f"x{tag} in {out} pol fp fn 0 w_{tag} 0 {name}",
                   f"c{tag} {out} 0 {LOAD_CAP:g}",
                   f"i{tag} {load} pwl(0 0 {step:g} 0 {step + 10e-9:g} {LOAD:g})",
@@ -158,7 +159,7 @@ def _values(text, where, key):
 
 
 def printed(text, names):
-    """Values of the named vectors from ngspice's output, each printed exactly once."""
+    """Values of the named vectors that ngspice printed, each exactly once."""
     found = _values(text, "ngspice", lambda name: name if name in names else None)
     missing = [name for name in names if name not in found]
     if missing:
