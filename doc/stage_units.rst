@@ -123,7 +123,7 @@ The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.0
 
 The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. It does tell a weak device apart: with Mp21 and Mp22 as plain pfet_01v8 (``run --size doubler_p.model=pfet_01v8`` at ss_cold), the drop at 100 nA grows to 203 mV at every length and neg_slow_gain falls to 0.54 V, which ``tests/test_units.py`` checks at the drawn length. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.571 V to 0.708 V, while lengthening the doubler PMOS alone reaches at most 0.645 V. The row ``char_doubler_pos_gain`` (0.571 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.824 V against at least 0.6 V at ss_cold) holds.
 
-With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, also with the doubler width changed, from a scratch configuration that differs from ``signoff/stages.toml`` only in that option, ss_cold and ff_hot with ``--schematic``):
+With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, with ``--size doubler_p.fingers=...`` or ``--size doubler_p.w=...`` for the other widths, each as the command of a bench in a scratch configuration run by ``signoff sim`` at ss_cold and ff_hot with ``--schematic``):
 
 .. list-table:: pos_gain at ff_hot (V) with Mw1 and Mw2 at 1/1.0 lvt
    :header-rows: 1
