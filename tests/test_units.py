@@ -1,6 +1,5 @@
 """Unit cases R2 and R4 of the pump stage: the fall time of w1 and the doubler length choice."""
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from spotbiaslib.sizing.length import (CASES, LOADED_SHARE, MARGIN, UNLOADED_SHA
                                        changed, choose, deck, figures, figures_of, printed,
                                        variant)
 from spotbiaslib.sizing.stage import SIZES, STAGE, schematic
+from spotbiaslib.tech.models import model_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -100,8 +100,8 @@ def test_missing_wave_exits_non_zero(tmp_path, capsys):
 
 def ss_cold_header():
     """The kit's library at ss and -40 C, in place of the header that signoff writes."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    return f".lib {library}/sky130.lib.spice ss\n.temp -40\n.param vdd=1.8\n.param vdrv=0.9\n"
+    library = model_folder("combined") / "sky130.lib.spice"
+    return f".lib {library} ss\n.temp -40\n.param vdd=1.8\n.param vdrv=0.9\n"
 
 
 def run_well_fall(folder, stage, measure=False):
