@@ -21,14 +21,16 @@ REASONS = {
     "doubler_n": "moves the stage charge from vn to the low x node with the full swing of gate "
                  "drive and no body bias, so a regular threshold and the shortest length",
     "doubler_p": "moves the charge on the high side; lvt because in negative mode its well sits "
-                 "up to 2V above its source, length from the sweep of design review R4 "
-                 "against leakage at ff_hot",
+                 "up to 2V above its source; two 1 um fingers and the length from the sweep of "
+                 "design review R4, the shortest that holds its drive at ss_cold and its "
+                 "leakage at ff_hot with 50 mV to spare",
     "switch_n": "passes only the output current (100 nA), so narrow; lvt since Mn23 has V of "
                 "drive against V of body bias in negative mode",
     "switch_p": "the p side of the cross-switch with the same duty, shortest lvt length, twice "
                 "the width for the lower hole mobility",
-    "well": "charges only the well capacitance of w, so the smallest lvt device; Mw2 sits at "
-            "Vgs = 0 in positive mode and leaks at ff_hot, so this size is under review",
+    "well": "charges only the well capacitance of w, so narrow; Mw2 sits at Vgs = 0 in "
+            "positive mode and its leakage at ff_hot loads the stage, so 2 um long, which still "
+            "pulls w1 down within nanoseconds (design review R2)",
     "bypass": "carries the output current through stages 3 and 4 in negative mode with 1.6 V of "
               "drive, so the smallest lvt device",
 }

@@ -25,15 +25,15 @@ class Size:
 
 # Doubler PMOS length, set by the length sweep at ss_cold and ff_hot (design review R4). It is
 # kept apart because that sweep, not this table, decides it.
-DOUBLER_P_LENGTH = 0.5
+DOUBLER_P_LENGTH = 0.75
 
 # sizes by role, with the reasons in spotbiaslib.sizing.choice
 SIZES = {
     "doubler_n": Size("nfet_01v8", 2.0, 0.15),
-    "doubler_p": Size("pfet_01v8_lvt", 2.0, DOUBLER_P_LENGTH, 2),
+    "doubler_p": Size("pfet_01v8_lvt", 1.0, DOUBLER_P_LENGTH, 2),
     "switch_n": Size("nfet_01v8_lvt", 1.0, 0.15),
     "switch_p": Size("pfet_01v8_lvt", 2.0, 0.35),
-    "well": Size("pfet_01v8_lvt", 1.0, 0.35),
+    "well": Size("pfet_01v8_lvt", 1.0, 2.0),
     "bypass": Size("nfet_01v8_lvt", 1.0, 0.15),
 }
 
