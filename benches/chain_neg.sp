@@ -4,13 +4,17 @@ Pump chain, negative mode: stages 1 and 2 pump, 3 and 4 bypassed, into 10 pF, id
 .param beta = 0.07
 .param vstage = {vdrv/(1 + beta)}
 
-* 40 cycles unloaded; the stage 3 and 4 clocks are stopped low
+* supplies; the start-up cell is not built yet, so VSTART is an ideal source
 vss vss 0 0
 vstart vstart 0 {vdrv}
+
+* clocks at 1 MHz with 15 ns edges, those of stages 3 and 4 stopped low
 vfp12 fp12 0 pulse(0 {vdrv} 0 15n 15n 485n 1u)
 vfn12 fn12 0 pulse({vdrv} 0 0 15n 15n 485n 1u)
 vfp34 fp34 0 0
 vfn34 fn34 0 0
+
+* 40 cycles with no load; the control block repeats the time
 cload vout 0 10p
 
 * chain: vin, vout, vpol, fp, fn, wprev, w, VSS, bgate
@@ -20,58 +24,25 @@ xs3 v2 v3 v1 fp34 fn34 w2 w3 vss w1 spot_cp_stage_bypass
 xs4 v3 vout v2 fp34 fn34 w3 w4 vss w2 spot_cp_stage_bypass
 
 * predicted steady state; fp starts low, so x1 sits at vn and x2 at vp, and the bypassed
-* stages sit at -2 vstage with every w at 0 V
+* stages sit at -2 vstage with every w at 0 V. The stage 4 p-well starts at 0 V instead, where
+* the stage 4 clocks left it, so that the window shows Mv pulling it down to vin.
 .ic v(v1)={-vstage} v(v2)={-2*vstage} v(v3)={-2*vstage} v(vout)={-2*vstage}
 .ic v(w1)=0 v(w2)=0 v(w3)=0 v(w4)=0
 .ic v(xs1.vp)=0 v(xs1.vn)={-vstage} v(xs1.x1)={-vstage} v(xs1.x2)=0
 .ic v(xs2.vp)={-vstage} v(xs2.vn)={-2*vstage} v(xs2.x1)={-2*vstage} v(xs2.x2)={-vstage}
 .ic v(xs3.vp)={-2*vstage} v(xs3.vn)={-2*vstage} v(xs3.x1)={-2*vstage} v(xs3.x2)={-2*vstage}
-.ic v(xs4.vp)={-2*vstage} v(xs4.vn)={-2*vstage} v(xs4.x1)={-2*vstage} v(xs4.x2)={-2*vstage}
+.ic v(xs4.vp)={-2*vstage} v(xs4.vn)=0 v(xs4.x1)={-2*vstage} v(xs4.x2)={-2*vstage}
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 40u
 
-* last 9 cycles of each window, every chain and inner net, one file per window
-set run = $curplot
 set nets = ( vss vstart v1 v2 v3 vout w1 w2 w3 w4 fp12 fn12 fp34 fn34 )
 set stages = ( xs1 xs2 xs3 xs4 )
 set inner = ( vp vn x1 x2 )
 set ends = ( 40u )
 set windows = ( unloaded )
-let window = 0
-foreach stop $ends
-  setplot $run
-  let window = window + 1
-  let lo = length(time) - floor(length(time)*mean(time ge $stop - 9u) + 0.5) - 1
-  let hi = length(time) - floor(length(time)*mean(time gt $stop) + 0.5) - 1
-  let cut_time = time[lo,hi]
-  foreach net $nets
-    let cut_$net = v($net)[lo,hi]
-  end
-  foreach stage $stages
-    foreach node $inner
-      let cut_{$stage}_$node = v({$stage}.$node)[lo,hi]
-    end
-  end
-  set name = $windows[$&window]
-  setplot new
-  let time = {$run}.cut_time
-  settype time time
-  setscale time
-  set written = ( )
-  foreach net $nets
-    let $net = {$run}.cut_$net
-    set written = ( $written $net )
-  end
-  foreach stage $stages
-    foreach node $inner
-      let {$stage}.$node = {$run}.cut_{$stage}_$node
-      set written = ( $written {$stage}.$node )
-    end
-  end
-  wrdata steady_{$name}.txt $written
-end
 .endc
+.include $ROOT/benches/steady_windows.inc
 .end

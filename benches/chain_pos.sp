@@ -4,14 +4,18 @@ Pump chain, positive mode: four stages into 10 pF, ideal clocks and an ideal VST
 .param beta = 0.07
 .param vstage = {vdrv/(1 + beta)}
 
-* 30 cycles unloaded, then 100 nA drawn for 50 cycles; the control block repeats these times
+* supplies; the start-up cell is not built yet, so VSTART is an ideal source
 vss vss 0 0
 vstart vstart 0 {-vdrv}
+
+* clocks at 1 MHz with 15 ns edges
 vfp12 fp12 0 pulse(0 {vdrv} 0 15n 15n 485n 1u)
 vfn12 fn12 0 pulse({vdrv} 0 0 15n 15n 485n 1u)
 vfp34 fp34 0 pulse(0 {vdrv} 0 15n 15n 485n 1u)
 vfn34 fn34 0 pulse({vdrv} 0 0 15n 15n 485n 1u)
-iload vout 0 pwl(0 0 30u 0 30.01u 100n)
+
+* load: 100 cycles unloaded, then 100 nA for 60 cycles; the control block repeats these times
+iload vout 0 pwl(0 0 100u 0 100.01u 100n)
 cload vout 0 10p
 
 * chain: vin, vout, vpol, fp, fn, wprev, w, VSS, bgate
@@ -31,51 +35,17 @@ xs4 v3 vout v2 fp34 fn34 w3 w4 vss w2 spot_cp_stage_bypass
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 80u
+tran 10n 160u
 
-meas tran ripple pp v(vout) from=78u to=80u
+meas tran ripple pp v(vout) from=158u to=160u
 let ripple_mv = 1000*ripple
 print ripple_mv
 
-* last 9 cycles of each window, every chain and inner net, one file per window
-set run = $curplot
 set nets = ( vss vstart v1 v2 v3 vout w1 w2 w3 w4 fp12 fn12 fp34 fn34 )
 set stages = ( xs1 xs2 xs3 xs4 )
 set inner = ( vp vn x1 x2 )
-set ends = ( 30u 80u )
+set ends = ( 100u 160u )
 set windows = ( unloaded loaded )
-let window = 0
-foreach stop $ends
-  setplot $run
-  let window = window + 1
-  let lo = length(time) - floor(length(time)*mean(time ge $stop - 9u) + 0.5) - 1
-  let hi = length(time) - floor(length(time)*mean(time gt $stop) + 0.5) - 1
-  let cut_time = time[lo,hi]
-  foreach net $nets
-    let cut_$net = v($net)[lo,hi]
-  end
-  foreach stage $stages
-    foreach node $inner
-      let cut_{$stage}_$node = v({$stage}.$node)[lo,hi]
-    end
-  end
-  set name = $windows[$&window]
-  setplot new
-  let time = {$run}.cut_time
-  settype time time
-  setscale time
-  set written = ( )
-  foreach net $nets
-    let $net = {$run}.cut_$net
-    set written = ( $written $net )
-  end
-  foreach stage $stages
-    foreach node $inner
-      let {$stage}.$node = {$run}.cut_{$stage}_$node
-      set written = ( $written {$stage}.$node )
-    end
-  end
-  wrdata steady_{$name}.txt $written
-end
 .endc
+.include $ROOT/benches/steady_windows.inc
 .end
