@@ -63,7 +63,8 @@ def test_stages_follow_the_deck(deck):
 def test_steady_state_is_within_limits(deck, tmp_path):
     waves, stages = measured(deck, write(tmp_path))
     assert steady.worst_pair(waves, stages).value == pytest.approx(2 * V)
-    assert steady.worst_forward(waves, stages).value == 0.0
+    worst = steady.worst_forward(waves, stages)
+    assert worst.value == 0.0 and worst.line("f") == "f: every junction stays reversed"
 
 
 def test_pair_just_past_the_limit(deck, tmp_path):
@@ -185,12 +186,14 @@ def _approach(final, step, tau=18e-6, ripple=5e-3):
 def test_settled_value_is_extrapolated(step):
     time, values = _approach(3.0, step)
     assert abs(values[-1] - 3.0) > 0.05
-    assert steady.settled(time, values, 1e-6) == pytest.approx(3.0, abs=1e-3)
+    value, last = steady.settled(time, values, 1e-6)
+    assert value == pytest.approx(3.0, abs=1e-3) and last == pytest.approx(values[-1], abs=0.01)
 
 
 def test_settled_output_is_taken_as_is():
     time, values = _approach(2.5, 0.0)
-    assert steady.settled(time, values, 1e-6) == pytest.approx(2.5, abs=1e-4)
+    value, last = steady.settled(time, values, 1e-6)
+    assert value == last == pytest.approx(2.5, abs=1e-4)
 
 
 @pytest.mark.parametrize("tau", [-60e-6, 1e9])

@@ -56,6 +56,8 @@ class Worst:
     time: float
 
     def line(self, figure):
+        if self.what is None:
+            return f"{figure}: every junction stays reversed"
         return f"{figure} set by {self.what} in {self.stage} at {self.time * 1e6:.3f} us"
 
 
@@ -241,7 +243,7 @@ def worst_forward(waves, stages, sizes=SIZES, pwell_of=None):
                 yield waves(junction.anode) - waves(junction.cathode), stage.label, junction.name
     value, stage, what, index = _greatest(candidates())
     if value <= 0:
-        return Worst(0.0, stage, "no junction, all reversed", float(waves.time[index]))
+        return Worst(0.0, stage, None, float(waves.time[index]))
     return Worst(value, stage, what, float(waves.time[index]))
 
 
@@ -261,17 +263,17 @@ def cycle_means(time, values, period, count):
 
 def settled(time, values, period, spacing=4):
     """Settled value of a first-order approach, by Aitken's extrapolation from the cycle means
-    spacing cycles apart at the end of the window."""
+    spacing cycles apart at the end of the window, and the mean of the last cycle."""
     means = cycle_means(time, values, period, 2 * spacing + 1)
     first, middle, last = means[0], means[spacing], means[-1]
     early, late = middle - first, last - middle
     if abs(late) <= SETTLED_V:
-        return last
+        return last, last
     ratio = late / early if early else math.inf
     if not 0 < ratio < 1:
         raise SteadyError(f"the output does not settle: cycle means {first:.4f}, {middle:.4f}, "
                           f"{last:.4f} V")
-    return last + late * ratio / (1 - ratio)
+    return last + late * ratio / (1 - ratio), last
 
 
 def measure(deck, folder, windows, period, pwell_of=None):
@@ -281,10 +283,12 @@ def measure(deck, folder, windows, period, pwell_of=None):
     lines = []
     for window in windows:
         waves = read_waveforms(Path(folder) / f"steady_{window}.txt")
-        vout = settled(waves.time, waves(output), period)
+        vout, last = settled(waves.time, waves(output), period)
         pair = worst_pair(waves, stages)
         forward = worst_forward(waves, stages)
         lines += [f"vout_{window} = {vout:.5f}",
+                  f"vout_{window} extrapolated by {(vout - last) * 1e3:.2f} mV from the last "
+                  "cycle mean",
                   f"max_pair_v_{window} = {pair.value:.4f}",
                   pair.line(f"max_pair_v_{window}"),
                   f"max_forward_v_{window} = {forward.value:.4f}",
