@@ -114,7 +114,7 @@ Each figure is followed by a line that names the device and pair, or the junctio
      - v(VSS) > v(w)
      - the island of the stage
 
-A junction between the same two nets is measured once. The p-well to deep n-well junction shares its nets with the p+ source of Mp24 on vn, so its worst case is reported under that name.
+The n+ diffusions on vout of stages 3 and 4 are among them, so vn - vout, which the rise handover of the flip sequence must hold, is measured here in steady state. A junction between the same two nets is measured once. The p-well to deep n-well junction shares its nets with the p+ source of Mp24 on vn, so its worst case is reported under that name.
 
 A deck without a stage instance, an instance with the wrong number of nets, a device table without a MOS or a junction, a node that is not in the file, and a file that is missing, empty or garbled (no header, a short row, a value that is not a number or not finite, a time that does not rise, fewer than 9 cycles) all stop the script with an error and a non-zero exit, so no figure is printed. ``tests/test_steady.py`` covers each of these, a pair just past 1.8 V, a junction just past 0.2 V, and the worst of two unequal values in both orders.
 

@@ -1,9 +1,4 @@
-"""Settled output and device stress of a pump chain in steady state, from the node voltages that
-a chain testbench writes over the last cycles of each window.
-
-Each stage instance of the deck is matched to the device table of its variant, the same table
-that LVS holds the layout to, so every MOS and every diffusion, well and deep n-well junction of
-the chain is measured without a list of our own."""
+"""Settled output and steady-state stress of a pump chain, from the windows its testbench writes."""
 
 import argparse
 import itertools
@@ -133,12 +128,13 @@ def chain_stages(deck):
             inside -= 1
         elif keyword == ".control":
             break
-        elif not inside and keyword.startswith("x") and words[-1] in VARIANTS:
-            names = ports(words[-1])
+        elif not inside and keyword.startswith("x") and words[-1].lower() in VARIANTS:
+            variant = words[-1].lower()
+            names = ports(variant)
             if len(words) != len(names) + 2:
                 raise SteadyError(f"{words[0]}: {len(words) - 2} nets for the "
-                                  f"{len(names)} ports of {words[-1]}")
-            stages.append(Stage(len(stages) + 1, keyword, words[-1],
+                                  f"{len(names)} ports of {variant}")
+            stages.append(Stage(len(stages) + 1, keyword, variant,
                                 dict(zip(names, (net.lower() for net in words[1:-1])))))
     if not stages:
         raise SteadyError(f"{deck}: no instance of {' or '.join(VARIANTS)}")
@@ -185,6 +181,7 @@ def junctions(stage, sizes=SIZES):
             key = (stage.column(anode), stage.column(cathode))
             found.setdefault(key, Junction(*key, kind, name))
 
+    # wells in order of appearance
     pwells, nwells = {}, {}
     for device in devices(stage.variant):
         if _kind(device, sizes) == "n":
