@@ -223,11 +223,17 @@ The extracted figures come from ``signoff run signoff/stages.toml`` on the stage
      - 0.0027 (0.0028)
      - 0.0884 (0.0317)
 
-Extracted, every row holds at tt and ss_cold. At ff_hot five rows fail: the positive output with and without load, the ripple, the negative output and the negative forward bias. Each stage there holds only about 0.56 V in positive mode and 0.29 V in negative mode, against 0.83 V at tt. This fits the leakage of the doubler PMOS at Vgs = 0 that the design review predicted (finding R4), but no separate run has isolated it. The ripple at ff_hot is almost all edge spikes, since the last 2 cycles of the unloaded window already show 30.1 mV peak to peak (6.4 mV at tt). The negative forward bias is p+ x2 of Mp22 in stage 1, which overshoots vp1 = w1 = 0 V at the clock edges.
+Extracted, every row holds at tt and ss_cold. At ff_hot five rows fail: the positive output with and without load, the ripple, the negative output and the negative forward bias. Each stage there holds only about 0.56 V in positive mode and 0.29 V in negative mode, against 0.83 V at tt. The cause is leakage of lvt PMOS devices held at Vgs = 0 across a stage swing, as the design review predicted for the doubler (finding R4), but the well selector leaks more than the doubler. In positive mode Mw2 sits at Vgs = 0 between w and wprev, in negative mode Mw1 between w and vp. Runs outside CI on the schematic at ff_hot, with lengths changed in a copy of the netlist, showed this:
+
+* Mw1 and Mw2 at 1.0 um instead of 0.35 um raised the unloaded positive output from 2.23 V to 2.81 V.
+* With the doubler PMOS at 1.0 um as well, every chain row held at ff_hot (3.16 V unloaded, 3.02 V loaded, 12.3 mV ripple, -1.57 V negative, 0.11 V forward bias), and still held at ss_cold.
+* Longer switch PMOS (Mp23, Mp24) or doubler nfets changed the output by less than 20 mV.
+
+The sizes themselves are chosen by the sizing module and its length sweep, not here. The ripple at ff_hot is almost all edge spikes, since the last 2 cycles of the unloaded window already show 30.1 mV peak to peak (6.4 mV at tt). The negative forward bias is p+ x2 of Mp22 in stage 1, which overshoots vp1 = w1 = 0 V at the clock edges.
 
 On the schematic, two pair figures pass 1.8 V, 1.8001 V at ss_cold in positive mode (Mn24 of stage 4, gate to drain, where 2V is 1.75 V) and 1.8030 V at tt in negative mode (Mn24 of stage 1, where VSTART adds 0.07 V). Both come from spikes of 50 to 75 mV at the clock edges. The extracted layout adds capacitance to every net, and both fall below 1.8 V, with 33 mV and 40 mV to spare. Extracted, the largest pair is set by Mn23 of stage 1 against VSTART in every window but the unloaded positive one at tt, where it is Mn24 of stage 4.
 
 Run time
 --------
 
-Under ``taskset -c 4``, ``signoff sim signoff/stages.toml chain_pos --corner CORNER`` took 10 to 15 s on the extracted cells at each corner, and ``chain_neg`` 5 s, extraction included. The whole ``signoff run signoff/stages.toml`` took 25 s on two cores.
+Under ``taskset -c 4``, on a machine that other jobs shared, ``signoff sim signoff/stages.toml chain_pos --corner CORNER`` took 8 to 15 s on the extracted cells at every corner over three rounds, and ``chain_neg`` 4 to 6 s, extraction included. On the schematic they took 8 to 10 s and 4 s. The whole ``signoff run signoff/stages.toml`` took 25 s on two cores.
