@@ -1,9 +1,5 @@
 Pump chain, negative mode: stages 1 and 2 pump, 3 and 4 bypassed, into 10 pF, ideal clocks and an ideal VSTART in place of the start-up cell
 
-* stage swing of the starting state; beta of the schematic, the extracted cells sit a little lower
-.param beta = 0.07
-.param vstage = {vdrv/(1 + beta)}
-
 * supplies; the start-up cell is not built yet, so VSTART is an ideal source
 vss vss 0 0
 vstart vstart 0 {vdrv}
@@ -18,27 +14,26 @@ vfn34 fn34 0 0
 cload vout 0 10p
 
 * chain: vin, vout, vpol, fp, fn, wprev, w, VSS, bgate
-xs1 vss v1 vstart fp12 fn12 vss w1 vss spot_cp_stage
-xs2 v1 v2 vss fp12 fn12 w1 w2 vss spot_cp_stage
-xs3 v2 v3 v1 fp34 fn34 w2 w3 vss w1 spot_cp_stage_bypass
-xs4 v3 vout v2 fp34 fn34 w3 w4 vss w2 spot_cp_stage_bypass
+xs1 vss vout1 vstart fp12 fn12 vss w1 vss spot_cp_stage
+xs2 vout1 vout2 vss fp12 fn12 w1 w2 vss spot_cp_stage
+xs3 vout2 vout3 vout1 fp34 fn34 w2 w3 vss w1 spot_cp_stage_bypass
+xs4 vout3 vout vout2 fp34 fn34 w3 w4 vss w2 spot_cp_stage_bypass
 
-* predicted steady state; fp starts low, so x1 sits at vn and x2 at vp, and the bypassed
-* stages sit at -2 vstage with every w at 0 V. The stage 4 p-well starts at 0 V instead, where
-* the stage 4 clocks left it, so that the window shows Mv pulling it down to vin.
-.ic v(v1)={-vstage} v(v2)={-2*vstage} v(v3)={-2*vstage} v(vout)={-2*vstage}
-.ic v(w1)=0 v(w2)=0 v(w3)=0 v(w4)=0
-.ic v(xs1.vp)=0 v(xs1.vn)={-vstage} v(xs1.x1)={-vstage} v(xs1.x2)=0
-.ic v(xs2.vp)={-vstage} v(xs2.vn)={-2*vstage} v(xs2.x1)={-2*vstage} v(xs2.x2)={-vstage}
-.ic v(xs3.vp)={-2*vstage} v(xs3.vn)={-2*vstage} v(xs3.x1)={-2*vstage} v(xs3.x2)={-2*vstage}
-.ic v(xs4.vp)={-2*vstage} v(xs4.vn)=0 v(xs4.x1)={-2*vstage} v(xs4.x2)={-2*vstage}
+* predicted steady state, the levels of spotbiaslib.sizing.chain.ic_lines at VDRV = 0.9 V and
+* beta = 0.07 (the schematic at tt); fp starts low, so x1 sits at vn and x2 at vp. The stage 4
+* p-well starts at 0 V instead of vin4, where the stage 4 clocks left it, so that the window
+* shows Mv pulling it down.
+.ic v(vout1)=-0.8411 v(w1)=0.0000 v(xs1.vp)=0.0000 v(xs1.vn)=-0.8411 v(xs1.x1)=-0.8411 v(xs1.x2)=0.0000
+.ic v(vout2)=-1.6822 v(w2)=0.0000 v(xs2.vp)=-0.8411 v(xs2.vn)=-1.6822 v(xs2.x1)=-1.6822 v(xs2.x2)=-0.8411
+.ic v(vout3)=-1.6822 v(w3)=0.0000 v(xs3.vp)=-1.6822 v(xs3.vn)=-1.6822 v(xs3.x1)=-1.6822 v(xs3.x2)=-1.6822
+.ic v(w4)=0.0000 v(xs4.vp)=-1.6822 v(xs4.vn)=0 v(xs4.x1)=-1.6822 v(xs4.x2)=-1.6822 v(vout)=-1.6822
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 10n 40u
 
-set nets = ( vss vstart v1 v2 v3 vout w1 w2 w3 w4 fp12 fn12 fp34 fn34 )
+set nets = ( vss vstart vout1 vout2 vout3 vout w1 w2 w3 w4 fp12 fn12 fp34 fn34 )
 set stages = ( xs1 xs2 xs3 xs4 )
 set inner = ( vp vn x1 x2 )
 set ends = ( 40u )
