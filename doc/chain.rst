@@ -29,9 +29,9 @@ Testbenches and windows
 
 ``benches/chain_pos.sp`` runs all four stages clocked. It runs 100 cycles with no load, then draws 100 nA from VOUT for 60 more cycles. ``benches/chain_neg.sp`` clocks stages 1 and 2 only, and holds fp and fn of stages 3 and 4 at 0 V, so those two are bypassed by Mb, Mh and Mv through bgate. It runs 40 cycles with no load.
 
-Both start from the predicted steady state with ``.ic`` on every chain net and on vp, vn, x1 and x2 of each stage. The levels are the ideal ones scaled by 1/(1 + β) with β = 0.07, which is what the schematic settles to at tt (stage swing 0.84 V). The x nodes start at the phase where fp is low, x1 at vn and x2 at vp. In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether Mv has pulled it down.
+Both start from the predicted steady state with ``.ic`` on every chain net and on vp, vn, x1 and x2 of each stage. The levels are those of the sizing module's prediction (``spotbiaslib.sizing.chain.ic_lines``) at β = 0.07, which is what the schematic settles to at tt (stage swing 0.84 V), and the chain nets carry the sizing module's names (vout1 to vout3, w1 to w4). ``tests/test_chain_decks.py`` holds the wiring and the levels of both decks to that module. The x nodes start at the phase where fp is low, x1 at vn and x2 at vp. In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether Mv has pulled it down.
 
-The chain time constant is about 18 cycles in positive mode, so the window lengths are a trade between run time and how settled the figures are. On the schematic at ss_cold, a first version with a 30 cycle unloaded window read the largest pair as 1.7852 V, against 1.8007 V after 200 cycles, because the chain was still settling. With 100 cycles it reads 1.8001 V.
+The chain time constant is about 18 cycles in positive mode, so the window lengths are a trade between run time and how settled the figures are. On the schematic at ss_cold, a first version with a 30 cycle unloaded window read the largest pair as 1.7852 V, against 1.8007 V after 200 cycles, because the chain was still settling. With 100 cycles it reads 1.8003 V.
 
 At the end of every window the deck writes every chain net and the inner nets vp, vn, x1 and x2 of every stage (probed as ``v(xs1.vp)`` and so on) over the last 9 cycles to ``steady_unloaded.txt`` or ``steady_loaded.txt`` in the run folder. The writer is shared by both decks in ``benches/steady_windows.inc``. The post script ``benches/chain_steady.py`` then calls ``spotbiaslib.checks.steady`` on these files and prints the settled output and the stress of each window.
 
@@ -44,7 +44,7 @@ The output is taken as the mean over a whole cycle, which removes the ripple. We
 
 If m8 moves less than 0.2 mV from m4, m8 itself is the settled value. If r is not between 0 and 1, the output is running away or ringing, and the measurement stops with an error, so the row fails instead of getting a number. ``ripple_mv`` is the peak-to-peak of VOUT over the last 2 cycles of the loaded window, measured in the deck. It includes the spikes at the clock edges and any drift left in the window, which can only make it larger.
 
-We compared the extrapolation once with runs of the same decks in which every window was 300 cycles long, so that the output had long settled. Both were run on the extracted stage layouts, described under Figures below.
+We compared the extrapolation once with runs of the same decks in which every window was 300 cycles long, so that the output had long settled. Both were run on the extracted stage layouts described under Figures below.
 
 .. list-table:: Settled output (V), testbench against 300 cycle windows
    :header-rows: 1
@@ -58,28 +58,28 @@ We compared the extrapolation once with runs of the same decks in which every wi
      - ff_hot
      - long
    * - vout_unloaded, positive
-     - 3.3206
-     - 3.3204
-     - 3.4467
-     - 3.4474
+     - 3.3205
+     - 3.3203
+     - 3.4466
+     - 3.4475
      - 2.2329
      - 2.2365
    * - vout_loaded, positive
-     - 3.1828
-     - 3.1813
-     - 3.2850
+     - 3.1822
+     - 3.1811
+     - 3.2854
      - 3.2851
      - 2.1166
      - 2.1196
    * - vout_unloaded, negative
      - -1.6617
      - -1.6616
-     - -1.7301
+     - -1.7297
      - -1.7298
-     - -0.5802
+     - -0.5796
      - -0.5898
 
-The testbench agrees within 1.5 mV at tt and ss_cold. At ff_hot it is off by 3 to 10 mV, because there the chain starts far from its final level and the approach is not first order. The stress figures of the long runs agree with the testbench within 3 mV.
+The testbench agrees within 1.2 mV at tt and ss_cold. At ff_hot it is off by 3 to 10 mV, because there the chain starts far from its final level and the approach is not first order. The pair and forward-bias figures of the long runs agree with the testbench within 3 mV, and the ripple within 0.4 mV.
 
 Stress in steady state
 ----------------------
@@ -159,7 +159,7 @@ Note that this row does not prove that Mv is needed. In a run outside CI at ss_c
 Figures
 -------
 
-The extracted figures come from ``signoff run signoff/stages.toml`` on the stage layouts of the first layout commit (c47f4b6, drawn apart from this change and not yet merged with it), which passed drc, lvs and pex in the same run. The schematic figures come from ``signoff sim signoff/stages.toml BENCH --corner CORNER --schematic``.
+The extracted figures come from ``signoff run signoff/stages.toml`` on the stage layouts of the main line, merged into this change, which passed drc, lvs and pex in the same run. The figures that no row holds come from ``signoff sim`` of the same cells. The schematic figures come from ``signoff sim signoff/stages.toml BENCH --corner CORNER --schematic``.
 
 .. list-table:: Positive mode, extracted (schematic in parentheses)
    :header-rows: 1
@@ -170,32 +170,32 @@ The extracted figures come from ``signoff run signoff/stages.toml`` on the stage
      - ss_cold
      - ff_hot
    * - vout_unloaded (V)
-     - 3.3206 (3.3616)
-     - 3.4467 (3.4973)
-     - 2.2329 (2.2268)
+     - 3.3205 (3.3615)
+     - 3.4466 (3.5005)
+     - 2.2329 (2.2271)
    * - vout_loaded (V)
-     - 3.1828 (3.2181)
-     - 3.2850 (3.3275)
+     - 3.1822 (3.2173)
+     - 3.2854 (3.3275)
      - 2.1166 (2.1066)
    * - ripple_mv (mV)
-     - 9.24 (9.45)
-     - 5.86 (6.00)
+     - 9.38 (9.20)
+     - 5.61 (6.00)
      - 32.58 (32.71)
    * - max_pair_v_unloaded (V)
-     - 1.7500 (1.7840)
-     - 1.7668 (1.8001)
-     - 1.6067 (1.6304)
+     - 1.7506 (1.7839)
+     - 1.7667 (1.8003)
+     - 1.6067 (1.6307)
    * - max_forward_v_unloaded (V)
-     - 0.0608 (0.0482)
-     - 0.0371 (0.0414)
-     - 0.1761 (0.1434)
+     - 0.0605 (0.0477)
+     - 0.0366 (0.0413)
+     - 0.1761 (0.1437)
    * - max_pair_v_loaded (V)
-     - 1.7258 (1.7452)
-     - 1.7470 (1.7657)
+     - 1.7259 (1.7456)
+     - 1.7471 (1.7657)
      - 1.5997 (1.6253)
    * - max_forward_v_loaded (V)
-     - 0.0813 (0.0610)
-     - 0.0565 (0.0378)
+     - 0.0808 (0.0644)
+     - 0.0544 (0.0378)
      - 0.1856 (0.1507)
 
 .. list-table:: Negative mode, extracted (schematic in parentheses)
@@ -208,18 +208,18 @@ The extracted figures come from ``signoff run signoff/stages.toml`` on the stage
      - ff_hot
    * - vout_unloaded (V)
      - -1.6617 (-1.6779)
-     - -1.7301 (-1.7537)
-     - -0.5802 (-0.5807)
+     - -1.7297 (-1.7537)
+     - -0.5796 (-0.5807)
    * - max_pair_v_unloaded (V)
      - 1.7597 (1.8030)
-     - 1.7671 (1.7767)
-     - 1.6304 (1.6368)
+     - 1.7669 (1.7767)
+     - 1.6305 (1.6368)
    * - max_forward_v_unloaded (V)
      - 0.0543 (0.0514)
-     - 0.0189 (0.0129)
-     - 0.3475 (0.3102)
+     - 0.0191 (0.0129)
+     - 0.3481 (0.3102)
    * - stage4_pwell_forward_v_unloaded (V)
-     - 0.0316 (0.0149)
+     - 0.0315 (0.0148)
      - 0.0027 (0.0028)
      - 0.0884 (0.0317)
 
@@ -231,7 +231,7 @@ Extracted, every row holds at tt and ss_cold. At ff_hot five rows fail: the posi
 
 The sizes themselves are chosen by the sizing module and its length sweep, not here. The ripple at ff_hot is almost all edge spikes, since the last 2 cycles of the unloaded window already show 30.1 mV peak to peak (6.4 mV at tt). The negative forward bias is p+ x2 of Mp22 in stage 1, which overshoots vp1 = w1 = 0 V at the clock edges.
 
-On the schematic, two pair figures pass 1.8 V, 1.8001 V at ss_cold in positive mode (Mn24 of stage 4, gate to drain, where 2V is 1.75 V) and 1.8030 V at tt in negative mode (Mn24 of stage 1, where VSTART adds 0.07 V). Both come from spikes of 50 to 75 mV at the clock edges. The extracted layout adds capacitance to every net, and both fall below 1.8 V, with 33 mV and 40 mV to spare. Extracted, the largest pair is set by Mn23 of stage 1 against VSTART in every window but the unloaded positive one at tt, where it is Mn24 of stage 4.
+On the schematic, two pair figures pass 1.8 V, 1.8003 V at ss_cold in positive mode (Mp23 of stage 4, gate to body, where 2V is 1.75 V) and 1.8030 V at tt in negative mode (Mn24 of stage 1, gate to drain, where VSTART adds 0.07 V). Both come from spikes of 50 to 75 mV at the clock edges. On the extracted cells, with a larger β and more capacitance on every net, both fall below 1.8 V, with 33 mV and 40 mV to spare. Extracted, the largest pair is set by Mn23 of stage 1 against VSTART in every window but the unloaded positive one at tt, where it is Mn24 of stage 4.
 
 Run time
 --------
