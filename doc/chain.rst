@@ -233,7 +233,12 @@ The sizes themselves are chosen by the sizing module and its length sweep, not h
 
 On the schematic, two pair figures pass 1.8 V, 1.8003 V at ss_cold in positive mode (Mp23 of stage 4, gate to body, where 2V is 1.75 V) and 1.8030 V at tt in negative mode (Mn24 of stage 1, gate to drain, where VSTART adds 0.07 V). Both come from spikes of 50 to 75 mV at the clock edges. On the extracted cells, with a larger β and more capacitance on every net, both fall below 1.8 V, with 33 mV and 40 mV to spare. Extracted, the largest pair is set by Mn23 of stage 1 against VSTART in every window but the unloaded positive one at tt, where it is Mn24 of stage 4.
 
+Planted fault
+-------------
+
+The fault ``bypass_vp_vn_short_vout`` applies the layout's patch ``tests/faults/stage_vp_vn_short.patch``, which shorts vp to vn in ``spot_cp_stage_bypass`` and so in stages 3 and 4, and expects ``char_chain_vout_unloaded_pos`` to fail. With the fault in place, the output at tt was still falling by 0.35 mV a cycle at the end of the unloaded window (cycle means 2.9453, 2.9439 and 2.9424 V), so the measurement refused to extrapolate and the row got no value, which fails it. At ff_hot it read 1.168 V. Because the row already fails at ff_hot without the fault, signoff reports that the fault can catch nothing until the ff_hot output is mended.
+
 Run time
 --------
 
-Under ``taskset -c 4``, on a machine that other jobs shared, ``signoff sim signoff/stages.toml chain_pos --corner CORNER`` took 8 to 15 s on the extracted cells at every corner over three rounds, and ``chain_neg`` 4 to 6 s, extraction included. On the schematic they took 8 to 10 s and 4 s. The whole ``signoff run signoff/stages.toml`` took 25 s on two cores.
+Under ``taskset -c 4``, on a machine that other jobs shared, ``signoff sim signoff/stages.toml chain_pos --corner CORNER`` took 8 to 15 s on the extracted cells at every corner over four rounds, and ``chain_neg`` 3.5 to 6 s, extraction included. On the schematic they took 8 to 10 s and 4 s. The whole ``signoff run signoff/stages.toml`` took about 60 s on two cores, the planted faults included.
