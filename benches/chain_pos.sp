@@ -20,12 +20,14 @@ xs2 vout1 vout2 vss fp12 fn12 w1 w2 vss spot_cp_stage
 xs3 vout2 vout3 vout1 fp34 fn34 w2 w3 vss w1 spot_cp_stage_bypass
 xs4 vout3 vout vout2 fp34 fn34 w3 w4 vss w2 spot_cp_stage_bypass
 
-* predicted steady state, the levels of spotbiaslib.sizing.chain.ic_lines at VDRV = 0.9 V and
-* beta = 0.07 (the schematic at tt); fp starts low, so x1 sits at vn and x2 at vp
-.ic v(vout1)=0.8411 v(w1)=0.8411 v(xs1.vp)=0.8411 v(xs1.vn)=0.0000 v(xs1.x1)=0.0000 v(xs1.x2)=0.8411
-.ic v(vout2)=1.6822 v(w2)=1.6822 v(xs2.vp)=1.6822 v(xs2.vn)=0.8411 v(xs2.x1)=0.8411 v(xs2.x2)=1.6822
-.ic v(vout3)=2.5234 v(w3)=2.5234 v(xs3.vp)=2.5234 v(xs3.vn)=1.6822 v(xs3.x1)=1.6822 v(xs3.x2)=2.5234
-.ic v(w4)=3.3645 v(xs4.vp)=3.3645 v(xs4.vn)=2.5234 v(xs4.x1)=2.5234 v(xs4.x2)=3.3645 v(vout)=3.3645
+* The chain starts from the predicted state at three quarters of the swing (VDRV = 0.675 V,
+* beta = 0.07, the levels of spotbiaslib.sizing.chain.ic_lines) and must pump itself up. An
+* unloaded output started at its final level holds it with no stage working, so a chain that
+* cannot reach its level would pass. fp starts low, so x1 sits at vn and x2 at vp.
+.ic v(vout1)=0.6308 v(w1)=0.6308 v(xs1.vp)=0.6308 v(xs1.vn)=0.0000 v(xs1.x1)=0.0000 v(xs1.x2)=0.6308
+.ic v(vout2)=1.2617 v(w2)=1.2617 v(xs2.vp)=1.2617 v(xs2.vn)=0.6308 v(xs2.x1)=0.6308 v(xs2.x2)=1.2617
+.ic v(vout3)=1.8925 v(w3)=1.8925 v(xs3.vp)=1.8925 v(xs3.vn)=1.2617 v(xs3.x1)=1.2617 v(xs3.x2)=1.8925
+.ic v(w4)=2.5234 v(xs4.vp)=2.5234 v(xs4.vn)=1.8925 v(xs4.x1)=1.8925 v(xs4.x2)=2.5234 v(vout)=2.5234
 
 .control
 set wr_singlescale

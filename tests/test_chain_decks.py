@@ -34,7 +34,9 @@ def test_stages_wired_as_the_chain(mode):
 
 @pytest.mark.parametrize("mode", DECKS)
 def test_starting_levels_are_the_predicted_ones(mode):
-    wanted = levels(chain.ic_lines(mode, 0.9, 0.07, instance=None))
+    # the positive chain starts at three quarters of the swing and pumps itself up
+    vdrv = 0.675 if mode == "positive" else 0.9
+    wanted = levels(chain.ic_lines(mode, vdrv, 0.07, instance=None))
     # the stage 4 p-well starts where the stopped stage 4 left it
     if mode == "negative":
         wanted["xs4.vn"] = 0.0

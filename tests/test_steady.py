@@ -186,23 +186,24 @@ def _approach(final, step, tau=18e-6, ripple=5e-3):
 def test_settled_value_is_extrapolated(step):
     time, values = _approach(3.0, step)
     assert abs(values[-1] - 3.0) > 0.05
-    value, last = steady.settled(time, values, 1e-6)
+    value, last, flag = steady.settled(time, values, 1e-6)
     assert value == pytest.approx(3.0, abs=1e-3) and last == pytest.approx(values[-1], abs=0.01)
+    assert flag
 
 
 def test_settled_output_is_taken_as_is():
     time, values = _approach(2.5, 0.0)
-    value, last = steady.settled(time, values, 1e-6)
-    assert value == last == pytest.approx(2.5, abs=1e-4)
+    value, last, flag = steady.settled(time, values, 1e-6)
+    assert value == last == pytest.approx(2.5, abs=1e-4) and flag
 
 
 @pytest.mark.parametrize("tau", [-60e-6, 1e9])
-def test_output_that_runs_away_fails(tau):
+def test_output_that_runs_away_is_flagged(tau):
     time, values = _approach(3.0, 0.3, tau=tau)
     if tau > 1:
         values = values + 0.01 * np.sin(2 * np.pi * time / 8e-6)
-    with pytest.raises(SteadyError, match="does not settle"):
-        steady.settled(time, values, 1e-6)
+    value, last, flag = steady.settled(time, values, 1e-6)
+    assert not flag and value == last
 
 
 def test_short_window_fails():
@@ -225,8 +226,9 @@ def test_main_prints_figures_and_fails_without_data(deck, tmp_path, capsys, monk
     figures = dict(line.split(" = ") for line in printed if " = " in line)
     assert float(figures["vout_unloaded"]) == pytest.approx(2 * V, abs=1e-4)
     assert float(figures["stage2_pwell_forward_v_unloaded"]) == 0.0
-    assert set(figures) == {"vout_unloaded", "max_pair_v_unloaded", "max_forward_v_unloaded",
-                            "stage2_pwell_forward_v_unloaded"}
+    assert figures["settled_unloaded"] == "1"
+    assert set(figures) == {"vout_unloaded", "settled_unloaded", "max_pair_v_unloaded",
+                            "max_forward_v_unloaded", "stage2_pwell_forward_v_unloaded"}
 
     assert steady.main([str(deck), "loaded", "--folder", str(tmp_path)]) == 1
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)

@@ -259,18 +259,20 @@ def cycle_means(time, values, period, count):
 
 
 def settled(time, values, period, spacing=4):
-    """Settled value of a first-order approach, by Aitken's extrapolation from the cycle means
-    spacing cycles apart at the end of the window, and the mean of the last cycle."""
+    """Settled value of a first-order approach, the mean of the last cycle, and whether it settles.
+
+    The value is Aitken's extrapolation from the cycle means spacing cycles apart at the end of
+    the window. An output that runs away or rings is not extrapolated: its value is the last
+    cycle mean, and the flag says that it did not settle."""
     means = cycle_means(time, values, period, 2 * spacing + 1)
     first, middle, last = means[0], means[spacing], means[-1]
     early, late = middle - first, last - middle
     if abs(late) <= SETTLED_V:
-        return last, last
+        return last, last, True
     ratio = late / early if early else math.inf
     if not 0 < ratio < 1:
-        raise SteadyError(f"the output does not settle: cycle means {first:.4f}, {middle:.4f}, "
-                          f"{last:.4f} V")
-    return last + late * ratio / (1 - ratio), last
+        return last, last, False
+    return last + late * ratio / (1 - ratio), last, True
 
 
 def measure(deck, folder, windows, period, pwell_of=None):
@@ -280,12 +282,14 @@ def measure(deck, folder, windows, period, pwell_of=None):
     lines = []
     for window in windows:
         waves = read_waveforms(Path(folder) / f"steady_{window}.txt")
-        vout, last = settled(waves.time, waves(output), period)
+        vout, last, converged = settled(waves.time, waves(output), period)
         pair = worst_pair(waves, stages)
         forward = worst_forward(waves, stages)
         lines += [f"vout_{window} = {vout:.5f}",
                   f"vout_{window} extrapolated by {(vout - last) * 1e3:.2f} mV from the last "
-                  "cycle mean",
+                  "cycle mean" if converged else
+                  f"vout_{window} does not settle, the last cycle mean is taken",
+                  f"settled_{window} = {int(converged)}",
                   f"max_pair_v_{window} = {pair.value:.4f}",
                   pair.line(f"max_pair_v_{window}"),
                   f"max_forward_v_{window} = {forward.value:.4f}",
