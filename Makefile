@@ -5,7 +5,7 @@ SOURCES := $(shell find spotbiaslib -name '*.py')
 # the working tree comes first, also in a copy that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells stages check check-rings test signoff clean
+.PHONY: all cells stages check check-rings test signoff agreement clean
 
 all: cells stages
 
@@ -35,13 +35,18 @@ check-rings: cells stages
 	$(PYTHON) -m spotbiaslib.checks.rings $(BUILD)/rings/*.json
 
 test: $(VENV)/done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
+
+# the sizing relations against the chain testbench, from the values the signoff run left
+agreement: $(VENV)/done
+	$(PYTHON) -m pytest -q tests/after_signoff
 
 signoff: cells stages
 	signoff run signoff/primitives.toml
 	signoff run signoff/stages.toml
 
 check: test check-rings signoff
+	$(MAKE) agreement
 
 clean:
 	rm -rf $(BUILD)

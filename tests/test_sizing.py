@@ -337,15 +337,6 @@ def test_hand_beta_and_rout_agree_with_a_one_stage_simulation(tmp_path):
     assert every_line / result.beta_simulated > 1.6
 
 
-def test_extracted_stage_netlists_read():
-    netlists = sorted((ROOT / "build" / "signoff" / "stages" / "netlists").glob("spot_cp_stage*"))
-    if not netlists:
-        pytest.skip("no extracted stage netlist in build/ yet (signoff run signoff/stages.toml)")
-    for path in netlists:
-        result = stage_beta(path, 0.9)
-        assert 0 < result.beta < 0.5
-
-
 RAMP = """* ramp in place of a stage
 vout vout 0 pwl(0 0 40u {end})
 .control
