@@ -3,7 +3,7 @@ Switched-polarity charge pump
 
 .. note::
 
-   None of the pump, start-up cell, oscillator, driver or POR is built yet, so nothing on this page has been simulated as a design. The figures here are design targets and estimates from the architecture and the sizing relations. The few figures credited to the design review come from its short partial benches, with device sizes chosen for the review (see the design review page).
+   The two pump stage cells and the sizing module are built, and the chain of four extracted stages has been simulated in steady state with ideal clocks and an ideal VSTART (``signoff run signoff/stages.toml`` at the merge of the pump stage, see the notes on the chain testbenches). The start-up cell, oscillator, driver, POR and the whole block are not built yet, so nothing on this page has been simulated through a start-up or a flip. The figures of the flip sequence and the current limit below are design targets and estimates. The few figures credited to the design review come from its short partial benches, with device sizes chosen for the review (see the design review page).
 
 ``spot_chargepump`` makes a positive or a negative bias for a high-ohmic actuator input (10 pF, at most 100 nA) from a 1.8 V supply. VPOL selects the polarity. It follows the daisy-chained cross-switch scheme of "A ±25 V Charge Pump With Switchable Polarity in 3.3 V CMOS Technology" (Section II), moved from SOI to bulk sky130A, which changes how the wells are biased and limits how deep the negative branch can go.
 
@@ -106,7 +106,61 @@ Stages 1 and 2 are ``spot_cp_stage``. Stages 3 and 4 are ``spot_cp_stage_bypass`
      - vn to vin, gate bgate
      - vn
 
-The low-side cross-switch devices get only V of gate drive against V of body bias, so they are lvt. The doubler PMOS carry the whole output charge and, in negative mode, sit up to 2V below their grounded well, where a plain pfet_01v8 is far too weak at ss and -40 C. They are lvt as well, and because the lvt device leaks at ff and 125 C while one PMOS of each doubler always sits at Vgs = 0, their length is set by a sweep at ss_cold and ff_hot in the flip study.
+The low-side cross-switch devices get only V of gate drive against V of body bias, so they are lvt. The doubler PMOS carry the whole output charge and, in negative mode, sit up to 2V below their grounded well, where a plain pfet_01v8 is far too weak at ss and -40 C. They are lvt as well. The lvt device leaks at ff and 125 C, and one PMOS of each doubler always sits at Vgs = 0, so their length was chosen by a sweep at ss_cold and ff_hot (see Stage cells below).
+
+Stage cells
+-----------
+
+The sizing module holds the device table and writes each stage's schematic from it. The layout generator reads only the sizes from that table and states its own connections, so LVS compares two descriptions (design review R10). Both cells are flat. Each has its nfets in one isolated p-well (vn) and its pfets in the n-well of the same deep n-well island (w), with C22 below the island and C21 above it. The layout is described in the notes on the pump stage layout.
+
+.. list-table:: Sizes by role (w per finger)
+   :header-rows: 1
+   :widths: 26 22 14 14 24
+
+   * - Devices
+     - Model
+     - w (um)
+     - l (um)
+     - Fingers
+   * - Mn21, Mn22
+     - nfet_01v8
+     - 2
+     - 0.15
+     - 1
+   * - Mp21, Mp22
+     - pfet_01v8_lvt
+     - 1
+     - 0.75
+     - 2
+   * - Mn23, Mn24
+     - nfet_01v8_lvt
+     - 1
+     - 0.15
+     - 1
+   * - Mp23, Mp24
+     - pfet_01v8_lvt
+     - 2
+     - 0.35
+     - 1
+   * - Mw1, Mw2
+     - pfet_01v8_lvt
+     - 1
+     - 2
+     - 1
+   * - Mb, Mh, Mv
+     - nfet_01v8_lvt
+     - 1
+     - 0.15
+     - 1
+   * - C21, C22
+     - cap_mim_m3_1
+     - 22.195
+     - 22.195
+     - 1
+
+The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. The chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within about 0.1 us in negative mode (design review R2). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
+
+``spot_cp_stage`` covers 1830 um2 and ``spot_cp_stage_bypass`` 1866 um2, of which the two flying capacitors take about 1000 um2. Four stages come to about 7,400 um2 of the 40,000 um2 stretch row.
 
 Wells and the bypass stages
 ---------------------------
@@ -153,28 +207,50 @@ Start-up cell
 Output and budget
 -----------------
 
-The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 + β)). Here C is the capacitance a stage transfers per period, which is 2·Cfly because the two flying capacitors of a doubler transfer on alternate half periods. With Cfly = 1 pF, β = 0.1 and 1 MHz we expect the following at tt.
+The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 + β)). Here C is the capacitance a stage transfers per period, which is 2·Cfly because the two flying capacitors of a doubler transfer on alternate half periods. β is read from the extracted netlists of the two stage cells. It counts the wiring and the device capacitance on an x node, while the wiring between the two plates of a capacitor is added to Cfly, since it lies in parallel with it. The worst x node gives β = 0.030 with Cfly = 1.042 pF.
+
+The table compares the relations with the chain testbench, four extracted stages with ideal clocks and VSTART. The predicted figures are those that ``python3 -m spotbiaslib.sizing`` printed, and the simulated ones come from ``signoff run signoff/stages.toml``, both at the merge of the pump stage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 34 18 16 16 16
 
    * - Figure
-     - Estimate at tt
-   * - Unloaded positive VOUT
-     - 3.27 V
-   * - Rout, positive
-     - 1.8 MOhm
-   * - VOUT at 100 nA
-     - 3.09 V
-   * - Ripple at 100 nA
-     - 5 mV p-p
-   * - Unloaded negative VOUT
-     - -1.64 V
-   * - Unloaded supply current, both rails
-     - 3.1 uA (7.2 uA at ff and 125 C)
+     - Predicted at 1 MHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Unloaded positive VOUT (V)
+     - 3.495
+     - 3.398
+     - 3.476
+     - 3.183
+   * - VOUT at 100 nA (V)
+     - 3.308
+     - 3.244
+     - 3.305
+     - 3.043
+   * - Rout, positive (MOhm)
+     - 1.86
+     - 1.54
+     - 1.72
+     - 1.40
+   * - Ripple at 100 nA (mV p-p)
+     - 5.0
+     - 6.1
+     - 4.2
+     - 11.6
+   * - Unloaded negative VOUT (V)
+     - -1.748
+     - -1.701
+     - -1.740
+     - -1.609
 
-The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 18 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor.
+The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The one-stage check of the same relation is 9 % high. The testbench ripple includes the spikes at the clock edges.
+
+In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
+
+The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 19 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
 
 Flip sequencer and reset
 ------------------------

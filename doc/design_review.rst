@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and the charge pump went through a design review before any design work. Each finding came with a failing case, and each was fixed in the architecture. A figure marked "simulated" comes from a short single-thread ngspice run on the kit's models at schematic level, made for the review. The rest were worked out by hand or by reasoning, as marked. None of those runs was repeated for this page, which was written from the specification, the architecture and the design review of the architecture.
 
-The first delivery step brings the MOS primitives ``spot_nfet_iso`` and ``spot_pfet_ring`` with their threshold characterisation bench, the ring continuity check with its tests, and the guard ring gap fault. Every other test named below belongs to a later step of the architecture (section Delivery order) and is not built yet.
+The MOS primitives, the matched groups, the MIM array, the ladder, the two pump stage cells and the sizing module are built. A test named below that belongs to a later step of the architecture (section Delivery order) is marked as not built yet.
 
 Findings
 --------
@@ -26,7 +26,7 @@ Findings
      - Negative mode at ss and -40 C. In stage 1, vp1 and wprev1 are both 0 V, so the well selector has no gate drive and w1 falls only from 0.82 V to 0.46 V in 400 us (simulated, 0.3 pF on w1). Mb3, Mb4 and the PMOS of stages 2 to 4 then see about 2.1 V.
      - high
      - The gate of Mw2 is taken from the stage's vout instead of vp. This gives it V or more of gate drive in negative mode and changes nothing in positive mode, where vout equals vp.
-     - Stage cell, delivery step 3. A unit case must bring w1 from 0.82 V to below 50 mV within 20 us at ss_cold, and the lifecycle bench of step 5 reports w1 to w4 over the negative window. Not built yet.
+     - The ``well_fall`` testbench on the extracted ``spot_cp_stage``, with the rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV at 20 us) in ``signoff/stages.toml``. In ``signoff run signoff/stages.toml`` at the merge of the pump stage, w1 fell through 50 mV after 0.12 us at ss_cold. The fault ``well_selector_gate_vp`` puts the gate of Mw2 back on vp, and the case then leaves w1 at about 250 mV after 20 us. The lifecycle bench of step 5 will report w1 to w4 over the negative window.
    * - R3
      - The POR trip nfet (W/L 1/1 at 20 nA) needs 0.47 V at tt and 0.56 V at ss and -40 C (simulated). A release set to 1.55 V at tt moves to about 1.85 V at ss_cold, above VDD, and the oscillator never starts. The pump benches would not notice, because they start from the predicted output level.
      - high
@@ -36,12 +36,12 @@ Findings
      - Negative mode at ss and -40 C. The plain pfet_01v8 doubler devices of stage 2 (0.82 V of gate drive, 0.82 V of body bias) pass 4 to 6 nA/um (simulated), so settle_to_neg would need widths near 85 um. The lvt device is strong enough there but leaks about 0.5 uA/um at Vgs = 0 at ff and 125 C, where a 3 um wide lvt stage gave only 0.52 V unloaded.
      - high
      - Mp21 and Mp22 are pfet_01v8_lvt. Their channel length is set by a sweep at ss_cold (negative mode, well at 0 V, 100 nA drawn) and at ff_hot (unloaded level).
-     - Stage cell, delivery step 3, with a one-stage bench at both points in the flip study. Step 5 then holds settle_to_neg at ss_cold and vout_unloaded_pos at ff_hot. Not built yet.
+     - The ``doubler_length`` command testbench sweeps the length from 0.35 to 2 um at ss_cold (stage 2 in negative mode, well at 0 V, 100 nA) and ff_hot (unloaded stage gain), and runs the drawn cell. The rows ``char_doubler_neg_slow_gain`` and ``char_doubler_pos_gain`` hold the drawn cell. The sweep showed that the well selector Mw2 leaked more than the doubler at ff_hot, so Mw1 and Mw2 were made 2 um long, and the sweep then chose 0.75 um for two 1 um fingers. Step 5 then holds settle_to_neg at ss_cold and vout_unloaded_pos at ff_hot.
    * - R5
      - One doubler with its two driver inverters (10 MOS) took 6.2 s of one core for 60 us (simulated), about 1.5 s per simulated microsecond for the whole block. A 1.2 ms lifecycle run would then cost more than 30 core-minutes before extraction, and the planned sign-off about 4 core-hours against 60 minutes on 2 cores.
      - high
      - One positive run serves all four mismatch rows. The lifecycle bench runs three windows from predicted states, in chunks of a fixed number of cycles. Every bench is timed on one core as soon as it exists, within 30 s for the positive bench and 8 minutes for one lifecycle corner.
-     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The pump benches are not built yet.
+     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The stage testbenches took, each at one corner under ``taskset -c 7`` with extraction (``signoff sim signoff/stages.toml`` at the merge of the pump stage): chain_pos 7.4 to 8.0 s, chain_neg 3.0 to 3.1 s, well_fall 1.5 s, doubler_length 9.2 to 10.1 s and sizing_check 3.3 s. The positive chain testbench thus stays within the 30 s of a positive run. The pump benches with the clock path are not built yet.
    * - R6
      - Flip to negative. The p-well of the idle negative start-up unit follows VSTART up to +0.82 V while its x nodes stay at -0.82 V and 0 V, which forward-biases n+ to p-well by 0.39 to 0.74 V, and still by 0.30 to 0.56 V after 380 us (simulated). The flip back gives 0.35 to 0.54 V across p+ to n-well.
      - high
@@ -56,7 +56,7 @@ Findings
      - Rout was planned a factor of 2 too high. The two capacitors of a doubler transfer on alternate half periods, and a one-stage run at tt lost 37 to 40 mV at 100 nA (0.37 to 0.41 MOhm) where the plan expected 0.91 MOhm (simulated). The sizing check would have failed a correct circuit, and a model built on that Rout would miss model_settle by about 2x.
      - medium
      - C in Rout = N/(fC(1 + β)) is defined as the capacitance a stage transfers per period, 2·Cfly. The time constants of the Verilog-A model are fitted for each polarity from the extracted tt run.
-     - Sizing module, delivery step 3, with the sizing check against the one-stage tt run. The vamodel bench at tt follows in step 7. Not built yet.
+     - The ``sizing_check`` command testbench holds the hand β and Rout of the extracted ``spot_cp_stage`` against a one-stage simulation at tt (rows ``char_beta_hand_over_simulated`` and ``char_rout_hand_over_simulated``, 0.7 to 1.4). At the merge of the pump stage the Rout ratio was 1.09. The fault ``sizing_rout_single_cfly`` drops the factor 2 and must fail it. ``tests/after_signoff/test_chain_agreement.py`` holds the relations against the chain testbench at tt within 15 %. The unloaded outputs pass, and Rout is 21 % high there, a listed miss (``misses:rout_relation_chain``). The vamodel bench at tt follows in step 7.
    * - R9
      - Settle rows measured against the run's own end value give 0 us to a pump that never runs (R3) and to one left unsteered by the opened vpol link. The opened link leaves a gate-only net that ngspice may settle near 0 V, which steers stage 3 correctly in both modes (reasoned), so the flip row may pass with the fault in place.
      - medium
@@ -66,7 +66,7 @@ Findings
      - LVS cannot see a fault planted in shared connectivity. If one connection list both draws a strap and writes the schematic, netgen matches. The ring check passes vacuously when a cut ring is no longer recognised as a ring (reasoned).
      - medium
      - Every block has a schematic whose connectivity the layout generator never reads, and fault patches touch only the drawing. Generators record the rings they draw, and a recorded ring that is missing or cut fails.
-     - Ring half, delivery step 1: ``tests/test_rings.py`` (a 0.3 um gap and a deleted ring must each fail) and the guard ring gap fault (``tests/faults/guard_ring_gap.patch``, a ``[[fault]]`` in ``signoff/primitives.toml``). Schematic half: the blocks get their own schematics from step 3, and the vpol-open and vp-vn short patches of step 5 must give LVS mismatches. Not built yet. The primitives keep one description by design, because their SPICE is written from the same parameters as the drawing. A fault in a primitive shows up in DRC, in LVS against the kit devices, or in the ring check.
+     - Ring half, delivery step 1: ``tests/test_rings.py`` (a 0.3 um gap and a deleted ring must each fail) and the guard ring gap fault (``tests/faults/guard_ring_gap.patch``, a ``[[fault]]`` in ``signoff/primitives.toml``). Schematic half: the stage cells have schematics written by the sizing module from its device table, and the layout generator reads only the sizes from it. The fault ``stage_vp_vn_short_lvs`` shorts vp to vn in the drawing of ``spot_cp_stage_bypass`` and fails its LVS, and the same patch as ``bypass_vp_vn_short_vout`` fails the unloaded output row of the chain testbench. The vpol-open and vp-vn short patches of the whole pump in step 5 are not built yet. The primitives keep one description by design, because their SPICE is written from the same parameters as the drawing. A fault in a primitive shows up in DRC, in LVS against the kit devices, or in the ring check.
 
 No limit of the specification was eased in answer to these findings. The negative output of about -1.64 V that follows from the well limit in bulk stays a missed stretch row.
 
@@ -107,8 +107,8 @@ Four more cases were found by reading the plan against the specification. None o
      - The isolated p-well of stage 4 floats in negative mode. Mh ties vp4 to vin4, but nothing ties vn4. After the stage 4 clocks stop near VOUT = 0 V, Mb3, Mb4 and Mh take vin4, vout4 and vp4 to -1.64 V. The gates of Mn24 and Mp24 sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 conducts only once vn4 is a PMOS threshold (raised by body effect) above vin3. The p-well lags its n+ diffusions by 0.4 V or more, worst at ss and -40 C.
      - high
      - An nfet Mv from vn to vin with its gate on bgate is added to ``spot_cp_stage_bypass`` (section Wells and the bypass stages).
-     - Not built yet. Listed as ``misses:stage4_pwell_float``.
-     - Unit cases of the bypass stage cell in delivery step 3, holding vn4 to vin4 in negative mode. The max_forward_v figure of the lifecycle bench follows in step 5.
+     - Steady state holds. The negative chain testbench starts the stage 4 p-well at 0 V, and with Mv it ends 2.4 mV forward of its n+ diffusions at ss_cold (row ``char_chain_stage4_pwell_neg``). Without Mv the steady p-well also stays within 0.2 V, so this row does not show that Mv is needed. The lag while the chain falls after the stage 4 clocks stop is a transient and stays listed as ``misses:stage4_pwell_float``.
+     - Flip study of delivery step 3 for the transient. The max_forward_v figure of the lifecycle bench follows in step 5.
 
 Review of the added rules
 -------------------------

@@ -33,6 +33,8 @@ The fingers stand side by side in one diffusion, with vertical gates and a conta
 
 The ports sit inside the rings. A block reaches them in met2 across the ring.
 
+Blocks use the same core. ``draw_mos`` takes the names of its drain, gate and source labels, or none, and returns the core's diffusion, extent, straps and gate pad, and ``isolated_rings`` and ``guard_ring`` can leave their port labels out for a block that names its nets itself. ``spotbiaslib/primitives/island.py`` places several cores side by side in one row and puts an nfet row and a pfet row into one deep n-well island: the nfets in one isolated p-well with one p+ tap ring, the pfets in an n+ guard ring in the n-well over the same deep n-well, and a p+ substrate ring around the whole. Every diffusion is held to the latch-up reach of its ring, and all four rings are recorded for the ring check. The pump stages are built on it (see the notes on the pump stage layout).
+
 Rings
 -----
 

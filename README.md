@@ -15,6 +15,8 @@ The six primitive generators are built:
 
 Their design, cells and characterisation are in `doc/primitives.rst` (MOS), `doc/matched.rst` (mirror and pair), `doc/mim.rst` and `doc/ladder.rst`.
 
+The first blocks of the pump are built from them: the stage cells `spot_cp_stage` (stages 1 and 2) and `spot_cp_stage_bypass` (stages 3 and 4, with the bypass devices Mb, Mh and Mv). Their ports are vin, vout, vpol, fp, fn, wprev, w and VSS, plus bgate on the bypass variant. The sizing module `spotbiaslib.sizing` holds the device table of a stage, writes each stage's schematic from it, reads β from the extracted stages and writes the four-stage chain netlist and one deck per corner. The stage layout, the sizing, the chain testbenches and the unit cases are described in `doc/stage.rst`, `doc/sizing.rst`, `doc/chain.rst` and `doc/stage_units.rst`, and the pump as a whole in `doc/chargepump.rst`.
+
 ## Use
 
 On a fresh machine, from the root of a clone:
@@ -24,7 +26,9 @@ make
 make check
 ```
 
-`make` first sets up the Python environment `build/venv` (it reuses the system's packages and installs from PyPI what is missing, with this package in editable mode). It then builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`. `make check` runs the tests, the ring continuity check and the sign-off. `make clean` removes `build/`, environment included.
+`make` first sets up the Python environment `build/venv` (it reuses the system's packages and installs from PyPI what is missing, with this package in editable mode). It then builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`, and the chain netlist and corner decks of the sizing module into `build/sizing`. `make check` runs the tests, the ring continuity check, the sign-off of both configurations and, from the values that sign-off leaves, the test of the sizing relations against the chain testbench. `make clean` removes `build/`, environment included.
+
+After a sign-off run, `build/venv/bin/python -m spotbiaslib.sizing` prints the sizing table with β from the extracted stages.
 
 A cell of your own size comes straight from Python, with the environment's interpreter:
 
@@ -40,7 +44,7 @@ A size the kit cannot build is refused with an error that names the rule or limi
 
 ## Tools
 
-The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all from PyPI, as named in the requirements; the klayout module serves the ring check), ngspice, Magic, netgen, KLayout, OpenVAF, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/primitives.toml` runs the kit's DRC, LVS by Magic and netgen, Magic extraction, our benches on the extracted netlists at the three corners of the specification, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list `signoff/pending`, which CI prints.
+The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all from PyPI, as named in the requirements; the klayout module serves the ring check), ngspice, Magic, netgen, KLayout, OpenVAF, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/primitives.toml` (and `signoff/stages.toml` for the pump stages) runs the kit's DRC, LVS by Magic and netgen, Magic extraction, our benches on the extracted netlists at the three corners of the specification, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -48,10 +52,12 @@ The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all 
 |---|---|
 | spotbiaslib/tech | layer map reader and design rules |
 | spotbiaslib/primitives | generators |
-| spotbiaslib/checks | ring continuity check, Pelgrom hand value |
-| scripts | random draws of sizes, ring mutants, matched groups and MIM arrays (scores, not gates) |
+| spotbiaslib/blocks | blocks built from the primitives (the pump stages) |
+| spotbiaslib/sizing | stage device table and schematics, Dickson relations, β from extraction, chain netlist, corner decks, predicted nodes, doubler length sweep |
+| spotbiaslib/checks | ring continuity check, Pelgrom hand value, steady-state stress of the pump chain, fall time of a wave |
+| scripts | random draws of sizes, ring mutants, matched groups, MIM arrays and stage sizes (scores, not gates) |
 | spotbiaslib/cells.py | the cells that `make` builds |
-| benches | ngspice decks |
+| benches | ngspice decks, the chain testbenches and their post scripts |
 | signoff | configuration, copies of the locked specification, open list |
-| tests | pytest, `tests/faults` (planted bugs), `tests/cases`, `tests/fixtures` |
+| tests | pytest, `tests/faults` (planted bugs), `tests/cases`, `tests/fixtures`, `tests/after_signoff` (run after a sign-off, on its values) |
 | doc | design notes and the design review |
