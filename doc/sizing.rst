@@ -41,11 +41,11 @@ The corners and VDRV are read from the locked kit-and-corner file, and the limit
 
 So β = (other wiring + junction + gate)/(MIM + plate wiring). The cell's β is the larger of its two x nodes. In positive mode the larger of the two cells is used, and in negative mode ``spot_cp_stage`` alone, since only stages 1 and 2 pump there.
 
-The plate wiring sits in parallel with the MIM, and it is large. The extraction of the 1 pF unit alone writes 42 fF between its plates (``spot_mim_array_w22p195_l22p195_r1c1_g0``, signoff run signoff/primitives.toml in the main tree). Counted as parasitic it would double β. On the test netlist ``tests/cases/sizing/stage_clean.spice`` the one-stage simulation below gives β = 0.040, against 0.0365 by our rule and 0.080 with the plate wiring counted as parasitic. The command line prints both figures. Capacitors to the opposite plate net and between x1 and x2 move against the node and really weigh about twice their value, but they are a few fF and are counted once.
+The plate wiring sits in parallel with the MIM, and it is large. The extraction of the 1 pF unit alone writes 42 fF between its plates (``signoff extract signoff/primitives.toml spot_mim_array_w22p195_l22p195_r1c1_g0``). Counted as parasitic it would more than double β. On the extracted ``spot_cp_stage`` of signoff run signoff/stages.toml at the merge of the pump stage, the one-stage simulation below gives β = 0.0330 at tt, against 0.0298 by our rule and 0.0732 with the plate wiring counted as parasitic. The command line prints both figures. Capacitors to the opposite plate net and between x1 and x2 move against the node and really weigh about twice their value, but they are a few fF and are counted once.
 
 Device capacitance is computed by ``spotbiaslib.sizing.devicecap`` from the kit's continuous models (the set that signoff simulates). The bin is chosen by drawn w and l, exactly one bin must match, and the card's expressions are evaluated with the tt parameters. We approximate as follows.
 
-* The gate is taken as fully inverted, Coxe·Wcv·Lcv plus (cgso + cgdo + 2·cf)·Wcv, with Lcv = L - 2·dlc and Wcv = W - 2·dwc. This overstates the gate over the part of the swing where the device is off. Even so, the simulated β of the test netlist without wiring comes out 14 % above the hand value (table below).
+* The gate is taken as fully inverted, Coxe·Wcv·Lcv plus (cgso + cgdo + 2·cf)·Wcv, with Lcv = L - 2·dlc and Wcv = W - 2·dwc. This overstates the gate over the part of the swing where the device is off. Even so, the simulated β of the extracted stage comes out 11 % above the hand value at tt (table below).
 * A junction is valued by its charge over a reverse bias from 0 to V, divided by V, for the area, the sidewall (pd less the gate edge, permod = 1) and the gate edge. V depends on β, so β and V are iterated to a fixed point.
 * Temperature terms are left out, since the cards are written at 30 C.
 
@@ -54,90 +54,75 @@ A missing netlist, a missing x node, an x node without a MIM, a resistor that sp
 Check against simulation
 ------------------------
 
-``python3 -m spotbiaslib.sizing.check NETLIST`` runs one stage of the netlist in positive mode from vin = 0 into 10 pF, first unloaded for 20 periods and then with 100 nA drawn for 20 more. Each window must have settled to within 2 mV over its last two periods. The unloaded level gives β, and the drop gives Rout, which are then compared with the hand values. The bench ``sizing_check`` of the stages configuration runs it on the extracted ``spot_cp_stage``, and the rows ``char_beta_hand_over_simulated`` and ``char_rout_hand_over_simulated`` hold both ratios between 0.7 and 1.4 at tt.
+``python3 -m spotbiaslib.sizing.check NETLIST`` runs one stage of the netlist in positive mode from vin = 0 into 10 pF, first unloaded for 20 periods and then with 100 nA drawn for 20 more. Each window must have settled to within 2 mV over its last two periods. The unloaded level gives β, and the drop gives Rout, which are then compared with the hand values. The bench ``sizing_check`` of the stages configuration runs it on the extracted ``spot_cp_stage``, and the rows ``char_beta_hand_over_simulated`` and ``char_rout_hand_over_simulated`` hold both ratios between 0.7 and 1.4 at tt, since the hand values read the kit's cards at tt.
 
-The clock edges in this bench are 1 ns. With 10 ns edges a doubler loses about 30 mV of its level to charge that crosses from vp to vn during each edge. In a run of the check's deck on the test netlist with its wiring removed (tt), the level was 0.846 V with 10 ns edges and 0.876 V with 1 ns edges, and the hand β without wiring predicts 0.879 V. That loss is not β, and the relations do not include it. The real driver's edges will decide how much of it the pump sees.
-
-.. list-table:: One-stage check on tests/cases/sizing/stage_clean.spice (python3 -m spotbiaslib.sizing.check)
+.. list-table:: One-stage check on the extracted spot_cp_stage
    :header-rows: 1
-   :widths: 30 17 17 18 18
+   :widths: 20 16 16 16 16 16
 
-   * - Corner of the models
+   * - Corner
      - β by hand
      - β simulated
      - Rout by hand
      - Rout simulated
-   * - tt, 27 C
-     - 0.0365
-     - 0.0403
-     - 0.463 MOhm
-     - 0.419 MOhm
-   * - ss, -40 C
-     - 0.0365
-     - 0.0303
-     - 0.463 MOhm
-     - 0.427 MOhm
-   * - ff, 125 C
-     - 0.0365
-     - 0.539
-     - 0.463 MOhm
-     - 0.318 MOhm
-   * - tt, 27 C, device capacitance only (stage_devices_only.spice)
-     - 0.0235
-     - 0.0268
-     - 0.489 MOhm
-     - 0.442 MOhm
-
-At ff and 125 C the stage reaches only 0.585 V unloaded, because the lvt devices leak (design review R4). Four such stages would give about 2.3 V against the 2.8 V limit. The relations do not model leakage, so the choice below holds only where leakage is small, and the doubler PMOS length must come from the sweep of R4. The ss and ff lines were run with the check's deck at those models, not through signoff.
-
-Most of that loss is the well selector, not the doubler. In positive mode Mw2 sits at Vgs = 0 between w and wprev, a full stage swing apart, and the lvt device leaks there. We ran the check's deck at ff and 125 C on ``tests/cases/sizing/stage_devices_only.spice`` with sizes edited by hand.
-
-.. list-table:: Unloaded one-stage level at ff and 125 C, device capacitance only
-   :header-rows: 1
-   :widths: 70 30
-
-   * - Sizes
      - Vout unloaded
-   * - as in the device table
-     - 0.581 V
-   * - doubler PMOS 1 um long (run on stage_clean.spice, wiring included)
-     - 0.654 V
-   * - Mw1 and Mw2 2 um long
-     - 0.743 V
-   * - Mw1 and Mw2 plain pfet_01v8 1/0.35
-     - 0.745 V
-   * - Mw1 and Mw2 2 um long, doubler PMOS 1 um long
-     - 0.842 V
+   * - tt
+     - 0.0298
+     - 0.0330
+     - 0.466 MOhm
+     - 0.426 MOhm
+     - 0.871 V
+   * - ss_cold
+     - 0.0298
+     - 0.0272
+     - 0.466 MOhm
+     - 0.434 MOhm
+     - 0.876 V
+   * - ff_hot
+     - 0.0298
+     - 0.0768
+     - 0.466 MOhm
+     - 0.422 MOhm
+     - 0.836 V
 
-The same deck at tt gave 0.877 V for the table's sizes and 0.872 V for the last line. The chain shows the same. We ran the ff_hot decks of ``spot_cp_chain`` for 60 us from the predicted levels, with the schematics written by ``schematic(variant, sizes=...)``, and the ss_cold negative deck with 100 nA drawn after 30 us.
+The tt line is from signoff run signoff/stages.toml at the merge of the pump stage, where both rows pass (ratios 0.903 and 1.093). The ss_cold and ff_hot lines are from ``signoff sim signoff/stages.toml sizing_check --corner CORNER`` on the same cells. At ff_hot the β row would fail (0.387), because the lvt devices leak there and the relations do not model leakage. The lost level, 38 mV a stage against the hand value, is what the length sweep of design review R4 holds (see "Unit cases of the pump stage"). With the first sizes (well selector 1/0.35) a test netlist of the stage reached only 0.585 V there, because Mw2 leaks at Vgs = 0 across a stage swing, which led to the 2 um well selector.
 
-.. list-table:: Chain of schematic stages, ideal clocks with 10 ns edges
+The clock edges in this bench are 1 ns. With slow edges a doubler loses part of its level to charge that crosses from vp to vn during each edge. That loss is not β, and the relations do not include it. We ran the check's function on the extracted ``spot_cp_stage`` at tt with the edge set to 1 ns and to 10 ns (``compare()`` of ``spotbiaslib.sizing.check`` with ``EDGE`` changed in the interpreter, outside signoff). The unloaded level was 0.871 V with 1 ns edges and 0.856 V with 10 ns edges. The real driver's edges will decide how much of it the pump sees.
+
+Check against the chain
+-----------------------
+
+``tests/after_signoff/test_chain_agreement.py`` (``make agreement``, run by ``make check`` after signoff) holds the relations against the chain testbench at tt within 15 %, with the values that the signoff run left in spec/values.csv. The chain Rout is the drop of the positive output at 100 nA over the load current.
+
+.. list-table:: Relations against the chain testbench, tt
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
-   * - Run
-     - Sizes of the device table
-     - Mw1, Mw2 2 um and doubler PMOS 1 um long
-   * - positive, ff_hot, unloaded, at 60 us
-     - 2.27 V
-     - 3.25 V
-   * - negative, ff_hot, unloaded, at 60 us
-     - -0.59 V
-     - -1.63 V
-   * - negative, ss_cold, 100 nA, at 90 us
-     - -1.675 V
-     - -1.672 V
+   * - Figure
+     - Relations
+     - Chain testbench
+     - Error
+   * - Vout unloaded, positive
+     - 3.495 V
+     - 3.398 V
+     - +2.9 %
+   * - Vout unloaded, negative
+     - -1.748 V
+     - -1.701 V
+     - +2.8 %
+   * - Rout, positive
+     - 1.863 MOhm
+     - 1.541 MOhm
+     - +20.9 %
 
-With the device table as it stands the positive chain misses the 2.8 V row at ff_hot. The well devices must become long or regular-threshold and the doubler PMOS longer, and the sweep of R4 should include the well devices.
-
-The relations hold for the whole chain as well. We ran the positive tt deck of ``spot_cp_chain`` (schematic stages) for 80 us unloaded and 80 us with 100 nA drawn, with 1 ns edges and β = 0.0204 for the start levels, which is the gate capacitance alone by hand (the schematic gives ngspice no diffusion areas). It settled at 3.513 V unloaded against 3.528 V by hand, and dropped 180 mV against 196 mV by hand, so Rout by hand is 1.09 times the simulated one, as for one stage. That run took 10 s of one core.
+Both outputs agree. The Rout part misses, while the one-stage check of the same relation is 9 % high, so it is an xfail(strict) test and a listed miss (rout_relation_chain). The chain figures are from signoff run signoff/stages.toml at the merge of the pump stage, and the relation figures from the sizing table below.
 
 Choice of the flying capacitor
 ------------------------------
 
 The choice must hold at the slow case, with the oscillator 40 % slow (0.6 MHz) at ss_cold. Every binding row that the relations predict must hold with 10 % of its limit to spare: unloaded positive Vout at least 3.08 V, Vout at 100 nA at least 2.64 V, and ripple at most 27 mV. The module tries 1 to 4 units of the ``CFLY_SIDE`` square (22.195 um, 1 pF) per x node and takes the fewest that meet every row. The extracted parasitic is held constant while larger capacitors are tried, which favours them a little, so the extraction of the chosen cell is what counts. Ripple does not depend on Cfly, so a ripple row that fails cannot be mended by the choice, and the module then reports that no choice exists.
 
-With β = 0.1 the choice is one unit, with 3.27 V, 2.97 V and 8.3 mV predicted at 0.6 MHz. The loaded row would need about 2.1 times the load current before a second unit is needed.
+With the extracted β of 0.0301 the choice is one unit, with 3.495 V, 3.184 V and 8.3 mV predicted at 0.6 MHz. The loaded row would need about 2.7 times the load current before a second unit is needed.
 
 Device sizes
 ------------
@@ -156,8 +141,8 @@ Device sizes
      - moves the stage charge from vn to the low x node with the full swing of gate drive and no body bias, so a regular threshold and the shortest length
    * - doubler_p
      - pfet_01v8_lvt
-     - 2/0.5, 2
-     - moves the charge on the high side. It is lvt because its well sits up to 2V above its source in negative mode. Its length is ``DOUBLER_P_LENGTH``, set by the R4 sweep against leakage at ff_hot.
+     - 1/0.75, 2
+     - moves the charge on the high side. It is lvt because its well sits up to 2V above its source in negative mode. The two 1 um fingers put half the gate of 2 um fingers on the x nodes, and 0.75 um is the shortest length of the R4 sweep that holds the drive at ss_cold and the leakage at ff_hot with 50 mV to spare.
    * - switch_n
      - nfet_01v8_lvt
      - 1/0.15, 1
@@ -168,8 +153,8 @@ Device sizes
      - the p side of the cross-switch with the same duty, at the shortest lvt length and twice the width for the lower hole mobility
    * - well
      - pfet_01v8_lvt
-     - 1/0.35, 1
-     - charges only the well capacitance of w, so the smallest lvt device. Mw2 sits at Vgs = 0 in positive mode and leaks at ff_hot (above), so this size is under review.
+     - 1/2.0, 1
+     - charges only the well capacitance of w, so narrow. Mw2 sits at Vgs = 0 across a stage swing in positive mode, and its leakage at ff_hot loads the stage, so it is 2 um long. It still pulls w1 down within nanoseconds (design review R2).
    * - bypass
      - nfet_01v8_lvt
      - 1/0.15, 1
@@ -230,9 +215,61 @@ Predicted node voltages
 Sizing table
 ------------
 
-``python3 -m spotbiaslib.sizing`` prints the table. It needs the extracted netlists and stops with "no extracted netlist yet" without them. With ``--beta-estimate`` it prints the design estimate β = 0.1 and marks it as such. The figures below come from ``python3 -m spotbiaslib.sizing --beta-estimate``, because no stage layout has been extracted in this tree yet.
+``python3 -m spotbiaslib.sizing`` prints the table. It needs the extracted netlists and stops with "no extracted netlist yet" without them. With ``--beta-estimate`` it prints the design estimate β = 0.1 and marks it as such. The figures below are as printed by ``python3 -m spotbiaslib.sizing`` after signoff run signoff/stages.toml at the merge of the pump stage. Cfly includes the 42 fF of plate wiring.
 
-.. list-table:: Sizing with the estimate β = 0.1, Cfly = 1 pF
+.. list-table:: β by x node (MIM in pF, the rest in fF)
+   :header-rows: 1
+   :widths: 24 8 10 12 12 10 8 8 8
+
+   * - Cell
+     - Node
+     - MIM
+     - Plate wiring
+     - Other wiring
+     - Junction
+     - Gate
+     - β
+     - β, plate as parasitic
+   * - spot_cp_stage
+     - x1
+     - 0.9999
+     - 42.16
+     - 12.01
+     - 1.70
+     - 15.87
+     - 0.0284
+     - 0.0717
+   * - spot_cp_stage
+     - x2
+     - 0.9999
+     - 42.16
+     - 13.44
+     - 1.70
+     - 15.87
+     - 0.0298
+     - 0.0732
+   * - spot_cp_stage_bypass
+     - x1
+     - 0.9999
+     - 42.16
+     - 12.30
+     - 1.70
+     - 15.87
+     - 0.0287
+     - 0.0720
+   * - spot_cp_stage_bypass
+     - x2
+     - 0.9999
+     - 42.16
+     - 13.79
+     - 1.70
+     - 15.87
+     - 0.0301
+     - 0.0735
+
+Positive mode takes β = 0.0301 from x2 of ``spot_cp_stage_bypass``, and negative mode β = 0.0298 from x2 of ``spot_cp_stage``.
+
+.. list-table:: Sizing with the extracted β, Cfly = 1.042 pF
    :header-rows: 1
    :widths: 32 17 17 17 17
 
@@ -242,27 +279,27 @@ Sizing table
      - positive, 0.6 MHz
      - negative, 0.6 MHz
    * - Vout unloaded
-     - 3.273 V
-     - -1.636 V
-     - 3.273 V
-     - -1.636 V
+     - 3.495 V
+     - -1.748 V
+     - 3.495 V
+     - -1.748 V
    * - Rout
-     - 1.818 MOhm
-     - 0.909 MOhm
-     - 3.031 MOhm
-     - 1.515 MOhm
+     - 1.863 MOhm
+     - 0.932 MOhm
+     - 3.105 MOhm
+     - 1.553 MOhm
    * - Vout at 100 nA
-     - 3.091 V
-     - -1.545 V
-     - 2.970 V
-     - -1.485 V
+     - 3.308 V
+     - -1.655 V
+     - 3.184 V
+     - -1.593 V
    * - Ripple at 100 nA
      - 5.0 mV
      - 5.0 mV
      - 8.3 mV
      - 8.3 mV
    * - Chain time constant
-     - 18.2 cycles
-     - 9.1 cycles
-     - 18.2 cycles
-     - 9.1 cycles
+     - 18.6 cycles
+     - 9.3 cycles
+     - 18.6 cycles
+     - 9.3 cycles

@@ -6,11 +6,11 @@ Pump stage layout
 Floorplan
 ---------
 
-The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at the bottom, the transistor island in the middle, and C21 (top plate x1, bottom plate fp) at the top. The capacitors are 1 pF units of 22.195 um a side. They take two thirds of the area and set the width of the cell, and the island with its risers fits within that width.
+The cell is a column of three parts. C22 (top plate x2, bottom plate fn) sits at the bottom, the transistor island in the middle, and C21 (top plate x1, bottom plate fp) at the top. The capacitors are 1 pF units of 22.195 um a side and take a little over half of the area. The island is wider than a capacitor, because of the 2 um long well selector and the four doubler PMOS fingers, and stands out about 5 um beyond the capacitors on the right. The risers sit at its left, under the left part of the capacitors.
 
 Inside the island the nfets stand in one row at the bottom and the pfets in one row above it, each row side by side on one baseline, 0.8 um apart. The nfet row is Mn22, Mn21, Mn23, Mn24, then Mb, Mh and Mv on the bypass variant. The pfet row is Mp22, Mp21, Mp23, Mp24, Mw1 and Mw2. The doubler devices are placed at the left of each row, next to the risers, which keeps the x nodes short.
 
-The top level must leave at least 0.6 um between two stage cells placed side by side. Abutted, their bottom plates would stand 0.6 um apart, short of the 1.2 um of capm.2b. Their deep n-wells are 6.6 um apart when abutted, which already meets dnwell.2 (6.3 um).
+Stage cells may be abutted side by side, in any order of the two variants. We drew pairs of abutted cells (both variants alone and one of each) and a pair 0.6 um apart in scratch layouts, and ``signoff run --only drc`` found no violation in any of them. Overlapped by 1 um, the same pair breaks only the deep n-well spacing (dnwell.2).
 
 Wells and rings
 ---------------
@@ -77,7 +77,7 @@ The inner nets vp, vn, x1 and x2 are labelled on one of their tracks, so that a 
 Area and x-node capacitance
 ---------------------------
 
-The figures below come from ``signoff run signoff/stages.toml`` in the worktree of this change, with the default "c" extraction. The x-node figures are summed from the coupling capacitors of build/signoff/stages/netlists/CELL.spice. The own capacitance of one 22.195 um MIM unit, extracted alone from ``spot_mim_array_w22p195_l22p195_r1c1_g0`` with ``signoff extract``, is 42.1 fF from top to bottom plate and 3.1 fF from top plate to substrate. Both appear in the stage netlists too. The first is parallel to the flying capacitor, and only the rest adds to β.
+The figures below come from signoff run signoff/stages.toml at the merge of the pump stage, with the default "c" extraction. The x-node figures are summed from the coupling capacitors of build/signoff/stages/netlists/CELL.spice, and they agree with the "other wiring" column of the sizing table. The own capacitance of one 22.195 um MIM unit, extracted alone from ``spot_mim_array_w22p195_l22p195_r1c1_g0`` with ``signoff extract signoff/primitives.toml`` in the same tree, is 42.1 fF from top to bottom plate and 3.1 fF from top plate to substrate. Both appear in the stage netlists too. The first is parallel to the flying capacitor, and only the rest adds to β.
 
 .. list-table::
    :header-rows: 1
@@ -87,34 +87,34 @@ The figures below come from ``signoff run signoff/stages.toml`` in the worktree 
      - spot_cp_stage
      - spot_cp_stage_bypass
    * - Bounding box (um)
-     - 23.075 x 66.86
-     - 23.155 x 68.16
+     - 27.375 x 66.86
+     - 27.375 x 68.16
    * - CELL.area_um2
-     - 1542.8
-     - 1578.2
-   * - Island inside the substrate ring (um)
-     - 18.35 x 16.51
-     - 18.43 x 17.81
+     - 1830.3
+     - 1865.9
+   * - Island to the outer edge of the substrate tap (um)
+     - 22.65 x 16.51
+     - 22.65 x 17.81
    * - x1 to every net but fp (fF)
      - 12.0
      - 12.3
    * - x2 to every net but fn (fF)
-     - 13.5
+     - 13.4
      - 13.8
    * - of which x1 to x2 (fF)
      - 3.5
-     - 3.6
+     - 3.7
 
-Without the 3.1 fF of the MIM unit itself, the routing adds about 9 fF to x1 and 10 fF to x2. That is a β of about 0.01 from wiring, and the device capacitances come on top of it in simulation.
+Without the 3.1 fF of the MIM unit itself, the routing adds about 9 fF to x1 and 10 fF to x2. With the gates on each x node (15.9 fF by hand) and the junctions, β comes to 0.030 (see the pump sizing notes, section Sizing table).
 
 Sizes and refusals
 ------------------
 
 ``stage(variant, sizes=None, cfly_side=None)`` draws from ``SIZES`` and ``CFLY_SIDE`` of the sizing module unless other values are given, so a changed size redraws the cell. Every device size is checked as in the MOS primitives (model and type, grid, smallest and largest bins). Each ring refuses a diffusion past its latch-up reach, with LU.2.1 for the nfet row and LU.3 for the pfet row.
 
-We checked those two limits against Magic once, outside CI, on the bypass variant with 12 doubler pfet fingers and with 16 bypass nfet fingers. The widest accepted finger was 27.88 um in both cases. Drawn at that width, both cells passed ``signoff run --only drc,lvs``. Drawn one grid step and ten grid steps wider with the refusal taken out, all four failed Magic's LU.3 or LU.2.1, and still matched in LVS. ``tests/test_stage_layout.py`` keeps the refusal one grid step past the widest.
+We checked those two limits against Magic once, outside CI and before the final sizes (the generator has not changed since), on the bypass variant with 12 doubler pfet fingers and with 16 bypass nfet fingers. The widest accepted finger was 27.88 um in both cases. Drawn at that width, both cells passed ``signoff run --only drc,lvs``. Drawn one grid step and ten grid steps wider with the refusal taken out, all four failed Magic's LU.3 or LU.2.1, and still matched in LVS. ``tests/test_stage_layout.py`` keeps the refusal one grid step past the widest.
 
-A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, w, l and finger count for every role and a capacitor side with seed 20261223, alternating the two variants, and writes each cell with the schematic of the sizing module for the same sizes. None of the 12 draws was refused, and all 12 cells passed ``signoff run build/draw_stages.toml --only drc,lvs,pex``.
+A random draw is a score, not a gate. ``scripts/draw_stages.py`` draws a model, w, l and finger count for every role and a capacitor side with seed 20261223, alternating the two variants, and writes each cell with the schematic of the sizing module for the same sizes. At the merge of the pump stage none of the 12 draws was refused, and all 12 cells passed ``signoff run build/draw_stages.toml --only drc,lvs,pex``.
 
 Checks
 ------
