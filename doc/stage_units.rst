@@ -1,7 +1,7 @@
 Unit cases of the pump stage
 ============================
 
-Two findings of the design review concern a single stage, and each has a testbench of its own on ``spot_cp_stage``: the well selector of stage 1 in negative mode (R2) and the channel length of the doubler PMOS Mp21 and Mp22 (R4). Both run in ``signoff run signoff/stages.toml``. Until the stage layout is merged they run on the schematic that ``python -m spotbiaslib.sizing write`` produces, and every figure below comes from ``signoff sim signoff/stages.toml BENCH --corner CORNER --schematic`` in the worktree, with the sizes of the device table as they stand (Mw1 and Mw2 pfet_01v8_lvt 1/0.35, Mp21 and Mp22 two fingers of pfet_01v8_lvt 2/0.5). No figure here has been simulated on an extracted netlist yet.
+Two findings of the design review concern a single stage, and each has a testbench of its own on ``spot_cp_stage``: the well selector of stage 1 in negative mode (R2) and the channel length of the doubler PMOS Mp21 and Mp22 (R4). Both run in ``signoff run signoff/stages.toml`` on the extracted cell, with the final sizes of the device table (Mw1 and Mw2 pfet_01v8_lvt 1/2.0, Mp21 and Mp22 two fingers of pfet_01v8_lvt 1/0.75). Every figure below comes from signoff run signoff/stages.toml at the merge of the pump stage unless another run is named.
 
 Well selector in negative mode (R2)
 -----------------------------------
@@ -27,11 +27,11 @@ In negative mode stage 1 has vp1 = wprev1 = 0 V, so a plain maximum selector has
    * - w
      - started at 0.82 V, with 0.3 pF to ground
 
-The 0.3 pF on w stands for the wprev of stage 2, the bgate of stage 3 and the island's junction to the substrate, which the schematic does not contain. Magic extracts that junction as well, so on the extracted netlist it will be counted twice, which makes the case slower than the real one.
+The 0.3 pF on w stands for the wprev of stage 2, the bgate of stage 3 and the island's junction to the substrate. Magic extracts that junction as well, so on the extracted netlist it is counted twice, which makes the case slower than the real one.
 
 The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` prints the first time w falls through 50 mV (``w1_fall_us``, interpolated between the simulator's points) and the level at 20 us (``w1_20us_mv``). A w that never falls through 50 mV reports the whole 30 us window, which fails the row, and a wave that ends before 20 us or cannot be read is an error.
 
-.. list-table:: ``well_fall`` on the schematic
+.. list-table:: ``well_fall`` on the extracted cell
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -40,21 +40,21 @@ The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` pr
      - w1_20us_mv
      - One-core time
    * - tt
-     - 0.010
-     - 2.9
-     - 1.9 s
-   * - ss_cold
-     - 0.014
-     - 1.6
+     - 0.082
+     - 2.4
      - 2.0 s
+   * - ss_cold
+     - 0.122
+     - 2.1
+     - 2.6 s
    * - ff_hot
-     - 0.008
-     - 4.5
-     - 1.7 s
+     - 0.067
+     - 2.8
+     - 2.5 s
 
-The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes nanoseconds because Mw2 starts with 1.64 V of gate drive. With Mw1 and Mw2 made 1/1.0 lvt, or 1/0.15 pfet_01v8, w1 still falls through 50 mV in 49 ns and 122 ns at ss_cold (single ngspice runs of the same deck with the kit's ss library, outside signoff).
+The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes about 0.1 us, even with Mw2 2 um long, because Mw2 starts with 1.64 V of gate drive. The times were taken with ``taskset -c 1 signoff sim signoff/stages.toml well_fall --corner CORNER``, extraction included.
 
-With Mw2's gate on vp instead, as planned before the review, the same deck leaves w1 at 249 mV after 20 us and never below 50 mV within 30 us (a run with the kit's ss library at -40 C). ``tests/test_units.py`` runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which agrees within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, where the schematic case of that test must fail.
+With Mw2's gate on vp instead, as planned before the review, w1 is still at 429 mV after 20 us and never falls below 50 mV within 30 us. That figure and the schematic one with the gate on vout (a fall in 98 ns, 0.3 mV at 20 us) come from the deck helper of ``tests/test_units.py`` at ss and -40 C with the final sizes, run once from the interpreter outside signoff. The test runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which must agree within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, and the signoff run found that the schematic case of that test fails with it.
 
 Doubler PMOS length (R4)
 ------------------------
@@ -72,16 +72,16 @@ The doubler PMOS carry the whole output charge. In negative mode stage 2 has its
    * - pos
      - stage 1 in positive mode: vin = 0 V, vpol = -VDRV/1.1, wprev = 0 V, so w follows vp
 
-Each case runs 25 periods unloaded and 25 periods with 100 nA drawn towards the input, into 10 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. Windows of 60 and 120 periods at tt, and of 80 and 160 at ff_hot, moved no figure of the drawn cell or of the lengths 0.35 and 2.0 um by more than 0.3 mV. The drop at tt, 37.5 mV for the drawn cell, is 0.38 MOhm a stage, against 0.45 to 0.5 MOhm from 1/(2·f·Cfly·(1 + β)) with Cfly = 1 pF and β between 0 and 0.1. A 2 pF load gave a leak-limited level at ff_hot 30 mV higher, so the smaller load would flatter the stage.
+Each case runs 25 periods unloaded and 25 periods with 100 nA drawn towards the input, into 10 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. At tt the drawn cell drops 39.2 mV, which is 0.39 MOhm a stage against 0.47 MOhm from 1/(2·f·Cfly·(1 + β)) with the extracted Cfly and β.
 
 The criteria share the specification's binding rows evenly among the four stages of positive mode:
 
 * At ss_cold, ``neg_slow_gain`` = neg gain - 1.4 x neg drop must reach 0.6 V, a quarter of the 2.4 V loaded limit. The factor 1.4 is the oscillator running 40 % slow, which raises Rout by the same factor. Scaling the drop measured at 1 MHz overstates it where the charge transfer is incomplete within a half period, so this errs on the safe side.
 * At ff_hot, the unloaded ``pos_gain`` must reach 0.7 V, a quarter of the 2.8 V unloaded limit, which is 78 % of VDRV.
 
-The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.05 from extraction lowers a stage by about 40 mV, so ``python -m spotbiaslib.sizing.length choose --ss-cold LOG --ff-hot LOG`` takes the shortest length that meets both criteria with 50 mV to spare, from the bench's printouts at the two corners (its ``command.log``).
+The variants are schematics, which lack the wiring on the x nodes, so ``python -m spotbiaslib.sizing.length choose --ss-cold LOG --ff-hot LOG`` takes the shortest length that meets both criteria with 50 mV to spare, from the bench's printouts at the two corners (its ``command.log``). The drawn cell at 0.75 um comes out 12 mV below its schematic variant at ss_cold and 8 mV below it at ff_hot.
 
-.. list-table:: ``doubler_length`` on the schematic, device table as it stands
+.. list-table:: ``doubler_length`` at the final sizes, schematic variants and the drawn cell
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -91,81 +91,44 @@ The sweep runs the schematic, which lacks the wiring on the x nodes. A β of 0.0
      - neg_slow_gain, ss_cold (V)
      - pos_gain, ff_hot (V)
    * - 0.35
-     - 0.881
-     - 41.2
-     - 0.823
-     - 0.492
-   * - 0.5 (drawn)
-     - 0.883
-     - 42.0
-     - 0.824
-     - 0.571
-   * - 0.75
-     - 0.883
-     - 42.8
-     - 0.823
-     - 0.632
-   * - 1.0
-     - 0.882
-     - 44.4
-     - 0.819
-     - 0.643
-   * - 1.5
-     - 0.879
-     - 46.2
-     - 0.814
-     - 0.645
-   * - 2.0
-     - 0.876
-     - 49.5
-     - 0.807
-     - 0.642
-
-The drive criterion holds with more than 200 mV to spare at every length, so the lvt device is strong enough in negative mode at ss_cold. It does tell a weak device apart: with Mp21 and Mp22 as plain pfet_01v8 (``run --size doubler_p.model=pfet_01v8`` at ss_cold), the drop at 100 nA grows to 203 mV at every length and neg_slow_gain falls to 0.54 V, which ``tests/test_units.py`` checks at the drawn length. The leakage criterion fails at every length, and no length is chosen. Lengthening Mp21 and Mp22 beyond 1 um gains nothing, because the larger leak is elsewhere. In positive mode w equals vp and wprev is the w of the stage below, one swing lower, while Mw2's gate is on vout, level with w. So Mw2 sits at Vgs = 0 across a full swing in every stage. Making Mw1 and Mw2 1/1.0 raises pos_gain at the drawn length from 0.571 V to 0.708 V, while lengthening the doubler PMOS alone reaches at most 0.645 V. The row ``char_doubler_pos_gain`` (0.571 V against at least 0.7 V at ff_hot) therefore fails on the schematic and stays listed as a miss. The row ``char_doubler_neg_slow_gain`` (0.824 V against at least 0.6 V at ss_cold) holds.
-
-With Mw1 and Mw2 at 1/1.0 lvt the sweep gives the following figures (``run --size well.l=1.0``, with ``--size doubler_p.fingers=...`` or ``--size doubler_p.w=...`` for the other widths, each as the command of a bench in a scratch configuration run by ``signoff sim`` at ss_cold and ff_hot with ``--schematic``):
-
-.. list-table:: pos_gain at ff_hot (V) with Mw1 and Mw2 at 1/1.0 lvt
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
-
-   * - Doubler PMOS
-     - 0.35
-     - 0.5
-     - 0.75
-     - 1.0
-     - 1.5
-     - 2.0
-   * - 2 fingers of 2 um (as drawn)
-     - 0.536
-     - 0.708
-     - 0.788
-     - 0.803
-     - 0.808
-     - 0.805
-   * - 1 finger of 2 um
-     - 0.578
-     - 0.776
-     - 0.823
-     - 0.833
-     - 0.837
-     - 0.835
-   * - 2 fingers of 1 um
-     - 0.560
-     - 0.742
-     - 0.811
+     - 0.884
+     - 41.7
      - 0.826
-     - 0.830
-     - 0.834
-   * - 3 fingers of 2 um
-     - 0.520
-     - 0.652
-     - 0.759
-     - 0.778
-     - 0.783
-     - 0.778
+     - 0.562
+   * - 0.5
+     - 0.885
+     - 42.2
+     - 0.826
+     - 0.747
+   * - 0.75
+     - 0.885
+     - 43.9
+     - 0.824
+     - 0.816
+   * - 1.0
+     - 0.884
+     - 46.6
+     - 0.819
+     - 0.831
+   * - 1.5
+     - 0.883
+     - 52.8
+     - 0.809
+     - 0.835
+   * - 2.0
+     - 0.881
+     - 58.9
+     - 0.799
+     - 0.839
+   * - 0.75, drawn cell
+     - 0.873
+     - 43.4
+     - 0.812
+     - 0.808
 
-In all four the drive criterion at ss_cold stays at 0.79 V or more. The choice gives 0.75 um at the drawn width (88 mV to spare), 0.5 um for one finger of 2 um (76 mV), 0.75 um for two fingers of 1 um (112 mV) and 0.75 um for three fingers of 2 um (59 mV). We recommend Mw1 and Mw2 at 1/1.0 lvt and Mp21 and Mp22 at two fingers of 1/0.75 lvt. That gives the largest margin at ff_hot, with half the gate capacitance of the drawn width on the x nodes, while the drive at ss_cold is still 0.82 V against 0.6 V. Keeping the drawn width at 0.75 um would also pass, by 88 mV. At the crossing of ff and 125 C with VDRV = 0.81 V (``--at vdrv=0.81``, ff_hot) the recommended sizes give a pos_gain of 0.736 V and the drawn width at 0.75 um gives 0.716 V, while the drawn cell as it stands gives 0.517 V. At ss_cold with VDRV = 0.81 V the drawn cell's neg_slow_gain is 0.710 V. The device table belongs to the sizing module, and neither change is made here.
+``choose`` on the two printouts of that run gives ``chosen_l_um = 0.75`` with ``margin_mv = 116.3``. At 0.5 um the leakage criterion misses its 50 mV margin by 3 mV. The drive criterion holds with more than 190 mV to spare at every length. Past 1 um the drive falls, while the gain at ff_hot rises by less than 10 mV. The rows ``char_doubler_neg_slow_gain`` (0.812 V against at least 0.6 V at ss_cold) and ``char_doubler_pos_gain`` (0.808 V against at least 0.7 V at ff_hot) hold on the drawn cell.
+
+The first sizes (Mw1 and Mw2 1/0.35, doubler PMOS two fingers of 2/0.5) failed the leakage row at ff_hot on the schematic with 0.571 V, because Mw2 sits at Vgs = 0 across a full stage swing in positive mode and leaks, and no doubler length alone raised it past 0.645 V.
 
 Running the cases
 -----------------
@@ -177,10 +140,10 @@ Running the cases
    * - Command
      - What it does
    * - ``signoff sim signoff/stages.toml well_fall --corner ss_cold``
-     - R2 case at one corner, add ``--schematic`` before the layout exists
+     - R2 case at one corner, on the extracted cell (``--schematic`` for the schematic)
    * - ``signoff sim signoff/stages.toml doubler_length --corner ff_hot``
      - R4 sweep at one corner, printing every length's figures
    * - ``python -m spotbiaslib.sizing.length choose --ss-cold A --ff-hot B``
      - the length, from the ``command.log`` of the two runs above
 
-One-core times of ``doubler_length`` (``taskset -c 6``, schematic) were 13.4 s at tt, 11.5 s at ss_cold and 11.9 s at ff_hot. In ``signoff run`` it runs at ss_cold and ff_hot only, the corners of its rows.
+``doubler_length`` runs at ss_cold and ff_hot only in ``signoff run``, the corners of its rows. Its one-core times, from ``taskset -c 1 signoff sim signoff/stages.toml doubler_length --corner CORNER`` with extraction included, were 11.4 s at tt, 11.1 s at ss_cold and 12.2 s at ff_hot.
