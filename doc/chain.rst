@@ -22,16 +22,18 @@ The chain testbenches put the four pump stages in series, as they sit in ``spot_
    * - vout
      - vout of stage 4 is VOUT, loaded by 10 pF
 
-The clocks are ideal sources at 1 MHz swinging from 0 to VDRV (0.9 V) with 15 ns edges. The start-up cell is not built yet, so VSTART is an ideal source at -VDRV in positive mode and +VDRV in negative mode. The start-up unit will give about ±V = ±VDRV/(1 + β), so VSTART here lies about 0.07 V further out, and the pairs of stage 1 that see vpol are that much higher than they will be in the pump.
+The clocks are ideal sources at 1 MHz swinging from 0 to VDRV (0.9 V) with 15 ns edges. The start-up cell is not built yet, so VSTART is an ideal source at -VDRV in positive mode and +VDRV in negative mode. A stage reaches about 0.85 V at tt, so VSTART lies about 0.05 V further out than the start-up cell will, and the pairs of stage 1 that see vpol are that much higher than they will be in the pump.
 
 Testbenches and windows
 -----------------------
 
 ``benches/chain_pos.sp`` runs all four stages clocked. It runs 100 cycles with no load, then draws 100 nA from VOUT for 60 more cycles. ``benches/chain_neg.sp`` clocks stages 1 and 2 only, and holds fp and fn of stages 3 and 4 at 0 V, so those two are bypassed by Mb, Mh and Mv through bgate. It runs 40 cycles with no load.
 
-Both start from the predicted steady state with ``.ic`` on every chain net and on vp, vn, x1 and x2 of each stage. The levels are those of the sizing module's prediction (``spotbiaslib.sizing.chain.ic_lines``) at β = 0.07, which is what the schematic settles to at tt (stage swing 0.84 V), and the chain nets carry the sizing module's names (vout1 to vout3, w1 to w4). ``tests/test_chain_decks.py`` holds the wiring and the levels of both decks to that module. The x nodes start at the phase where fp is low, x1 at vn and x2 at vp. In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether Mv has pulled it down.
+Both decks set ``.ic`` on every chain net and on vp, vn, x1 and x2 of each stage, with the levels of the sizing module's prediction (``spotbiaslib.sizing.chain.ic_lines``) and the sizing module's net names (vout1 to vout3, w1 to w4). ``tests/test_chain_decks.py`` holds the wiring and the levels of both decks to that module. The x nodes start at the phase where fp is low, x1 at vn and x2 at vp.
 
-The chain time constant is about 18 cycles in positive mode, so the window lengths are a trade between run time and how settled the figures are. On the schematic at ss_cold, a first version with a 30 cycle unloaded window read the largest pair as 1.7852 V, against 1.8007 V after 200 cycles, because the chain was still settling. With 100 cycles it reads 1.8003 V.
+The positive deck starts at three quarters of the predicted swing (the prediction at VDRV = 0.675 V and β = 0.07, 2.52 V at the output), and the chain must pump itself up to its level. An unloaded output started at its final level holds it with no stage working, because nothing discharges the 10 pF, so a chain that cannot reach its level would pass. The negative deck starts at the full prediction at β = 0.07 (0.84 V a stage). In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether it has been pulled down.
+
+The chain time constant is 18.6 cycles in positive mode and 9.3 cycles in negative mode, so the windows are a trade between run time and how settled the figures are. The positive output is still rising at the end of its unloaded window, and the extrapolation below adds 4 to 12 mV to the last cycle mean.
 
 At the end of every window the deck writes every chain net and the inner nets vp, vn, x1 and x2 of every stage (probed as ``v(xs1.vp)`` and so on) over the last 9 cycles to ``steady_unloaded.txt`` or ``steady_loaded.txt`` in the run folder. The writer is shared by both decks in ``benches/steady_windows.inc``. The post script ``benches/chain_steady.py`` then calls ``spotbiaslib.checks.steady`` on these files and prints the settled output and the stress of each window.
 
@@ -42,9 +44,9 @@ The output is taken as the mean over a whole cycle, which removes the ripple. We
 
    V = m8 + d2 r/(1 - r), with d1 = m4 - m0, d2 = m8 - m4 and r = d2/d1
 
-If m8 moves less than 0.2 mV from m4, m8 itself is the settled value. If r is not between 0 and 1, the output is running away or ringing, and the measurement stops with an error, so the row fails instead of getting a number. ``ripple_mv`` is the peak-to-peak of VOUT over the last 2 cycles of the loaded window, measured in the deck. It includes the spikes at the clock edges and any drift left in the window, which can only make it larger.
+If m8 moves less than 0.2 mV from m4, m8 itself is the settled value. If r is not between 0 and 1, the output is running away or ringing. The measurement then takes m8 as the output and prints ``settled_WINDOW = 0`` (1 otherwise), and the rows ``char_chain_settled_...`` (at least 1) fail such a run. ``ripple_mv`` is the peak-to-peak of VOUT over the last 2 cycles of the loaded window, measured in the deck. It includes the spikes at the clock edges and any drift left in the window, which can only make it larger.
 
-We compared the extrapolation once with runs of the same decks in which every window was 300 cycles long, so that the output had long settled. Both were run on the extracted stage layouts described under Figures below.
+We compared the testbenches with runs in which every window was 300 cycles long, so that the output had long settled. The long decks are copies of the two decks in a scratch folder with only the times changed. In the positive copy the load steps at 300 us, the run ends at 600 us and the ripple is taken from 598 to 600 us, and the negative copy ends at 300 us. A scratch configuration with the same library and the same post script ran them with ``signoff sim CONFIG BENCH --corner CORNER`` on the extracted stage cells of the merge of the pump stage. The testbench figures are from signoff run signoff/stages.toml at the same merge.
 
 .. list-table:: Settled output (V), testbench against 300 cycle windows
    :header-rows: 1
@@ -58,28 +60,28 @@ We compared the extrapolation once with runs of the same decks in which every wi
      - ff_hot
      - long
    * - vout_unloaded, positive
-     - 3.3205
-     - 3.3203
-     - 3.4466
-     - 3.4475
-     - 2.2329
-     - 2.2365
+     - 3.3976
+     - 3.3986
+     - 3.4763
+     - 3.4762
+     - 3.1830
+     - 3.1820
    * - vout_loaded, positive
-     - 3.1822
-     - 3.1811
-     - 3.2854
-     - 3.2851
-     - 2.1166
-     - 2.1196
+     - 3.2435
+     - 3.2440
+     - 3.3047
+     - 3.3053
+     - 3.0428
+     - 3.0412
    * - vout_unloaded, negative
-     - -1.6617
-     - -1.6616
-     - -1.7297
-     - -1.7298
-     - -0.5796
-     - -0.5898
+     - -1.7010
+     - -1.7012
+     - -1.7396
+     - -1.7396
+     - -1.6092
+     - -1.6087
 
-The testbench agrees within 1.2 mV at tt and ss_cold. At ff_hot it is off by 3 to 10 mV, because there the chain starts far from its final level and the approach is not first order. The pair and forward-bias figures of the long runs agree with the testbench within 3 mV, and the ripple within 0.4 mV.
+The testbench agrees within 1.6 mV everywhere. The pair and forward-bias figures of the long runs agree with the testbench within 4 mV, and the ripple within 0.4 mV. The stage 4 p-well figure agrees at tt and ss_cold, but at ff_hot the testbench reads 0.077 V against 0.036 V in the long run, because its 40 cycle window still holds the end of the p-well's fall from its 0 V start.
 
 Stress in steady state
 ----------------------
@@ -92,7 +94,7 @@ For each window it prints three figures:
 * ``max_forward_v_WINDOW``, the largest forward bias of any junction, or 0 when every junction stays reversed.
 * ``stage4_pwell_forward_v_WINDOW`` in negative mode, the largest forward bias of the n+ diffusions in the stage 4 p-well.
 
-Each figure is followed by a line that names the device and pair, or the junction, and the stage and time that set it, for example ``max_pair_v_unloaded set by Mn24 d-g in stage 4 (xs4) at 97.010 us``.
+Each figure is followed by a line that names the device and pair, or the junction, and the stage and time that set it, for example ``max_pair_v_unloaded set by Mn24 d-g in stage 1 (xs1) at 97.502 us``.
 
 .. list-table:: Junctions of a stage
    :header-rows: 1
@@ -145,6 +147,9 @@ The rows in ``signoff/stages.toml`` are our own characterisation, named ``char_c
    * - char_chain_forward_unloaded_pos, char_chain_forward_loaded_pos, char_chain_forward_neg
      - max_forward_v of each window
      - at most 0.2 V
+   * - char_chain_settled_unloaded_pos, char_chain_settled_loaded_pos, char_chain_settled_neg
+     - settled of each window
+     - at least 1
    * - char_chain_vout_unloaded_neg
      - chain_neg.vout_unloaded
      - -2.0 to -1.2 V
@@ -154,91 +159,114 @@ The rows in ``signoff/stages.toml`` are our own characterisation, named ``char_c
 
 The band of the negative output catches a chain that has lost a stage (about -0.8 V) and one in which a bypassed stage still pumps (about -2.5 V, past the -2.0 V that the wells allow). The stage 4 p-well row is held at ss_cold, the corner that the second review names for its case 4, and the figure is printed at every corner.
 
-Note that this row does not prove that Mv is needed. In a run outside CI at ss_cold on the schematic with Mv taken out of stage 4, the p-well ended 0.068 V above its n+ diffusions when it started at the predicted level, and 0.124 V above them when it started at 0 V, both within 0.2 V. The forward-biased junctions and Mp24 discharge it within the window (reasoned, not isolated by a run). With Mv in place the figure is 0.003 V. The lag that case 4 describes happens while the stage 4 clocks stop, which is a transient for the lifecycle testbench.
+The stage 4 p-well row shows that the p-well of a bypassed stage 4 comes down from 0 V and stays within 0.2 V of its n+ diffusions in steady state. It does not show that Mv is needed. We ran the negative chain on the schematic at ss_cold with Mv taken out of stage 4 only. A scratch copy of ``benches/chain_neg.sp`` instantiates stage 4 as a copy of the ``spot_cp_stage_bypass`` schematic without its Mv line, and a scratch configuration ran it with ``signoff sim CONFIG BENCH --corner ss_cold --schematic``, with the post script reading the unchanged ``benches/chain_neg.sp`` for the wiring. Started at 0 V, the p-well was 0.125 V above vout (the n+ drain of Mn24) at the start of the last 9 cycles and 0.119 V at their end, falling by about 1 mV a cycle. Started at its predicted level, it rose slowly and ended at 0.057 V. With Mv in place the same schematic run gives 0.003 V. Both runs without Mv stay within 0.2 V, so the steady state alone does not need Mv. We did not isolate which path discharges the p-well without it. The lag that case 4 describes happens while the chain falls after the stage 4 clocks stop, which is a transient for the flip study.
 
 Figures
 -------
 
-The extracted figures come from ``signoff run signoff/stages.toml`` on the stage layouts of the main line, merged into this change, which passed drc, lvs and pex in the same run. The figures that no row holds come from ``signoff sim`` of the same cells. The schematic figures come from ``signoff sim signoff/stages.toml BENCH --corner CORNER --schematic``.
+The figures come from signoff run signoff/stages.toml at the merge of the pump stage, on the extracted stage cells, which passed drc, lvs and pex in the same run. Every row holds at all three corners.
 
-.. list-table:: Positive mode, extracted (schematic in parentheses)
+.. list-table:: Positive mode, extracted
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
    * - vout_unloaded (V)
-     - 3.3205 (3.3615)
-     - 3.4466 (3.5005)
-     - 2.2329 (2.2271)
+     - 3.3976
+     - 3.4763
+     - 3.1830
    * - vout_loaded (V)
-     - 3.1822 (3.2173)
-     - 3.2854 (3.3275)
-     - 2.1166 (2.1066)
+     - 3.2435
+     - 3.3047
+     - 3.0428
    * - ripple_mv (mV)
-     - 9.38 (9.20)
-     - 5.61 (6.00)
-     - 32.58 (32.71)
+     - 6.08
+     - 4.23
+     - 11.65
    * - max_pair_v_unloaded (V)
-     - 1.7506 (1.7839)
-     - 1.7667 (1.8003)
-     - 1.6067 (1.6307)
+     - 1.7612
+     - 1.7752
+     - 1.7087
    * - max_forward_v_unloaded (V)
-     - 0.0605 (0.0477)
-     - 0.0366 (0.0413)
-     - 0.1761 (0.1437)
+     - 0.0435
+     - 0.0242
+     - 0.1040
    * - max_pair_v_loaded (V)
-     - 1.7259 (1.7456)
-     - 1.7471 (1.7657)
-     - 1.5997 (1.6253)
+     - 1.7238
+     - 1.7375
+     - 1.6730
    * - max_forward_v_loaded (V)
-     - 0.0808 (0.0644)
-     - 0.0544 (0.0378)
-     - 0.1856 (0.1507)
+     - 0.0793
+     - 0.0578
+     - 0.1352
 
-.. list-table:: Negative mode, extracted (schematic in parentheses)
+.. list-table:: Negative mode, extracted
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
    * - vout_unloaded (V)
-     - -1.6617 (-1.6779)
-     - -1.7297 (-1.7537)
-     - -0.5796 (-0.5807)
+     - -1.7010
+     - -1.7396
+     - -1.6092
    * - max_pair_v_unloaded (V)
-     - 1.7597 (1.8030)
-     - 1.7669 (1.7767)
-     - 1.6305 (1.6368)
+     - 1.7599
+     - 1.7714
+     - 1.7409
    * - max_forward_v_unloaded (V)
-     - 0.0543 (0.0514)
-     - 0.0191 (0.0129)
-     - 0.3481 (0.3102)
+     - 0.0309
+     - 0.0140
+     - 0.0920
    * - stage4_pwell_forward_v_unloaded (V)
-     - 0.0315 (0.0148)
-     - 0.0027 (0.0028)
-     - 0.0884 (0.0317)
+     - 0.0044
+     - 0.0024
+     - 0.0768
 
-Extracted, every row holds at tt and ss_cold. At ff_hot five rows fail: the positive output with and without load, the ripple, the negative output and the negative forward bias. Each stage there holds only about 0.56 V in positive mode and 0.29 V in negative mode, against 0.83 V at tt. The cause is leakage of lvt PMOS devices held at Vgs = 0 across a stage swing, as the design review predicted for the doubler (finding R4), but the well selector leaks more than the doubler. In positive mode Mw2 sits at Vgs = 0 between w and wprev, in negative mode Mw1 between w and vp. Runs outside CI on the schematic at ff_hot, with lengths changed in a copy of the netlist, showed this:
-
-* Mw1 and Mw2 at 1.0 um instead of 0.35 um raised the unloaded positive output from 2.23 V to 2.81 V.
-* With the doubler PMOS at 1.0 um as well, every chain row held at ff_hot (3.16 V unloaded, 3.02 V loaded, 12.3 mV ripple, -1.57 V negative, 0.11 V forward bias), and still held at ss_cold.
-* Longer switch PMOS (Mp23, Mp24) or doubler nfets changed the output by less than 20 mV.
-
-The sizes themselves are chosen by the sizing module and its length sweep, not here. The ripple at ff_hot is almost all edge spikes, since the last 2 cycles of the unloaded window already show 30.1 mV peak to peak (6.4 mV at tt). The negative forward bias is p+ x2 of Mp22 in stage 1, which overshoots vp1 = w1 = 0 V at the clock edges.
-
-On the schematic, two pair figures pass 1.8 V, 1.8003 V at ss_cold in positive mode (Mp23 of stage 4, gate to body, where 2V is 1.75 V) and 1.8030 V at tt in negative mode (Mn24 of stage 1, gate to drain, where VSTART adds 0.07 V). Both come from spikes of 50 to 75 mV at the clock edges. On the extracted cells, with a larger β and more capacitance on every net, both fall below 1.8 V, with 33 mV and 40 mV to spare. Extracted, the largest pair is set by Mn23 of stage 1 against VSTART in every window but the unloaded positive one at tt, where it is Mn24 of stage 4.
+Every window settled. The largest pair is set in stage 1 in every window, by Mn23 or Mn24, whose gates sit on VSTART, 0.05 V further out than the start-up cell will put it. The closest, 1.7752 V at ss_cold, leaves 25 mV. The largest forward bias is mostly the p+ x2 of Mp22 over its n-well w, which overshoots at the clock edges, and it is highest at ff_hot (0.135 V with the load). The ss_cold run on the schematic with Mv in place, above, gave a negative pair of 1.7852 V, closer to the limit than the extracted cells.
 
 Planted fault
 -------------
 
-The fault ``bypass_vp_vn_short_vout`` applies the layout's patch ``tests/faults/stage_vp_vn_short.patch``, which shorts vp to vn in ``spot_cp_stage_bypass`` and so in stages 3 and 4, and expects ``char_chain_vout_unloaded_pos`` to fail. With the fault in place, the output at tt was still falling by 0.35 mV a cycle at the end of the unloaded window (cycle means 2.9453, 2.9439 and 2.9424 V), so the measurement refused to extrapolate and the row got no value, which fails it. At ff_hot it read 1.168 V. Because the row already fails at ff_hot without the fault, signoff reports that the fault can catch nothing until the ff_hot output is mended.
+The fault ``bypass_vp_vn_short_vout`` applies the layout's patch ``tests/faults/stage_vp_vn_short.patch``, which shorts vp to vn in ``spot_cp_stage_bypass`` and so in stages 3 and 4, and expects ``char_chain_vout_unloaded_pos`` to fail. Because the chain starts below its level, the faulty chain cannot reach it. In the signoff run the unloaded output with the fault read 1.646 V at tt, 2.027 V at ss_cold and 1.573 V at ff_hot, all below 2.8 V, so the fault is caught. The loaded output at ss_cold did not settle with the fault.
 
 Run time
 --------
 
-Under ``taskset -c 4``, on a machine that other jobs shared, ``signoff sim signoff/stages.toml chain_pos --corner CORNER`` took 8 to 15 s on the extracted cells at every corner over four rounds, and ``chain_neg`` 3.5 to 6 s, extraction included. On the schematic they took 8 to 10 s and 4 s. The whole ``signoff run signoff/stages.toml`` took about 60 s on two cores, the planted faults included.
+Each bench was timed once at every corner with ``taskset -c 1 signoff sim signoff/stages.toml BENCH --corner CORNER`` on the extracted cells, extraction included, while our other runs used cores 2 and 3 and other tasks shared the machine.
+
+.. list-table:: One-core wall time (s)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - chain_pos
+     - 9.0
+     - 9.8
+     - 9.3
+   * - chain_neg
+     - 3.4
+     - 5.7
+     - 4.1
+   * - well_fall
+     - 2.0
+     - 2.6
+     - 2.5
+   * - doubler_length
+     - 11.4
+     - 11.1
+     - 12.2
+   * - sizing_check
+     - 3.9
+     - 4.2
+     - 4.7
+
+The 300 cycle positive decks took 27 to 31 s on one core. In the whole ``signoff run signoff/stages.toml`` on three cores (``taskset -c 1-3``) the checks reported 51 s together, the planted faults included.
