@@ -158,7 +158,7 @@ The sizing module holds the device table and writes each stage's schematic from 
      - 22.195
      - 1
 
-The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. The chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within about 0.1 us in negative mode (design review R2). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
+The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. In ``signoff run signoff/stages.toml`` on the extracted cells of those sizes, the chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within about 0.1 us in negative mode (design review R2). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
 
 ``spot_cp_stage`` covers 1830 um2 and ``spot_cp_stage_bypass`` 1866 um2, of which the two flying capacitors take about 1000 um2. Four stages come to about 7,400 um2 of the 40,000 um2 stretch row.
 
@@ -175,7 +175,7 @@ No PMOS terminal can go below -2.0 V, because its well stays above -0.2 V and no
 
 Mv is needed in stage 4. Its cross-switch gates sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 would only hold vn4 a PMOS threshold above vin3. Without Mv the p-well would sit 0.4 V or more above its n+ diffusions. In stage 3 the cross-switch already holds vn, and Mv does no harm there.
 
-In positive mode bgate sits V below vin, so all three devices are off with -V of gate drive, and vn equals vin through Mp24 in any case. In negative mode bgate is at 0 V against a source near -1.64 V, so all three are on.
+In positive mode bgate sits V below vin, so all three devices are off with -V of gate drive, and vn equals vin through Mp24 in any case. In negative mode bgate is at 0 V against a source near -1.7 V, so all three are on.
 
 .. list-table:: Ideal node voltages at V = 0.9 V (real levels are lower by 1/(1 + β))
    :header-rows: 1
@@ -197,7 +197,7 @@ In positive mode bgate sits V below vin, so all three devices are off with -V of
      - 2.7, 3.6, 1.8, 3.6
      - -1.8, -1.8, -1.8, 0 (bypassed)
 
-The negative output is therefore -2V/(1 + β), about -1.64 V at β = 0.1. The stretch row of the specification asks for -2.0 V, which lies exactly on the well limit above, so it is out of reach in this release.
+The negative output is therefore -2V/(1 + β), about -1.75 V at the extracted β of 0.030, and the chain testbench gives -1.70 V at tt. The stretch row of the specification asks for -2.0 V, which lies exactly on the well limit above, so it is out of reach in this release.
 
 Start-up cell
 -------------
@@ -249,6 +249,8 @@ The table compares the relations with the chain testbench, four extracted stages
 The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The one-stage check of the same relation is 9 % high. The testbench ripple includes the spikes at the clock edges.
 
 In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
+
+The chain was also run once at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg and for ss_cold. At ff and 125 C with VDRV = 0.81 V it gave 2.899 V unloaded, 2.750 V at 100 nA and -1.472 V in negative mode, every row still met, but with only 99 mV above the 2.8 V unloaded limit, and the stage 4 p-well then sits 0.146 V forward of its n+ diffusions. At ss_cold with VDRV = 0.81 V it gave 3.148 V and 2.969 V. The other crossings (passives against transistors) were not run.
 
 The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 19 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
 
