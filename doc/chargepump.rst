@@ -250,6 +250,8 @@ The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % low
 
 In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
 
+Mismatch moves the chain very little. In 40 fixed-seed samples at tt (``signoff sim signoff/stages.toml chain_pos --corner tt --samples 40``, outside CI) the unloaded output ranged from 3.395 to 3.403 V, the output at 100 nA from 3.240 to 3.248 V and the ripple from 5.8 to 6.4 mV, and the largest pair stayed at or below 1.764 V.
+
 The chain was also run once at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg and for ss_cold. At ff and 125 C with VDRV = 0.81 V it gave 2.899 V unloaded, 2.750 V at 100 nA and -1.472 V in negative mode, every row still met, but with only 99 mV above the 2.8 V unloaded limit, and the stage 4 p-well then sits 0.146 V forward of its n+ diffusions. At ss_cold with VDRV = 0.81 V it gave 3.148 V and 2.969 V. The other crossings (passives against transistors) were not run.
 
 The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 19 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
