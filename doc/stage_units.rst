@@ -54,7 +54,7 @@ The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` pr
 
 The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes about 0.1 us, even with Mw2 2 um long, because Mw2 starts with 1.64 V of gate drive. The times were taken with ``taskset -c 1 signoff sim signoff/stages.toml well_fall --corner CORNER``, extraction included.
 
-With Mw2's gate on vp instead, as planned before the review, w1 is still at 429 mV after 20 us and never falls below 50 mV within 30 us. That figure and the schematic one with the gate on vout (a fall in 98 ns, 0.3 mV at 20 us) come from the deck helper of ``tests/test_units.py`` at ss and -40 C with the final sizes, run once from the interpreter outside signoff. The test runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which must agree within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, and the signoff run found that the schematic case of that test fails with it.
+With Mw2's gate on vp instead, as planned before the review, w1 is still at 429 mV after 20 us and never falls below 50 mV within 30 us. That figure and the schematic one with the gate on vout (a fall in 98 ns, 0.3 mV at 20 us) come from the deck helper of ``tests/test_units.py`` at ss and -40 C with the final sizes, run once from the interpreter outside signoff. The test runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which must agree within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, and the signoff run found that the schematic case of that test fails with it. The fault ``stage_well_gate_vp`` draws the old connection in ``spot_cp_stage`` itself, and the extracted ``well_fall`` case then fails ``char_stage_w1_fall`` (in that fault's run of signoff, w1 never fell below 50 mV within 30 us at ss_cold and ff_hot, and took 2.0 us at tt).
 
 Doubler PMOS length (R4)
 ------------------------
