@@ -34,8 +34,8 @@ def test_stages_wired_as_the_chain(mode):
 
 @pytest.mark.parametrize("mode", DECKS)
 def test_starting_levels_are_the_predicted_ones(mode):
-    # the positive chain starts at three quarters of the swing and pumps itself up
-    vdrv = 0.675 if mode == "positive" else 0.9
+    # each chain starts short of its level and must pump itself the rest of the way
+    vdrv = 0.675 if mode == "positive" else 0.45
     wanted = levels(chain.ic_lines(mode, vdrv, 0.07, instance=None))
     # the stage 4 p-well starts where the stopped stage 4 left it
     if mode == "negative":

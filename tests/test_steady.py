@@ -182,10 +182,10 @@ def _approach(final, step, tau=18e-6, ripple=5e-3):
     return time, final - step * np.exp(-time / tau) + sawtooth
 
 
-@pytest.mark.parametrize("step", [0.3, -0.3])
+@pytest.mark.parametrize("step", [0.2, -0.2])
 def test_settled_value_is_extrapolated(step):
     time, values = _approach(3.0, step)
-    assert abs(values[-1] - 3.0) > 0.05
+    assert abs(values[-1] - 3.0) > 0.03
     value, last, flag = steady.settled(time, values, 1e-6)
     assert value == pytest.approx(3.0, abs=1e-3) and last == pytest.approx(values[-1], abs=0.01)
     assert flag
@@ -204,6 +204,25 @@ def test_output_that_runs_away_is_flagged(tau):
         values = values + 0.01 * np.sin(2 * np.pi * time / 8e-6)
     value, last, flag = steady.settled(time, values, 1e-6)
     assert not flag and value == last
+
+
+@pytest.mark.parametrize("tau, converged", [(36e-6, True), (40e-6, False)])
+def test_slow_approach_is_not_extrapolated(tau, converged):
+    # ratios of 0.895 and 0.905 over the 4 cycles between the means, either side of RATIO_MAX
+    time, values = _approach(3.0, 0.02, tau=tau)
+    value, last, flag = steady.settled(time, values, 1e-6)
+    assert flag == converged
+    assert (value != last) == converged
+
+
+@pytest.mark.parametrize("step, converged", [(0.9, True), (1.1, False)])
+def test_far_extrapolation_is_refused(step, converged):
+    # a 10-cycle time constant leaves about 45 mV and 55 mV to go, either side of 50 mV
+    time, values = _approach(3.0, step, tau=10e-6)
+    value, last, flag = steady.settled(time, values, 1e-6)
+    assert flag == converged
+    if converged:
+        assert value == pytest.approx(3.0, abs=2e-3)
 
 
 def test_short_window_fails():

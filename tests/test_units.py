@@ -253,13 +253,14 @@ def test_figures_take_the_sign_of_the_mode():
                                    "neg_slow_gain": 0.8 - sweep.SLOW * 0.04})
 
 
-def test_deck_loads_towards_the_input_and_starts_at_the_predicted_levels():
+def test_deck_loads_towards_the_input_and_starts_from_the_predicted_levels():
     positive, negative = CASES
     text, names = deck(positive, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn out_drawn 0 pwl" in text
     assert ("print unloaded_drawn > r.txt\nprint loaded_drawn >> r.txt\n"
             "print input >> r.txt\n") in text
-    assert ".ic v(out_drawn)={1*vstage} v(xdrawn.vp)={1*vstage} v(xdrawn.vn)={0*vstage}" in text
+    # the positive case starts half a swing up and must pump itself the rest of the way
+    assert ".ic v(out_drawn)={0.5*vstage} v(xdrawn.vp)={0.5*vstage} v(xdrawn.vn)={0*vstage}" in text
     assert names == ["unloaded_drawn", "loaded_drawn", "input"]
     text, _ = deck(negative, [("drawn", STAGE)], "h.spice", "c.spice", [], "r.txt")
     assert "idrawn 0 out_drawn pwl" in text

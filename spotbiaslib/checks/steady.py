@@ -19,6 +19,11 @@ TERMINALS = ("d", "g", "s", "b")
 
 # a cycle mean that moves less than this is taken as settled
 SETTLED_V = 0.2e-3
+# An approach slower than a 38-cycle time constant (less than a tenth gained over the 4 cycles
+# between the means), or one that is still more than 50 mV from its extrapolated end, is not
+# extrapolated, because a small error in the ratio then moves the result by volts.
+RATIO_MAX = 0.9
+EXTRAPOLATION_MAX = 0.05
 
 
 class SteadyError(Exception):
@@ -262,17 +267,20 @@ def settled(time, values, period, spacing=4):
     """Settled value of a first-order approach, the mean of the last cycle, and whether it settles.
 
     The value is Aitken's extrapolation from the cycle means spacing cycles apart at the end of
-    the window. An output that runs away or rings is not extrapolated: its value is the last
-    cycle mean, and the flag says that it did not settle."""
+    the window. An output that runs away, rings, creeps or is still far from its end is not
+    extrapolated: its value is the last cycle mean, and the flag says that it did not settle."""
     means = cycle_means(time, values, period, 2 * spacing + 1)
     first, middle, last = means[0], means[spacing], means[-1]
     early, late = middle - first, last - middle
     if abs(late) <= SETTLED_V:
         return last, last, True
     ratio = late / early if early else math.inf
-    if not 0 < ratio < 1:
+    if not 0 < ratio <= RATIO_MAX:
         return last, last, False
-    return last + late * ratio / (1 - ratio), last, True
+    extrapolation = late * ratio / (1 - ratio)
+    if abs(extrapolation) > EXTRAPOLATION_MAX:
+        return last, last, False
+    return last + extrapolation, last, True
 
 
 def measure(deck, folder, windows, period, pwell_of=None):

@@ -52,17 +52,22 @@ class Case:
     vin: int          # levels in stage swings
     vpol: int
     sign: int         # +1 where the stage adds +V
+    start: float = 1.0    # output step at t = 0, in stage swings
 
     def level(self, node):
         """Start level of a node as a deck expression; x1 is high while fp is high at t = 0."""
-        high = self.vin + max(self.sign, 0)
-        stages = {"in": self.vin, "out": self.vin + self.sign, "pol": self.vpol,
-                  "vp": high, "vn": high - 1, "x1": high, "x2": high - 1}[node]
-        return f"{{{stages}*vstage}}"
+        step = self.sign * self.start
+        high = self.vin + max(step, 0)
+        low = self.vin + min(step, 0)
+        stages = {"in": self.vin, "out": self.vin + step, "pol": self.vpol,
+                  "vp": high, "vn": low, "x1": high, "x2": low}[node]
+        return f"{{{stages:g}*vstage}}"
 
 
-# stage 1 in positive mode, and stage 2 in negative mode with its well held at 0 V by wprev
-CASES = (Case("pos", 0, -1, 1), Case("neg", -1, 0, -1))
+# Stage 1 in positive mode, and stage 2 in negative mode with its well held at 0 V by wprev. The
+# positive case starts at half a swing and must pump itself up: started at its level, a stage
+# that does not pump holds it unloaded and would pass the leakage criterion.
+CASES = (Case("pos", 0, -1, 1, 0.5), Case("neg", -1, 0, -1))
 
 
 def label(length):
