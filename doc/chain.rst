@@ -27,11 +27,11 @@ The clocks are ideal sources at 1 MHz swinging from 0 to VDRV (0.9 V) with 15 ns
 Testbenches and windows
 -----------------------
 
-``benches/chain_pos.sp`` runs all four stages clocked. It runs 100 cycles with no load, then draws 100 nA from VOUT for 60 more cycles. ``benches/chain_neg.sp`` clocks stages 1 and 2 only, and holds fp and fn of stages 3 and 4 at 0 V, so those two are bypassed by Mb, Mh and Mv through bgate. It runs 40 cycles with no load.
+``benches/chain_pos.sp`` runs all four stages clocked. It runs 100 cycles with no load, then draws 100 nA from VOUT for 60 more cycles. ``benches/chain_neg.sp`` clocks stages 1 and 2 only, and holds fp and fn of stages 3 and 4 at 0 V, so those two are bypassed by Mb, Mh and Mv through bgate. It runs 80 cycles with no load.
 
 Both decks set ``.ic`` on every chain net and on vp, vn, x1 and x2 of each stage, with the levels of the sizing module's prediction (``spotbiaslib.sizing.chain.ic_lines``) and the sizing module's net names (vout1 to vout3, w1 to w4). ``tests/test_chain_decks.py`` holds the wiring and the levels of both decks to that module. The x nodes start at the phase where fp is low, x1 at vn and x2 at vp.
 
-The positive deck starts at three quarters of the predicted swing (the prediction at VDRV = 0.675 V and β = 0.07, 2.52 V at the output), and the chain must pump itself up to its level. An unloaded output started at its final level holds it with no stage working, because nothing discharges the 10 pF, so a chain that cannot reach its level would pass. The negative deck starts at the full prediction at β = 0.07 (0.84 V a stage). In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether it has been pulled down.
+The positive deck starts at three quarters of the predicted swing (the prediction at VDRV = 0.675 V and β = 0.07, 2.52 V at the output), and the chain must pump itself up to its level. An unloaded output started at its final level holds it with no stage working, because nothing discharges the 10 pF, so a chain that cannot reach its level would pass. The negative deck starts at half the predicted swing (the prediction at VDRV = 0.45 V and β = 0.07, -0.84 V at the output) for the same reason, since a copy of the earlier deck, started at its level with the clocks of stages 1 and 2 held low, held -1.68 V and passed every row at tt and ss_cold (``signoff sim`` of the copy, made for the design review of the stage). In negative mode the stage 4 p-well alone starts at 0 V instead of at vin4, since that is where the stage 4 clocks leave it (second review of the plan, case 4), and the window then shows whether it has been pulled down.
 
 The chain time constant is 18.6 cycles in positive mode and 9.3 cycles in negative mode, so the windows are a trade between run time and how settled the figures are. The positive output is still rising at the end of its unloaded window, and the extrapolation below adds 4 to 12 mV to the last cycle mean.
 
@@ -44,7 +44,7 @@ The output is taken as the mean over a whole cycle, which removes the ripple. We
 
    V = m8 + d2 r/(1 - r), with d1 = m4 - m0, d2 = m8 - m4 and r = d2/d1
 
-If m8 moves less than 0.2 mV from m4, m8 itself is the settled value. If r is not between 0 and 1, the output is running away or ringing. The measurement then takes m8 as the output and prints ``settled_WINDOW = 0`` (1 otherwise), and the rows ``char_chain_settled_...`` (at least 1) fail such a run. ``ripple_mv`` is the peak-to-peak of VOUT over the last 2 cycles of the loaded window, measured in the deck. It includes the spikes at the clock edges and any drift left in the window, which can only make it larger.
+If m8 moves less than 0.2 mV from m4, m8 itself is the settled value. If r is not between 0 and 0.9, the output is running away, ringing or creeping with a time constant above 38 cycles, and if the extrapolation would move the output by more than 50 mV, the window is too short for it. A small error in r then moves the result by volts (a window written for the design review of the stage, still rising 0.5 mV a cycle at r = 0.995, was extrapolated by 0.4 V and called settled before these bounds). The measurement then takes m8 as the output and prints ``settled_WINDOW = 0`` (1 otherwise), and the rows ``char_chain_settled_...`` (at least 1) fail such a run. ``ripple_mv`` is the peak-to-peak of VOUT over the last 2 cycles of the loaded window, measured in the deck. It includes the spikes at the clock edges and any drift left in the window, which can only make it larger.
 
 We compared the testbenches with runs in which every window was 300 cycles long, so that the output had long settled. The long decks are copies of the two decks in a scratch folder with only the times changed. In the positive copy the load steps at 300 us, the run ends at 600 us and the ripple is taken from 598 to 600 us, and the negative copy ends at 300 us. A scratch configuration with the same library and the same post script ran them with ``signoff sim CONFIG BENCH --corner CORNER`` on the extracted stage cells of the merge of the pump stage. The testbench figures are from signoff run signoff/stages.toml at the same merge.
 
@@ -74,14 +74,14 @@ We compared the testbenches with runs in which every window was 300 cycles long,
      - 3.0428
      - 3.0412
    * - vout_unloaded, negative
-     - -1.7010
+     - -1.7000
      - -1.7012
+     - -1.7384
      - -1.7396
-     - -1.7396
-     - -1.6092
+     - -1.6067
      - -1.6087
 
-The testbench agrees within 1.6 mV everywhere. The pair and forward-bias figures of the long runs agree with the testbench within 4 mV, and the ripple within 0.4 mV. The stage 4 p-well figure agrees at tt and ss_cold, but at ff_hot the testbench reads 0.077 V against 0.036 V in the long run, because its 40 cycle window still holds the end of the p-well's fall from its 0 V start.
+The testbench agrees within 2.0 mV everywhere. The negative testbench figures in this table are from the 80-cycle deck that starts at half the swing, and the long negative runs started at the full prediction. The pair and forward-bias figures of the long runs agree with the testbench within 4 mV, and the ripple within 0.4 mV. The stage 4 p-well figure agrees at tt and ss_cold. At ff_hot the testbench reads 0.006 V against 0.036 V in the long run, which we have not traced. Both are far inside 0.2 V.
 
 Stress in steady state
 ----------------------
@@ -159,7 +159,7 @@ The rows in ``signoff/stages.toml`` are our own characterisation, named ``char_c
 
 The band of the negative output catches a chain that has lost a stage (about -0.8 V) and one in which a bypassed stage still pumps (about -2.5 V, past the -2.0 V that the wells allow). The stage 4 p-well row is held at ss_cold, the corner that the second review names for its case 4, and the figure is printed at every corner.
 
-The stage 4 p-well row shows that the p-well of a bypassed stage 4 comes down from 0 V and stays within 0.2 V of its n+ diffusions in steady state. It does not show that Mv is needed. We ran the negative chain on the schematic at ss_cold with Mv taken out of stage 4 only. A scratch copy of ``benches/chain_neg.sp`` instantiates stage 4 as a copy of the ``spot_cp_stage_bypass`` schematic without its Mv line, and a scratch configuration ran it with ``signoff sim CONFIG BENCH --corner ss_cold --schematic``, with the post script reading the unchanged ``benches/chain_neg.sp`` for the wiring. Started at 0 V, the p-well was 0.125 V above vout (the n+ drain of Mn24) at the start of the last 9 cycles and 0.119 V at their end, falling by about 1 mV a cycle. Started at its predicted level, it rose slowly and ended at 0.057 V. With Mv in place the same schematic run gives 0.003 V. Both runs without Mv stay within 0.2 V, so the steady state alone does not need Mv. We did not isolate which path discharges the p-well without it. The lag that case 4 describes happens while the chain falls after the stage 4 clocks stop, which is a transient for the flip study.
+The stage 4 p-well row shows that the p-well of a bypassed stage 4 comes down from 0 V and stays within 0.2 V of its n+ diffusions in steady state. It does not show that Mv is needed. We ran the negative chain on the schematic at ss_cold with Mv taken out of stage 4 only. A scratch copy of ``benches/chain_neg.sp`` instantiates stage 4 as a copy of the ``spot_cp_stage_bypass`` schematic without its Mv line, and a scratch configuration ran it with ``signoff sim CONFIG BENCH --corner ss_cold --schematic``, with the post script reading the unchanged ``benches/chain_neg.sp`` for the wiring. This was run with the negative deck as it then stood, 40 cycles from the full prediction. Started at 0 V, the p-well was 0.125 V above vout (the n+ drain of Mn24) at the start of the last 9 cycles and 0.119 V at their end, falling by about 1 mV a cycle. Started at its predicted level, it rose slowly and ended at 0.057 V. With Mv in place the same schematic run gives 0.003 V. Both runs without Mv stay within 0.2 V, so the steady state alone does not need Mv. We did not isolate which path discharges the p-well without it. The lag that case 4 describes happens while the chain falls after the stage 4 clocks stop, which is a transient for the flip study.
 
 Figures
 -------
@@ -212,33 +212,35 @@ The figures come from signoff run signoff/stages.toml at the merge of the pump s
      - ss_cold
      - ff_hot
    * - vout_unloaded (V)
-     - -1.7010
-     - -1.7396
-     - -1.6092
+     - -1.7000
+     - -1.7384
+     - -1.6067
    * - max_pair_v_unloaded (V)
-     - 1.7599
-     - 1.7714
-     - 1.7409
+     - 1.7595
+     - 1.7711
+     - 1.7401
    * - max_forward_v_unloaded (V)
-     - 0.0309
-     - 0.0140
-     - 0.0920
+     - 0.0339
+     - 0.0187
+     - 0.0959
    * - stage4_pwell_forward_v_unloaded (V)
      - 0.0044
      - 0.0024
-     - 0.0768
+     - 0.0055
 
 Every window settled. The largest pair is set in stage 1 in every window, by Mn23 or Mn24, whose gates sit on VSTART, 0.05 V further out than the start-up cell will put it. The closest, 1.7752 V at ss_cold, leaves 25 mV. The largest forward bias is mostly the p+ x2 of Mp22 over its n-well w, which overshoots at the clock edges, and it is highest at ff_hot (0.135 V with the load). The ss_cold run on the schematic with Mv in place, above, gave a negative pair of 1.7852 V, closer to the limit than the extracted cells.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 The fault ``bypass_vp_vn_short_vout`` applies the layout's patch ``tests/faults/stage_vp_vn_short.patch``, which shorts vp to vn in ``spot_cp_stage_bypass`` and so in stages 3 and 4, and expects ``char_chain_vout_unloaded_pos`` to fail. Because the chain starts below its level, the faulty chain cannot reach it. In the signoff run the unloaded output with the fault read 1.646 V at tt, 2.027 V at ss_cold and 1.573 V at ff_hot, all below 2.8 V, so the fault is caught. The loaded output at ss_cold did not settle with the fault.
+
+The fault ``stage_x1_x2_short_neg`` shorts x1 to x2 in ``spot_cp_stage`` with a met4 bar (``tests/faults/stage_x1_x2_short.patch``), so stages 1 and 2 pump nothing, and expects ``char_chain_vout_unloaded_neg`` to fail. The negative chain then stays near its start and read -0.838 V at tt and ss_cold and -0.599 V at ff_hot, outside the band, so the fault is caught. The same patch as ``stage_x1_x2_short_lvs`` fails LVS of ``spot_cp_stage``.
 
 Run time
 --------
 
-Each bench was timed once at every corner with ``taskset -c 1 signoff sim signoff/stages.toml BENCH --corner CORNER`` on the extracted cells, extraction included, while our other runs used cores 2 and 3 and other tasks shared the machine.
+Each bench was timed once at every corner with ``taskset -c 1 signoff sim signoff/stages.toml BENCH --corner CORNER`` on the extracted cells, extraction included, while other runs shared the machine. The 80-cycle chain_neg and sizing_check_bypass came later and were timed the same way on core 7.
 
 .. list-table:: One-core wall time (s)
    :header-rows: 1
@@ -252,10 +254,10 @@ Each bench was timed once at every corner with ``taskset -c 1 signoff sim signof
      - 9.0
      - 9.8
      - 9.3
-   * - chain_neg
-     - 3.4
+   * - chain_neg (80 cycles)
      - 5.7
-     - 4.1
+     - 5.2
+     - 4.6
    * - well_fall
      - 2.0
      - 2.6
@@ -268,5 +270,9 @@ Each bench was timed once at every corner with ``taskset -c 1 signoff sim signof
      - 3.9
      - 4.2
      - 4.7
+   * - sizing_check_bypass
+     - 3.6
+     - 3.5
+     - 3.7
 
 The 300 cycle positive decks took 27 to 31 s on one core. In the whole ``signoff run signoff/stages.toml`` on three cores (``taskset -c 1-3``) the checks reported 51 s together, the planted faults included.

@@ -242,13 +242,13 @@ The table compares the relations with the chain testbench, four extracted stages
      - 11.6
    * - Unloaded negative VOUT (V)
      - -1.748
-     - -1.701
-     - -1.740
-     - -1.609
+     - -1.700
+     - -1.738
+     - -1.607
 
-The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The one-stage check of the same relation is 9 % high. The testbench ripple includes the spikes at the clock edges.
+The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The one-stage check of the same relation is 9 % high, and with 1 ns clock edges instead of 15 ns the chain comes within 4 % (see the sizing notes), so the relations miss the effect of the edges. The testbench ripple includes the spikes at the clock edges.
 
-In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
+The edges matter for the stress as well. With 1 ns edges the largest pair at tt rises from 1.761 V to 1.789 V (the same copy of the testbench), so the pair limit must be checked again once the driver sets the real edges. In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
 
 Mismatch moves the chain very little. In 40 fixed-seed samples at tt (``signoff sim signoff/stages.toml chain_pos --corner tt --samples 40``, outside CI) the unloaded output ranged from 3.395 to 3.403 V, the output at 100 nA from 3.240 to 3.248 V and the ripple from 5.8 to 6.4 mV, and the largest pair stayed at or below 1.764 V.
 

@@ -41,7 +41,7 @@ Findings
      - One doubler with its two driver inverters (10 MOS) took 6.2 s of one core for 60 us (simulated), about 1.5 s per simulated microsecond for the whole block. A 1.2 ms lifecycle run would then cost more than 30 core-minutes before extraction, and the planned sign-off about 4 core-hours against 60 minutes on 2 cores.
      - high
      - One positive run serves all four mismatch rows. The lifecycle bench runs three windows from predicted states, in chunks of a fixed number of cycles. Every bench is timed on one core as soon as it exists, within 30 s for the positive bench and 8 minutes for one lifecycle corner.
-     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The stage testbenches took, each at one corner under ``taskset -c 7`` with extraction (``signoff sim signoff/stages.toml`` at the merge of the pump stage): chain_pos 7.4 to 8.0 s, chain_neg 3.0 to 3.1 s, well_fall 1.5 s, doubler_length 9.2 to 10.1 s and sizing_check 3.3 s. The positive chain testbench thus stays within the 30 s of a positive run. The pump benches with the clock path are not built yet.
+     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The stage testbenches took, each at one corner under ``taskset -c 7`` with extraction (``signoff sim signoff/stages.toml`` at the merge of the pump stage): chain_pos 7.4 to 8.0 s, chain_neg 4.6 to 5.7 s (80 cycles), well_fall 1.5 s, doubler_length 11.1 to 14.3 s, sizing_check 3.3 s and sizing_check_bypass 3.5 to 3.7 s. The positive chain testbench thus stays within the 30 s of a positive run. The pump benches with the clock path are not built yet.
    * - R6
      - Flip to negative. The p-well of the idle negative start-up unit follows VSTART up to +0.82 V while its x nodes stay at -0.82 V and 0 V, which forward-biases n+ to p-well by 0.39 to 0.74 V, and still by 0.30 to 0.56 V after 380 us (simulated). The flip back gives 0.35 to 0.54 V across p+ to n-well.
      - high

@@ -54,7 +54,7 @@ A missing netlist, a missing x node, an x node without a MIM, a resistor that sp
 Check against simulation
 ------------------------
 
-``python3 -m spotbiaslib.sizing.check NETLIST`` runs one stage of the netlist in positive mode from vin = 0 into 10 pF, first unloaded for 20 periods and then with 100 nA drawn for 20 more. Each window must have settled to within 2 mV over its last two periods. The unloaded level gives β, and the drop gives Rout, which are then compared with the hand values. The bench ``sizing_check`` of the stages configuration runs it on the extracted ``spot_cp_stage``, and the rows ``char_beta_hand_over_simulated`` and ``char_rout_hand_over_simulated`` hold both ratios between 0.7 and 1.4 at tt, since the hand values read the kit's cards at tt.
+``python3 -m spotbiaslib.sizing.check NETLIST`` runs one stage of the netlist in positive mode from vin = 0 into 10 pF, first unloaded for 20 periods and then with 100 nA drawn for 20 more. Each window must have settled to within 2 mV over its last two periods. The unloaded level gives β, and the drop gives Rout, which are then compared with the hand values. The bench ``sizing_check`` of the stages configuration runs it on the extracted ``spot_cp_stage``, and the rows ``char_beta_hand_over_simulated`` and ``char_rout_hand_over_simulated`` hold both ratios between 0.7 and 1.4 at tt, since the hand values read the kit's cards at tt. The bench ``sizing_check_bypass`` runs the same check on ``spot_cp_stage_bypass``, with bgate held at vpol as in positive mode, because its x node sets β in positive mode. Its rows ``char_beta_hand_over_simulated_bypass`` and ``char_rout_hand_over_simulated_bypass`` gave 0.897 and 1.094 in signoff run signoff/stages.toml at the merge of the pump stage.
 
 .. list-table:: One-stage check on the extracted spot_cp_stage
    :header-rows: 1
@@ -108,14 +108,14 @@ Check against the chain
      - +2.9 %
    * - Vout unloaded, negative
      - -1.748 V
-     - -1.701 V
+     - -1.700 V
      - +2.8 %
    * - Rout, positive
      - 1.863 MOhm
      - 1.541 MOhm
      - +20.9 %
 
-Both outputs agree. The Rout part misses, while the one-stage check of the same relation is 9 % high, so it is an xfail(strict) test and a listed miss (rout_relation_chain). The chain figures are from signoff run signoff/stages.toml at the merge of the pump stage, and the relation figures from the sizing table below.
+Both outputs agree. The Rout part misses, while the one-stage check of the same relation is 9 % high, so it is an xfail(strict) test and a listed miss (rout_relation_chain). The clock edges account for most of it. A copy of the chain testbench with 1 ns edges instead of 15 ns, run once by ``signoff sim`` at tt on the same extracted cells, gave 3.484 V unloaded and 3.305 V at 100 nA, so 1.79 MOhm, within 4 % of the relation. The relations have no term for the edges, and the chain testbench keeps its 15 ns edges until the driver exists and sets them. The chain figures are from signoff run signoff/stages.toml at the merge of the pump stage, and the relation figures from the sizing table below.
 
 Choice of the flying capacitor
 ------------------------------

@@ -52,7 +52,7 @@ The bench writes w over 30 us, and ``python3 -m spotbiaslib.checks.crossing`` pr
      - 2.8
      - 2.5 s
 
-The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (at most 50 mV) hold at all three corners. The fall takes about 0.1 us, even with Mw2 2 um long, because Mw2 starts with 1.64 V of gate drive. The times were taken with ``taskset -c 1 signoff sim signoff/stages.toml well_fall --corner CORNER``, extraction included.
+The rows ``char_stage_w1_fall`` (at most 20 us) and ``char_stage_w1_settled`` (within 50 mV of ground on either side) hold at all three corners. The lower bound is there because a well pulled below ground forward-biases the deep n-well to the substrate. The fault ``stage_well_source_vout`` draws Mw2's source on vout, and w1 then sat at -381 to -525 mV after 20 us in that fault's run of signoff, which fails the row. The fall takes about 0.1 us, even with Mw2 2 um long, because Mw2 starts with 1.64 V of gate drive. The times were taken with ``taskset -c 1 signoff sim signoff/stages.toml well_fall --corner CORNER``, extraction included.
 
 With Mw2's gate on vp instead, as planned before the review, w1 is still at 429 mV after 20 us and never falls below 50 mV within 30 us. That figure and the schematic one with the gate on vout (a fall in 98 ns, 0.3 mV at 20 us) come from the deck helper of ``tests/test_units.py`` at ss and -40 C with the final sizes, run once from the interpreter outside signoff. The test runs the deck with both gate connections, and reads the fall a second time with ngspice's own crossing measure, which must agree within 2 %. The fault ``well_selector_gate_vp`` plants the old connection in the device table, and the signoff run found that the schematic case of that test fails with it. The fault ``stage_well_gate_vp`` draws the old connection in ``spot_cp_stage`` itself, and the extracted ``well_fall`` case then fails ``char_stage_w1_fall`` (in that fault's run of signoff, w1 never fell below 50 mV within 30 us at ss_cold and ff_hot, and took 2.0 us at tt).
 
@@ -72,7 +72,7 @@ The doubler PMOS carry the whole output charge. In negative mode stage 2 has its
    * - pos
      - stage 1 in positive mode: vin = 0 V, vpol = -VDRV/1.1, wprev = 0 V, so w follows vp
 
-Each case runs 25 periods unloaded and 25 periods with 100 nA drawn towards the input, into 10 pF, starting from the predicted levels. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. At tt the drawn cell drops 39.2 mV, which is 0.39 MOhm a stage against 0.47 MOhm from 1/(2·f·Cfly·(1 + β)) with the extracted Cfly and β.
+Each case runs 25 periods unloaded and 25 periods with 100 nA drawn towards the input, into 10 pF. The negative case starts from the predicted levels. The positive case starts half a swing up and must pump itself the rest of the way, because a stage that does not pump would hold a level it was started at and pass the leakage criterion. Each level is the mean over the last period of its window. The gain is the unloaded step from vin to vout and the drop is the change under load. At tt the drawn cell drops 39.2 mV, which is 0.39 MOhm a stage against 0.47 MOhm from 1/(2·f·Cfly·(1 + β)) with the extracted Cfly and β.
 
 The criteria share the specification's binding rows evenly among the four stages of positive mode:
 
@@ -80,6 +80,8 @@ The criteria share the specification's binding rows evenly among the four stages
 * At ff_hot, the unloaded ``pos_gain`` must reach 0.7 V, a quarter of the 2.8 V unloaded limit, which is 78 % of VDRV.
 
 The variants are schematics, which lack the wiring on the x nodes, so ``python -m spotbiaslib.sizing.length choose --ss-cold LOG --ff-hot LOG`` takes the shortest length that meets both criteria with 50 mV to spare, from the bench's printouts at the two corners (its ``command.log``). The drawn cell at 0.75 um comes out 12 mV below its schematic variant at ss_cold and 8 mV below it at ff_hot.
+
+The table comes from ``signoff sim signoff/stages.toml doubler_length`` at ss_cold and ff_hot after that change, on the main tree at the merge of the pump stage.
 
 .. list-table:: ``doubler_length`` at the final sizes, schematic variants and the drawn cell
    :header-rows: 1
@@ -99,34 +101,34 @@ The variants are schematics, which lack the wiring on the x nodes, so ``python -
      - 0.885
      - 42.2
      - 0.826
-     - 0.747
+     - 0.746
    * - 0.75
      - 0.885
      - 43.9
      - 0.824
-     - 0.816
+     - 0.815
    * - 1.0
      - 0.884
      - 46.6
      - 0.819
-     - 0.831
+     - 0.829
    * - 1.5
      - 0.883
      - 52.8
      - 0.809
-     - 0.835
+     - 0.834
    * - 2.0
      - 0.881
      - 58.9
      - 0.799
-     - 0.839
+     - 0.837
    * - 0.75, drawn cell
      - 0.873
      - 43.4
      - 0.812
-     - 0.808
+     - 0.807
 
-``choose`` on the two printouts of that run gives ``chosen_l_um = 0.75`` with ``margin_mv = 116.3``. At 0.5 um the leakage criterion misses its 50 mV margin by 3 mV. The drive criterion holds with more than 190 mV to spare at every length. Past 1 um the drive falls, while the gain at ff_hot rises by less than 10 mV. The rows ``char_doubler_neg_slow_gain`` (0.812 V against at least 0.6 V at ss_cold) and ``char_doubler_pos_gain`` (0.808 V against at least 0.7 V at ff_hot) hold on the drawn cell.
+``choose`` on the two printouts of those runs gives ``chosen_l_um = 0.75`` with ``margin_mv = 114.9``. At 0.5 um the leakage criterion misses its 50 mV margin by 4 mV. The drive criterion holds with more than 190 mV to spare at every length. Past 1 um the drive falls, while the gain at ff_hot rises by less than 10 mV. The rows ``char_doubler_neg_slow_gain`` (0.812 V against at least 0.6 V at ss_cold) and ``char_doubler_pos_gain`` (0.807 V against at least 0.7 V at ff_hot) hold on the drawn cell.
 
 The first sizes (Mw1 and Mw2 1/0.35, doubler PMOS two fingers of 2/0.5) failed the leakage row at ff_hot on the schematic with 0.571 V, because Mw2 sits at Vgs = 0 across a full stage swing in positive mode and leaks, and no doubler length alone raised it past 0.645 V.
 
