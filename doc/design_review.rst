@@ -164,3 +164,40 @@ The rules added for S1 to S4 changed the architecture, so they went through the 
 
 Where the reviewer could not break a rule, it said so. Level sampling keeps every edge away from the sequencer during K1 and K2, so the short-pulse case S1 is gone. After a brown-out from +3.2 V the rise sequence leaves stages 3 and 4 with their normal share of about 1.6 V and Mb3 off, and a reset into a K1 count does reach -1.19 V within 10 cycles of a cold start, as S2 said. A ramp at reset is needed and, with the bound of C1, is enough for the reset itself. Mv is needed in stage 4, is off by V in positive steady state, and sees at most 1.64 V from gate to body in negative mode.
 
+
+Review of the pump stage
+------------------------
+
+The pump stage cells, the sizing module and the stage testbenches changed the verification plan (the testbenches start short of their level, and β counts the wiring between the plates of a flying capacitor as part of Cfly), so they went through the same kind of review. The reviewer had no part in the work and read only the requirements and the change. Its cases ran in ``signoff sim`` or plain ngspice on the extracted stage cells of the merge, and the decks it wrote for them were not kept in the repository. Every finding is fixed, and the fixes ran in ``signoff run signoff/stages.toml`` at the merge of the pump stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 27 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The negative chain testbench started at its predicted final level. With the clocks of stages 1 and 2 held low it held -1.677 V at tt and passed every negative row, and the agreement test passed it too. A chain that does not pump was invisible at tt and ss_cold.
+     - high
+     - The negative testbench starts at half the predicted swing and runs 80 cycles, so a chain must pump itself down to its level. The positive testbench starts at three quarters for the same reason.
+     - Fault ``stage_x1_x2_short_neg`` (x1 shorted to x2 in stages 1 and 2) fails ``char_chain_vout_unloaded_neg`` at -0.84 V, and ``stage_x1_x2_short_lvs`` fails LVS.
+   * - P2
+     - The settled-output measurement extrapolated without a bound. A window still rising 0.5 mV a cycle (r = 0.995) was extrapolated by 0.41 V to 3.006 V and called settled, past the 2.8 V row.
+     - medium
+     - No extrapolation when r exceeds 0.9 (a time constant above 38 cycles) or the extrapolation exceeds 50 mV. The last cycle mean is then reported with ``settled = 0``, which fails the settled rows.
+     - ``tests/test_steady.py``, with cases just either side of both bounds.
+   * - P3
+     - The notes of the chain testbenches, the stage layout, the sizing and the unit cases printed figures and sizes from before the merge (for example 2.23 V at ff_hot and five failing rows, where the run gave 3.18 V and none).
+     - medium
+     - The four notes were rewritten from the runs at the merge, each figure with its run.
+     - Read against ``spec/values.csv`` of the final run.
+   * - P4
+     - The row ``char_stage_w1_settled`` had only a maximum. A stage with Mw2's source on vout pulls w1 to -0.31 to -0.48 V, which forward-biases the deep n-well to the substrate, and passed. The positive case of the doubler length sweep started above its 0.7 V limit, so a stage that does not pump passed at 1.0 um and longer.
+     - low
+     - The row holds w1 within 50 mV on both sides of ground. The positive case of the sweep starts half a swing up.
+     - Fault ``stage_well_source_vout`` fails ``char_stage_w1_settled`` (w1 at -0.38 to -0.52 V).
+
+The reviewer also showed, without a failing row, that the clock edges move the figures. A copy of the positive chain testbench with 1 ns edges gave a Rout within 4 % of the relation (the 21 % miss of ``misses:rout_relation_chain`` is mostly the 15 ns edges) and a largest pair of 1.789 V at tt against 1.761 V. The one-stage check of β ran on ``spot_cp_stage`` only, and it now runs on ``spot_cp_stage_bypass`` as well. The extracted stage netlists contain no well diodes, so a junction that our measurement reports as forward-biased draws no current in these testbenches. The stress figures are node voltages, and a forward bias beyond 0.2 V is caught by its row but not simulated as a current.
