@@ -158,9 +158,9 @@ The sizing module holds the device table and writes each stage's schematic from 
      - 22.195
      - 1
 
-The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. In ``signoff run signoff/stages.toml`` on the extracted cells of those sizes, the chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within about 0.1 us in negative mode (design review R2). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
+The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. In ``signoff run signoff/stages.toml`` on the extracted cells of those sizes, the chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within 0.12 us in negative mode at ss_cold (design review R2, ``well_fall`` in signoff run signoff/stages.toml at the merge of the pump stage). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
 
-``spot_cp_stage`` covers 1830 um2 and ``spot_cp_stage_bypass`` 1866 um2, of which the two flying capacitors take about 1000 um2. Four stages come to about 7,400 um2 of the 40,000 um2 stretch row.
+``spot_cp_stage`` covers 1830 um2 and ``spot_cp_stage_bypass`` 1866 um2 (CELL.area_um2 in signoff run signoff/stages.toml at the merge of the pump stage), of which the two flying capacitors take about 1000 um2 by their drawn size. Four stages come to about 7,400 um2 of the 40,000 um2 stretch row.
 
 Wells and the bypass stages
 ---------------------------
@@ -254,7 +254,7 @@ Mismatch moves the chain very little. In 40 fixed-seed samples at tt (``signoff 
 
 The chain was also run once at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg and for ss_cold. At ff and 125 C with VDRV = 0.81 V it gave 2.899 V unloaded, 2.750 V at 100 nA and -1.472 V in negative mode, every row still met, but with only 99 mV above the 2.8 V unloaded limit, and the stage 4 p-well then sits 0.146 V forward of its n+ diffusions. At ss_cold with VDRV = 0.81 V it gave 3.148 V and 2.969 V. The other crossings (passives against transistors) were not run.
 
-The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, about 19 cycles for four stages into 10 pF. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
+The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, 18.6 cycles for four stages into 10 pF by the sizing table that python3 -m spotbiaslib.sizing printed at the merge of the pump stage. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
 
 Flip sequencer and reset
 ------------------------

@@ -57,7 +57,6 @@ class Router:
     def __init__(self, drawing, channels):
         self.drawing = drawing
         self.channels = channels
-        self.reach = {}          # (channel index, net) -> x the track must reach
         self.stubs = []          # met2 boxes with their nets
 
     def nets(self):
