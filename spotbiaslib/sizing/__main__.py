@@ -12,6 +12,7 @@ from spotbiaslib.sizing.decks import write_decks
 from spotbiaslib.sizing.extraction import NetlistError, stage_beta, worst
 from spotbiaslib.sizing.relations import (BETA_ESTIMATE, F_CLOCK, I_LOAD, STAGES, SizingError,
                                           figures, typical)
+from spotbiaslib.sizing import startup
 from spotbiaslib.sizing.stage import BYPASS, CFLY_SIDE, STAGE, VARIANTS, schematic
 from spotbiaslib.tech.layers import TechError
 
@@ -119,11 +120,12 @@ def report(result):
 
 
 def write(build, estimate=False):
-    """Stage schematics, the chain subcircuit, and the corner decks."""
+    """Stage and start-up schematics, the chain subcircuit, and the corner decks."""
     folder = Path(build) / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     for variant in VARIANTS:
         (folder / f"{variant}.spice").write_text(schematic(variant))
+    (folder / f"{startup.STARTUP}.spice").write_text(startup.schematic())
     (folder / f"{chain.CHAIN}.spice").write_text(chain.subcircuit())
     # make runs before any extraction, so the decks take the estimate until the netlists exist;
     # a netlist that exists but does not read is still an error
