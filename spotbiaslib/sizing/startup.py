@@ -21,13 +21,13 @@ INNER = ["xp1", "xp2", "xn1", "xn2", "ws", "pw"]
 CAP_SIDE = 12.0
 
 SIZES = {
-    "unit_n": Size("nfet_01v8", 1.0, 0.15),
-    "unit_p": Size("pfet_01v8_lvt", 1.0, 0.75),
+    "unit_n": Size("nfet_01v8_lvt", 1.0, 0.5),
+    "unit_p": Size("pfet_01v8_lvt", 1.0, 1.0),
     # clamps hold x against leakage only, so they are long and plain-threshold
     "clamp_n": Size("nfet_01v8", 0.42, 1.0),
     "clamp_p": Size("pfet_01v8", 0.42, 1.0),
-    "follower": Size("pfet_01v8_lvt", 1.0, 0.5),
-    "selector": Size("nfet_01v8_lvt", 1.0, 0.5),
+    "follower": Size("pfet_01v8_lvt", 2.0, 1.0),
+    "selector": Size("nfet_01v8_lvt", 2.0, 0.15),
 }
 
 DEVICES = [
