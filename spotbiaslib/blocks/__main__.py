@@ -1,15 +1,19 @@
 """python3 -m spotbiaslib.blocks BUILD"""
 
+import shutil
 import sys
+from pathlib import Path
 
 from spotbiaslib.blocks.stage import VARIANTS, stage
+from spotbiaslib.blocks.startup import startup
 
 
 def build(folder):
-    """GDS and ring records of the blocks; their schematics come from the sizing module."""
+    """GDS, ring and well records of the blocks; their schematics come from the sizing module."""
+    # well records are cleared first, so that a renamed block leaves no stale one behind
+    shutil.rmtree(Path(folder) / "wells", ignore_errors=True)
     names = []
-    for variant in VARIANTS:
-        primitive = stage(variant)
+    for primitive in [stage(variant) for variant in VARIANTS] + [startup()]:
         primitive.write(folder, spice=False)
         names.append(primitive.name)
     return names

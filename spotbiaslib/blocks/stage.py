@@ -2,8 +2,8 @@
 
 from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
 from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
-from spotbiaslib.primitives.island import (Row, guard_tap, island, island_gap, pwell_hole,
-                                           ring_terminal)
+from spotbiaslib.primitives.island import (Row, guard_tap, island, island_gap, junctions,
+                                           pwell_hole, ring_terminal)
 from spotbiaslib.primitives.mim import mim_array
 from spotbiaslib.primitives.mos import MosParams
 from spotbiaslib.sizing.stage import BYPASS, CFLY_SIDE, SIZES, STAGE
@@ -33,6 +33,8 @@ PFETS = [
 ]
 # flying capacitors: name, top plate, bottom plate, placed above (True) or below the island
 FLYING = [("C21", "x1", "fp", True), ("C22", "x2", "fn", False)]
+# nets of the island's wells
+WELL_NETS = {"pwell": "vn", "dnwell": "w", "substrate": "VSS"}
 
 PORTS = ["vin", "vout", "vpol", "fp", "fn", "wprev", "w", "VSS"]
 LABELLED_INNER = ["vp", "vn", "x1", "x2"]
@@ -43,22 +45,26 @@ TOP_PLATE_REACH = 0.60      # via3 of an x node, left of its riser
 TOP_PLATE_STRAP = 0.50      # met4 from a top plate to its x node
 
 
+def row_devices(table, sizes):
+    """Row entries of a connection table (name, size role, drain, gate, source)."""
+    listed = []
+    for name, role, drain, gate, source in table:
+        if role not in sizes:
+            raise ParameterError(f"{name}: no size for the role {role!r}")
+        size = sizes[role]
+        listed.append((name, MosParams(size.model, size.w, size.l, size.fingers),
+                       {"d": drain, "g": gate, "s": source}))
+    return listed
+
+
 def _rows(variant, sizes):
     if variant not in VARIANTS:
         raise ParameterError(f"no stage variant {variant!r}, known: {', '.join(VARIANTS)}")
     nfets = NFETS + (BYPASS_NFETS if variant == BYPASS else [])
-
-    def devices(table):
-        listed = []
-        for name, role, drain, gate, source in table:
-            size = sizes[role]
-            listed.append((name, MosParams(size.model, size.w, size.l, size.fingers),
-                           {"d": drain, "g": gate, "s": source}))
-        return listed
-    return Row(devices(nfets), "n"), Row(devices(PFETS), "p")
+    return Row(row_devices(nfets, sizes), "n"), Row(row_devices(PFETS, sizes), "p")
 
 
-def _place_pfets(drawing, nrow, prow, drains_n, sources_p):
+def place_pfets(drawing, nrow, prow, drains_n, sources_p):
     """Lift the pfet row until its source channel clears the nfet drain channel and its guard
     ring clears the p-well's n+ ring."""
     lowest_source = prow.bottom_landing(up=False)
@@ -69,11 +75,11 @@ def _place_pfets(drawing, nrow, prow, drains_n, sources_p):
     prow.place(drawing, 0.0, snap_up(max(by_channel, by_wells)))
 
 
-def _nets(row, up):
+def row_nets(row, up):
     return [terminal.net for terminal in row.terminals if terminal.up == up]
 
 
-def _capacitor(drawing, side, x0, y_edge, above):
+def capacitor(drawing, side, x0, y_edge, above):
     """One mim_array unit with its met3 plate's left edge at x0 and its near edge at y_edge;
     returns the met3 bottom plate and met4 top plate."""
     unit = mim_array(w=side, l=side)
@@ -105,21 +111,21 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
 
     # rows and the channels between them
     nrow.place(drawing, 0.0, 0.0)
-    sources_n = Channel(_nets(nrow, False) + ["vn", "w", "VSS"], nrow.bottom_landing(False),
+    sources_n = Channel(row_nets(nrow, False) + ["vn", "w", "VSS"], nrow.bottom_landing(False),
                         upward=False)
-    drains_n = Channel(_nets(nrow, True), nrow.top_landing(True), upward=True)
-    sources_p = _nets(prow, False)
-    _place_pfets(drawing, nrow, prow, drains_n, sources_p)
+    drains_n = Channel(row_nets(nrow, True), nrow.top_landing(True), upward=True)
+    sources_p = row_nets(prow, False)
+    place_pfets(drawing, nrow, prow, drains_n, sources_p)
     sources_p = Channel(sources_p, prow.bottom_landing(False), upward=False)
-    drains_p = Channel(_nets(prow, True) + ["w"], prow.top_landing(True), upward=True)
+    drains_p = Channel(row_nets(prow, True) + ["w"], prow.top_landing(True), upward=True)
     channels = [sources_n, drains_n, sources_p, drains_p]
 
     # wells and rings, each ring tied to its net's track
-    wells = island(drawing, nrow, prow, variant)
-    for ring, net, channel in (("pwell_tap", "vn", sources_n), ("nwell_tap", "w", sources_n),
-                               ("substrate_tap", "VSS", sources_n), ("guard", "w", drains_p)):
+    wells = island(drawing, nrow, prow, variant, WELL_NETS)
+    for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
+                          ("substrate_tap", sources_n), ("guard", drains_p)):
         up = channel is drains_p
-        channel.connect(ring_terminal(drawing, wells.metals[ring], net, up))
+        channel.connect(ring_terminal(drawing, wells.metals[ring], wells.net(ring), up))
     for row, below, above in ((nrow, sources_n, drains_n), (prow, sources_p, drains_p)):
         for terminal in row.terminals:
             (above if terminal.up else below).connect(terminal)
@@ -145,27 +151,39 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
     high = max(box.y1 for box in tracks.values())
     for name, node, plate_net, above in FLYING:
         y_edge = snap(high + rule("capm.2b")) if above else snap(low - rule("capm.2b"))
-        plate, top = _capacitor(drawing, side, edge, y_edge, above)
+        plate, top = capacitor(drawing, side, edge, y_edge, above)
         drawing.label("met3", plate_net, (plate.x0 + TRACK, plate.center[1]))
         _top_plate_strap(drawing, tracks, channels, risers[node], node, top, above)
 
     record = _record(variant, nrow, prow, side)
-    return Primitive(variant, drawing.cell, _netlist(variant, record, ports), ports,
-                     wells.rings, record)
+    return Primitive(variant, drawing.cell, netlist(variant, record, ports, __name__), ports,
+                     wells.rings, record, junctions([wells]))
+
+
+def nearest_track(tracks, channels, node, above):
+    """Track box and centre line of node's track nearest a capacitor above or below."""
+    index = max(i for i, net in tracks if net == node) if above else \
+        min(i for i, net in tracks if net == node)
+    return tracks[index, node], channels[index].tracks[node]
 
 
 def _top_plate_strap(drawing, tracks, channels, riser, node, top, above):
     """met4 from a top plate to a via3 on the x node's track nearest the capacitor, just left of
     its riser, which that track is lengthened to reach."""
-    index = max(i for i, net in tracks if net == node) if above else \
-        min(i for i, net in tracks if net == node)
-    track = tracks[index, node]
-    y = channels[index].tracks[node]
-    half_via = rule("via3.1") / 2
+    track, y = nearest_track(tracks, channels, node, above)
     x = snap(max(riser - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2))
+    plate_strap(drawing, track, y, x, top, above)
+
+
+def plate_strap(drawing, track, y, x, top, above):
+    """via3 at x on a track, which is lengthened to reach it, and met4 from it to a top plate."""
+    half_via = rule("via3.1") / 2
     x0 = snap(x - half_via - rule("via3.5"))
+    x1 = snap(x + half_via + rule("via3.5"))
     if x0 < track.x0:
         drawing.rect("met3", Box(x0, track.y0, track.x0 + TRACK, track.y1))
+    elif x1 > track.x1:
+        drawing.rect("met3", Box(track.x1 - TRACK, track.y0, x1, track.y1))
     drawing.rect("via3", Box(x - half_via, y - half_via, x + half_via, y + half_via))
     reach = half_via + rule("via3.5")
     if above:
@@ -175,22 +193,27 @@ def _top_plate_strap(drawing, tracks, channels, riser, node, top, above):
     drawing.rect("met4", strap)
 
 
+def row_records(row, body):
+    """Drawn devices of a row with their nets, body included."""
+    records = []
+    for device in row.devices:
+        params = device.params
+        records.append({"name": device.name, "model": params.model, "w": params.w,
+                        "l": params.l, "fingers": params.fingers, "drain": device.nets["d"],
+                        "gate": device.nets["g"], "source": device.nets["s"], "body": body})
+    return records
+
+
 def _record(variant, nrow, prow, side):
-    devices = []
-    for row, body in ((nrow, "vn"), (prow, "w")):
-        for device in row.devices:
-            params = device.params
-            devices.append({"name": device.name, "model": params.model, "w": params.w,
-                            "l": params.l, "fingers": params.fingers, "drain": device.nets["d"],
-                            "gate": device.nets["g"], "source": device.nets["s"], "body": body})
+    devices = row_records(nrow, "vn") + row_records(prow, "w")
     capacitors = [{"name": name, "top": top, "bottom": bottom, "w": side, "l": side}
                   for name, top, bottom, _ in FLYING]
     return {"variant": variant, "devices": devices, "capacitors": capacitors}
 
 
-def _netlist(variant, record, ports):
-    lines = [f"* {variant}: as drawn by spotbiaslib.blocks.stage",
-             f".subckt {variant} {' '.join(ports)}"]
+def netlist(name, record, ports, module):
+    """SPICE subcircuit of a block as drawn, one kit device line for each finger."""
+    lines = [f"* {name}: as drawn by {module}", f".subckt {name} {' '.join(ports)}"]
     for device in record["devices"]:
         for finger in range(device["fingers"]):
             suffix = f"_{finger}" if device["fingers"] > 1 else ""

@@ -98,6 +98,7 @@ class Primitive:
     ports: list
     rings: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
+    wells: list = field(default_factory=list)
 
     def write(self, build, spice=True):
         """GDS, ring record and, unless spice is false (a block whose schematic is written
@@ -115,6 +116,11 @@ class Primitive:
         if self.rings:
             record = {"cell": self.name, "gds": str(gds), "rings": self.rings}
             (build / "rings" / f"{self.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        # well junctions, for the stress measurement, from a block that records them
+        if self.wells:
+            (build / "wells").mkdir(exist_ok=True)
+            record = {"cell": self.name, "wells": self.wells}
+            (build / "wells" / f"{self.name}.json").write_text(json.dumps(record) + "\n")
         return gds
 
 

@@ -1,6 +1,6 @@
 """Rows of MOS cores that share their rings, and the deep n-well island of a pump stage."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from spotbiaslib.primitives.drawing import RING_METAL, TAP_WIDTH, Box, Drawing, ParameterError
 from spotbiaslib.primitives.mos import MosParams, draw_mos, guard_ring, isolated_rings, ring_inner
@@ -133,6 +133,11 @@ def island_gap():
     return snap_up(rule("nsd.2") + 2 * rule("nsd.5a"))
 
 
+# the well whose net each ring ties
+RING_WELLS = {"pwell_tap": "pwell", "nwell_tap": "dnwell", "guard": "dnwell",
+              "substrate_tap": "substrate"}
+
+
 @dataclass
 class Island:
     rings: list
@@ -140,6 +145,34 @@ class Island:
     hole: Box
     dnwell: Box
     nwell: Box
+    nets: dict = field(default_factory=dict)     # net by well, empty when none was given
+
+    def net(self, ring):
+        """Net of a ring: the net given to the well it taps."""
+        return self.nets[RING_WELLS[ring]]
+
+    @property
+    def junctions(self):
+        """Well junctions of the island, anode first, as drawn on its nets."""
+        if not self.nets:
+            return []
+        pwell, dnwell, substrate = (self.nets[well] for well in ("pwell", "dnwell", "substrate"))
+        return [{"kind": "p-well", "anode": pwell, "cathode": dnwell,
+                 "name": f"p-well {pwell} to deep n-well {dnwell}"},
+                {"kind": "substrate", "anode": substrate, "cathode": dnwell,
+                 "name": f"deep n-well {dnwell} to substrate"}]
+
+
+def junctions(islands):
+    """Well junctions of a cell: the p-wells first, each junction once."""
+    found = [junction for island in islands for junction in island.junctions]
+    ordered = ([junction for junction in found if junction["kind"] == "p-well"]
+               + [junction for junction in found if junction["kind"] != "p-well"])
+    unique = []
+    for junction in ordered:
+        if junction not in unique:
+            unique.append(junction)
+    return unique
 
 
 def _metal(record):
@@ -147,13 +180,19 @@ def _metal(record):
     return Box(*band["outer"])
 
 
-def island(drawing, nrow, prow, name):
+def island(drawing, nrow, prow, name, nets=None):
     """The nfet row in an isolated p-well with its p+ ring (the row's body) and n+ ring, the
     pfet row in an n+ guard ring above it, one deep n-well under both, the n-well over all of
     it but the p-well, and a p+ substrate ring around the n-well.
 
-    Refuses rows closer than the rings allow, and a diffusion past the latch-up reach of its
-    ring. Returns the ring records (p-well tap, n-well tap, guard, substrate) and their metal."""
+    nets names the net of the "pwell", the "dnwell" and the "substrate"; the island then gives
+    the net of each ring and records its well junctions. Refuses rows closer than the rings
+    allow, and a diffusion past the latch-up reach of its ring. Returns the ring records
+    (p-well tap, n-well tap, guard, substrate) and their metal."""
+    nets = dict(nets or {})
+    if nets and set(nets) != set(RING_WELLS.values()):
+        raise ParameterError(f"island nets must name exactly pwell, dnwell and substrate, not "
+                             f"{', '.join(sorted(nets))}")
     hole, ntap = pwell_hole(nrow)
     gtap = guard_tap(prow)
     if gtap.y0 - ntap.y1 < island_gap() - 1e-9:
@@ -180,7 +219,8 @@ def island(drawing, nrow, prow, name):
     _, _, substrate = drawing.contact_ring(nwell.grow(rule("difftap.11")), "psdm", "substrate_tap",
                                            f"island of {name}", everything)
     rings = [pwell_tap, nwell_tap, guard, substrate]
-    return Island(rings, {ring["name"]: _metal(ring) for ring in rings}, hole, dnwell, nwell)
+    return Island(rings, {ring["name"]: _metal(ring) for ring in rings}, hole, dnwell, nwell,
+                  nets)
 
 
 def ring_terminal(drawing, metal, net, up):

@@ -1,0 +1,189 @@
+"""Layout of the start-up cell spot_cp_startup."""
+
+from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
+from spotbiaslib.blocks.stage import (EDGE_GAP, RISER_GAP, TOP_PLATE_REACH, TOP_PLATE_STRAP,
+                                      capacitor, nearest_track, netlist, place_pfets, plate_strap,
+                                      row_devices, row_nets, row_records)
+from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.island import Row, island, junctions, pwell_hole, ring_terminal
+from spotbiaslib.sizing.startup import CAP_SIDE, PORTS, SIZES, STARTUP
+from spotbiaslib.tech.rules import rule, snap, snap_up
+
+# drawn connectivity of each unit: device, size role, drain, gate, source
+POSITIVE_NFETS = [
+    ("Mnp1", "unit_n", "xp1", "xp2", "VSS"),
+    ("Mnp2", "unit_n", "xp2", "xp1", "VSS"),
+]
+POSITIVE_PFETS = [
+    ("Mpp1", "unit_p", "xp1", "xp2", "VSTART"),
+    ("Mpp2", "unit_p", "xp2", "xp1", "VSTART"),
+    ("Mcp1", "clamp_p", "xp1", "VSTART", "VSS"),
+    ("Mcp2", "clamp_p", "xp2", "VSTART", "VSS"),
+    ("Mf1", "follower", "ws", "VSS", "VSTART"),
+    ("Mf2", "follower", "ws", "VSTART", "VSS"),
+]
+NEGATIVE_NFETS = [
+    ("Mnn1", "unit_n", "xn1", "xn2", "VSTART"),
+    ("Mnn2", "unit_n", "xn2", "xn1", "VSTART"),
+    ("Mcn1", "clamp_n", "xn1", "VSTART", "VSS"),
+    ("Mcn2", "clamp_n", "xn2", "VSTART", "VSS"),
+    ("Ms1", "selector", "pw", "VSS", "VSTART"),
+    ("Ms2", "selector", "pw", "VSTART", "VSS"),
+]
+NEGATIVE_PFETS = [
+    ("Mpn1", "unit_p", "xn1", "xn2", "VSS"),
+    ("Mpn2", "unit_p", "xn2", "xn1", "VSS"),
+]
+
+# wells of each island; nfet bodies are its p-well, pfet bodies its deep n-well
+POSITIVE_WELLS = {"pwell": "VSS", "dnwell": "ws", "substrate": "VSS"}
+NEGATIVE_WELLS = {"pwell": "pw", "dnwell": "ws", "substrate": "VSS"}
+
+# flying capacitors: name, top plate, bottom plate; the first of a pair sits at the left edge
+ABOVE = [("Cp1", "xp1", "fpp"), ("Cp2", "xp2", "fnp")]
+BELOW = [("Cn1", "xn1", "fpn"), ("Cn2", "xn2", "fnn")]
+
+LABELLED_INNER = ["xp1", "xp2", "xn1", "xn2", "ws", "pw"]
+
+
+class Unit:
+    """The rows, channels and island of one unit, lowest channel first."""
+
+    def __init__(self, drawing, nfets, pfets, wells, sizes, name, floor=None):
+        self.nrow = Row(row_devices(nfets, sizes), "n")
+        self.prow = Row(row_devices(pfets, sizes), "p")
+        tied = [wells["pwell"], wells["dnwell"], wells["substrate"]]
+        below = row_nets(self.nrow, False) + tied
+
+        # the unit above keeps dnwell spacing and a free track pitch from the one below
+        dy = 0.0
+        if floor is not None:
+            hole, _ = pwell_hole(self.nrow)
+            by_dnwell = floor.dnwell.y1 + rule("dnwell.3") - (hole.y0 - rule("nwell.6"))
+            probe = Channel(below, self.nrow.bottom_landing(False), upward=False)
+            by_channel = floor.top_track + TRACK_PITCH - probe.low
+            dy = snap_up(max(by_dnwell, by_channel))
+        self.nrow.place(drawing, 0.0, dy)
+
+        sources_n = Channel(below, self.nrow.bottom_landing(False), upward=False)
+        drains_n = Channel(row_nets(self.nrow, True), self.nrow.top_landing(True), upward=True)
+        sources_p = row_nets(self.prow, False)
+        place_pfets(drawing, self.nrow, self.prow, drains_n, sources_p)
+        sources_p = Channel(sources_p, self.prow.bottom_landing(False), upward=False)
+        drains_p = Channel(row_nets(self.prow, True) + [wells["dnwell"]],
+                           self.prow.top_landing(True), upward=True)
+        self.channels = [sources_n, drains_n, sources_p, drains_p]
+
+        # rings tied to their nets' tracks
+        self.wells = island(drawing, self.nrow, self.prow, name, wells)
+        for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
+                              ("substrate_tap", sources_n), ("guard", drains_p)):
+            up = channel is drains_p
+            channel.connect(ring_terminal(drawing, self.wells.metals[ring],
+                                          self.wells.net(ring), up))
+        for row, low, high in ((self.nrow, sources_n, drains_n),
+                               (self.prow, sources_p, drains_p)):
+            for terminal in row.terminals:
+                (high if terminal.up else low).connect(terminal)
+
+    @property
+    def dnwell(self):
+        return self.wells.dnwell
+
+    @property
+    def top_track(self):
+        return self.channels[-1].high
+
+    def records(self):
+        return (row_records(self.nrow, self.wells.nets["pwell"])
+                + row_records(self.prow, self.wells.nets["dnwell"]))
+
+
+def _check_side(side):
+    if not isinstance(side, (int, float)) or isinstance(side, bool):
+        raise ParameterError(f"capacitor side must be a number in um, not {side!r}")
+
+
+def startup(sizes=None, cap_side=None):
+    """The start-up cell, drawn from the sizes by role and the capacitor side.
+
+    The negative unit's island sits below the positive unit's, each a deep n-well on ws with
+    its own substrate ring. Risers left of both islands join the eight channels. Cp1 and Cp2
+    sit above, Cn1 and Cn2 below, side by side, and the plate of the right one of each pair
+    reaches the left edge on a met3 strip between the tracks and the capacitors."""
+    sizes = SIZES if sizes is None else sizes
+    side = CAP_SIDE if cap_side is None else cap_side
+    _check_side(side)
+    drawing = Drawing(STARTUP)
+
+    # units, the negative one first
+    negative = Unit(drawing, NEGATIVE_NFETS, NEGATIVE_PFETS, NEGATIVE_WELLS, sizes,
+                    "negative unit")
+    positive = Unit(drawing, POSITIVE_NFETS, POSITIVE_PFETS, POSITIVE_WELLS, sizes,
+                    "positive unit", floor=negative)
+    channels = negative.channels + positive.channels
+
+    # stubs, risers left of both substrate rings, tracks; ports run to the left edge
+    router = Router(drawing, channels)
+    router.draw_stubs()
+    outer = min((unit.wells.metals["substrate_tap"] for unit in (negative, positive)),
+                key=lambda box: box.x0)
+    risers = router.draw_risers(snap(outer.x0 - RISER_GAP),
+                                first=[node for _, node, _ in ABOVE + BELOW])
+    edge = snap(min(list(risers.values()) + [outer.x0]) - EDGE_GAP)
+    tracks = router.draw_tracks(risers, edge, PORTS)
+    for (index, net), box in tracks.items():
+        if box.x0 == edge and net in PORTS:
+            drawing.label("met3", net, (edge + TRACK / 2, box.center[1]))
+    for net in LABELLED_INNER:
+        index = min(index for index, name in tracks if name == net)
+        box = tracks[index, net]
+        drawing.label("met3", net, (box.x1 - TRACK / 2, box.center[1]))
+
+    # flying capacitors, their plates capm.2b from every track and from each other
+    low = min(box.y0 for box in tracks.values())
+    high = max(box.y1 for box in tracks.values())
+    for pair, above in ((ABOVE, True), (BELOW, False)):
+        _pair(drawing, pair, above, side, edge, tracks, channels, risers,
+              high if above else low)
+
+    devices = negative.records() + positive.records()
+    capacitors = [{"name": name, "top": top, "bottom": bottom, "w": side, "l": side}
+                  for name, top, bottom in ABOVE + BELOW]
+    record = {"cell": STARTUP, "devices": devices, "capacitors": capacitors}
+    return Primitive(STARTUP, drawing.cell, netlist(STARTUP, record, PORTS, __name__), PORTS,
+                     negative.wells.rings + positive.wells.rings, record,
+                     junctions([positive.wells, negative.wells]))
+
+
+def _pair(drawing, pair, above, side, edge, tracks, channels, risers, bound):
+    """Two capacitors side by side beyond bound, the strip of the right one's plate nearest the
+    tracks, each top plate strapped in met4 to its node's nearest track."""
+    sign = 1 if above else -1
+    strip_near = snap(bound + sign * rule("capm.2b"))
+    strip_far = snap(strip_near + sign * TRACK)
+    y_edge = snap(strip_far + sign * rule("capm.2b"))
+    (left_name, left_node, left_net), (right_name, right_node, right_net) = pair
+
+    # left capacitor at the edge, right one capm.2b beyond its plate
+    plate, top = capacitor(drawing, side, edge, y_edge, above)
+    drawing.label("met3", left_net, (plate.x0 + TRACK, plate.center[1]))
+    track, y = nearest_track(tracks, channels, left_node, above)
+    x = snap(max(risers[left_node] - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2))
+    _strap(drawing, track, y, x, top, above, left_name)
+
+    right, top = capacitor(drawing, side, snap(plate.x1 + rule("capm.2b")), y_edge, above)
+    strip = drawing.rect("met3", Box(edge, min(strip_near, strip_far), right.x0 + TRACK,
+                                     max(strip_near, strip_far)))
+    drawing.rect("met3", Box(right.x0, min(strip.y0, right.y0), right.x1,
+                             max(strip.y1, right.y1)))
+    drawing.label("met3", right_net, (edge + TRACK / 2, strip.center[1]))
+    track, y = nearest_track(tracks, channels, right_node, above)
+    _strap(drawing, track, y, snap(top.x0 + TOP_PLATE_STRAP / 2), top, above, right_name)
+
+
+def _strap(drawing, track, y, x, top, above, name):
+    if not top.x0 + TOP_PLATE_STRAP / 2 - 1e-9 <= x <= top.x1 - TOP_PLATE_STRAP / 2 + 1e-9:
+        raise ParameterError(f"{name}: the top plate, {top.x0:.3f} to {top.x1:.3f} um, is too "
+                             f"narrow for its met4 strap at {x:.3f} um")
+    plate_strap(drawing, track, y, x, top, above)
