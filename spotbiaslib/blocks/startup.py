@@ -4,8 +4,9 @@ from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
 from spotbiaslib.blocks.stage import (EDGE_GAP, RISER_GAP, TOP_PLATE_REACH, TOP_PLATE_STRAP,
                                       capacitor, nearest_track, netlist, place_pfets, plate_strap,
                                       row_devices, row_nets, row_records)
-from spotbiaslib.primitives.drawing import Box, Drawing, ParameterError, Primitive
+from spotbiaslib.primitives.drawing import Box, Drawing, Primitive
 from spotbiaslib.primitives.island import Row, island, junctions, pwell_hole, ring_terminal
+from spotbiaslib.primitives.mim import check_size
 from spotbiaslib.sizing.startup import CAP_SIDE, PORTS, SIZES, STARTUP
 from spotbiaslib.tech.rules import rule, snap, snap_up
 
@@ -49,7 +50,8 @@ LABELLED_INNER = ["xp1", "xp2", "xn1", "xn2", "ws", "pw"]
 class Unit:
     """The rows, channels and island of one unit, lowest channel first."""
 
-    def __init__(self, drawing, nfets, pfets, wells, sizes, name, floor=None):
+    def __init__(self, drawing, nfets, pfets, wells, sizes, tag, floor=None):
+        self.tag = tag
         self.nrow = Row(row_devices(nfets, sizes), "n")
         self.prow = Row(row_devices(pfets, sizes), "p")
         tied = [wells["pwell"], wells["dnwell"], wells["substrate"]]
@@ -75,7 +77,7 @@ class Unit:
         self.channels = [sources_n, drains_n, sources_p, drains_p]
 
         # rings tied to their nets' tracks
-        self.wells = island(drawing, self.nrow, self.prow, name, wells)
+        self.wells = island(drawing, self.nrow, self.prow, f"{tag} unit", wells)
         for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
                               ("substrate_tap", sources_n), ("guard", drains_p)):
             up = channel is drains_p
@@ -94,33 +96,32 @@ class Unit:
     def top_track(self):
         return self.channels[-1].high
 
+    def rings(self):
+        """Ring records named after the unit, since both islands draw the same four rings."""
+        return [dict(ring, name=f"{ring['name']}_{self.tag}") for ring in self.wells.rings]
+
     def records(self):
         return (row_records(self.nrow, self.wells.nets["pwell"])
                 + row_records(self.prow, self.wells.nets["dnwell"]))
-
-
-def _check_side(side):
-    if not isinstance(side, (int, float)) or isinstance(side, bool):
-        raise ParameterError(f"capacitor side must be a number in um, not {side!r}")
 
 
 def startup(sizes=None, cap_side=None):
     """The start-up cell, drawn from the sizes by role and the capacitor side.
 
     The negative unit's island sits below the positive unit's, each a deep n-well on ws with
-    its own substrate ring. Risers left of both islands join the eight channels. Cp1 and Cp2
-    sit above, Cn1 and Cn2 below, side by side, and the plate of the right one of each pair
+    its own substrate ring, and the upper one is lifted clear of the dnwell spacing and of the
+    channels below. Risers left of both islands join the eight channels. Cp1 and Cp2 sit
+    above, Cn1 and Cn2 below, side by side, and the plate of the right one of each pair
     reaches the left edge on a met3 strip between the tracks and the capacitors."""
     sizes = SIZES if sizes is None else sizes
     side = CAP_SIDE if cap_side is None else cap_side
-    _check_side(side)
+    check_size(side, side, 1, 1)
     drawing = Drawing(STARTUP)
 
     # units, the negative one first
-    negative = Unit(drawing, NEGATIVE_NFETS, NEGATIVE_PFETS, NEGATIVE_WELLS, sizes,
-                    "negative unit")
-    positive = Unit(drawing, POSITIVE_NFETS, POSITIVE_PFETS, POSITIVE_WELLS, sizes,
-                    "positive unit", floor=negative)
+    negative = Unit(drawing, NEGATIVE_NFETS, NEGATIVE_PFETS, NEGATIVE_WELLS, sizes, "negative")
+    positive = Unit(drawing, POSITIVE_NFETS, POSITIVE_PFETS, POSITIVE_WELLS, sizes, "positive",
+                    floor=negative)
     channels = negative.channels + positive.channels
 
     # stubs, risers left of both substrate rings, tracks; ports run to the left edge
@@ -152,7 +153,7 @@ def startup(sizes=None, cap_side=None):
                   for name, top, bottom in ABOVE + BELOW]
     record = {"cell": STARTUP, "devices": devices, "capacitors": capacitors}
     return Primitive(STARTUP, drawing.cell, netlist(STARTUP, record, PORTS, __name__), PORTS,
-                     negative.wells.rings + positive.wells.rings, record,
+                     negative.rings() + positive.rings(), record,
                      junctions([positive.wells, negative.wells]))
 
 
@@ -163,14 +164,15 @@ def _pair(drawing, pair, above, side, edge, tracks, channels, risers, bound):
     strip_near = snap(bound + sign * rule("capm.2b"))
     strip_far = snap(strip_near + sign * TRACK)
     y_edge = snap(strip_far + sign * rule("capm.2b"))
-    (left_name, left_node, left_net), (right_name, right_node, right_net) = pair
+    (_, left_node, left_net), (_, right_node, right_net) = pair
 
     # left capacitor at the edge, right one capm.2b beyond its plate
     plate, top = capacitor(drawing, side, edge, y_edge, above)
     drawing.label("met3", left_net, (plate.x0 + TRACK, plate.center[1]))
     track, y = nearest_track(tracks, channels, left_node, above)
-    x = snap(max(risers[left_node] - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2))
-    _strap(drawing, track, y, x, top, above, left_name)
+    x = snap(min(max(risers[left_node] - TOP_PLATE_REACH, top.x0 + TOP_PLATE_STRAP / 2),
+                 top.x1 - TOP_PLATE_STRAP / 2))
+    plate_strap(drawing, track, y, x, top, above)
 
     right, top = capacitor(drawing, side, snap(plate.x1 + rule("capm.2b")), y_edge, above)
     strip = drawing.rect("met3", Box(edge, min(strip_near, strip_far), right.x0 + TRACK,
@@ -179,11 +181,4 @@ def _pair(drawing, pair, above, side, edge, tracks, channels, risers, bound):
                              max(strip.y1, right.y1)))
     drawing.label("met3", right_net, (edge + TRACK / 2, strip.center[1]))
     track, y = nearest_track(tracks, channels, right_node, above)
-    _strap(drawing, track, y, snap(top.x0 + TOP_PLATE_STRAP / 2), top, above, right_name)
-
-
-def _strap(drawing, track, y, x, top, above, name):
-    if not top.x0 + TOP_PLATE_STRAP / 2 - 1e-9 <= x <= top.x1 - TOP_PLATE_STRAP / 2 + 1e-9:
-        raise ParameterError(f"{name}: the top plate, {top.x0:.3f} to {top.x1:.3f} um, is too "
-                             f"narrow for its met4 strap at {x:.3f} um")
-    plate_strap(drawing, track, y, x, top, above)
+    plate_strap(drawing, track, y, snap(top.x0 + TOP_PLATE_STRAP / 2), top, above)
