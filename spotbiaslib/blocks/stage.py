@@ -135,16 +135,8 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
     router.draw_stubs()
     ports = PORTS + (["bgate"] if variant == BYPASS else [])
     outer = wells.metals["substrate_tap"]
-    risers = router.draw_risers(snap(outer.x0 - RISER_GAP), first=["x1", "x2"])
-    edge = snap(min(list(risers.values()) + [outer.x0]) - EDGE_GAP)
-    tracks = router.draw_tracks(risers, edge, ports)
-    for (index, net), box in tracks.items():
-        if box.x0 == edge and net in ports:
-            drawing.label("met3", net, (edge + TRACK / 2, box.center[1]))
-    for net in LABELLED_INNER:
-        index = min(index for index, name in tracks if name == net)
-        box = tracks[index, net]
-        drawing.label("met3", net, (box.x1 - TRACK / 2, box.center[1]))
+    risers, edge, tracks = draw_routes(drawing, router, outer, ["x1", "x2"], ports)
+    label_tracks(drawing, tracks, edge, ports, LABELLED_INNER)
 
     # flying capacitors, each met3 plate capm.2b from every track
     low = min(box.y0 for box in tracks.values())
@@ -158,6 +150,25 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
     record = _record(variant, nrow, prow, side)
     return Primitive(variant, drawing.cell, netlist(variant, record, ports, __name__), ports,
                      wells.rings, record, junctions([wells]))
+
+
+def draw_routes(drawing, router, outer, first, ports):
+    """Risers left of the substrate ring metal outer, the nets in first nearest, then the
+    tracks, those of the ports from the cell's left edge; returns risers, edge and tracks."""
+    risers = router.draw_risers(snap(outer.x0 - RISER_GAP), first=first)
+    edge = snap(min(list(risers.values()) + [outer.x0]) - EDGE_GAP)
+    return risers, edge, router.draw_tracks(risers, edge, ports)
+
+
+def label_tracks(drawing, tracks, edge, ports, inner):
+    """Ports labelled at the left edge, inner nets at the right end of their lowest track."""
+    for (index, net), box in tracks.items():
+        if box.x0 == edge and net in ports:
+            drawing.label("met3", net, (edge + TRACK / 2, box.center[1]))
+    for net in inner:
+        index = min(index for index, name in tracks if name == net)
+        box = tracks[index, net]
+        drawing.label("met3", net, (box.x1 - TRACK / 2, box.center[1]))
 
 
 def nearest_track(tracks, channels, node, above):

@@ -1,9 +1,9 @@
 """Layout of the start-up cell spot_cp_startup."""
 
 from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
-from spotbiaslib.blocks.stage import (EDGE_GAP, RISER_GAP, TOP_PLATE_REACH, TOP_PLATE_STRAP,
-                                      capacitor, nearest_track, netlist, place_pfets, plate_strap,
-                                      row_devices, row_nets, row_records)
+from spotbiaslib.blocks.stage import (TOP_PLATE_REACH, TOP_PLATE_STRAP, capacitor, draw_routes,
+                                      label_tracks, nearest_track, netlist, place_pfets,
+                                      plate_strap, row_devices, row_nets, row_records)
 from spotbiaslib.primitives.drawing import Box, Drawing, Primitive
 from spotbiaslib.primitives.island import Row, island, junctions, pwell_hole, ring_terminal
 from spotbiaslib.primitives.mim import check_size
@@ -129,17 +129,9 @@ def startup(sizes=None, cap_side=None):
     router.draw_stubs()
     outer = min((unit.wells.metals["substrate_tap"] for unit in (negative, positive)),
                 key=lambda box: box.x0)
-    risers = router.draw_risers(snap(outer.x0 - RISER_GAP),
-                                first=[node for _, node, _ in ABOVE + BELOW])
-    edge = snap(min(list(risers.values()) + [outer.x0]) - EDGE_GAP)
-    tracks = router.draw_tracks(risers, edge, PORTS)
-    for (index, net), box in tracks.items():
-        if box.x0 == edge and net in PORTS:
-            drawing.label("met3", net, (edge + TRACK / 2, box.center[1]))
-    for net in LABELLED_INNER:
-        index = min(index for index, name in tracks if name == net)
-        box = tracks[index, net]
-        drawing.label("met3", net, (box.x1 - TRACK / 2, box.center[1]))
+    first = [node for _, node, _ in ABOVE + BELOW]
+    risers, edge, tracks = draw_routes(drawing, router, outer, first, PORTS)
+    label_tracks(drawing, tracks, edge, PORTS, LABELLED_INNER)
 
     # flying capacitors, their plates capm.2b from every track and from each other
     low = min(box.y0 for box in tracks.values())
