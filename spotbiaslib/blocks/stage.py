@@ -79,6 +79,34 @@ def row_nets(row, up):
     return [terminal.net for terminal in row.terminals if terminal.up == up]
 
 
+def source_nets(nrow, nets):
+    """Nets of the channel below the nfet row: its sources, then the nets of the rings."""
+    return row_nets(nrow, False) + [nets["pwell"], nets["dnwell"], nets["substrate"]]
+
+
+def island_channels(drawing, nrow, prow, nets, name):
+    """The channels below and above each row of a placed nfet row and its pfet row, lowest
+    first, and the island on nets with each ring tied to its net's track."""
+    sources_n = Channel(source_nets(nrow, nets), nrow.bottom_landing(False), upward=False)
+    drains_n = Channel(row_nets(nrow, True), nrow.top_landing(True), upward=True)
+    sources_p = row_nets(prow, False)
+    place_pfets(drawing, nrow, prow, drains_n, sources_p)
+    sources_p = Channel(sources_p, prow.bottom_landing(False), upward=False)
+    drains_p = Channel(row_nets(prow, True) + [nets["dnwell"]], prow.top_landing(True),
+                       upward=True)
+
+    # rings, each tied to its net's track
+    wells = island(drawing, nrow, prow, name, nets)
+    for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
+                          ("substrate_tap", sources_n), ("guard", drains_p)):
+        up = channel is drains_p
+        channel.connect(ring_terminal(drawing, wells.metals[ring], wells.net(ring), up))
+    for row, below, above in ((nrow, sources_n, drains_n), (prow, sources_p, drains_p)):
+        for terminal in row.terminals:
+            (above if terminal.up else below).connect(terminal)
+    return [sources_n, drains_n, sources_p, drains_p], wells
+
+
 def capacitor(drawing, side, x0, y_edge, above):
     """One mim_array unit with its met3 plate's left edge at x0 and its near edge at y_edge;
     returns the met3 bottom plate and met4 top plate."""
@@ -109,26 +137,9 @@ def stage(variant=STAGE, sizes=None, cfly_side=None):
     nrow, prow = _rows(variant, sizes)
     drawing = Drawing(variant)
 
-    # rows and the channels between them
+    # rows, channels and the island
     nrow.place(drawing, 0.0, 0.0)
-    sources_n = Channel(row_nets(nrow, False) + ["vn", "w", "VSS"], nrow.bottom_landing(False),
-                        upward=False)
-    drains_n = Channel(row_nets(nrow, True), nrow.top_landing(True), upward=True)
-    sources_p = row_nets(prow, False)
-    place_pfets(drawing, nrow, prow, drains_n, sources_p)
-    sources_p = Channel(sources_p, prow.bottom_landing(False), upward=False)
-    drains_p = Channel(row_nets(prow, True) + ["w"], prow.top_landing(True), upward=True)
-    channels = [sources_n, drains_n, sources_p, drains_p]
-
-    # wells and rings, each ring tied to its net's track
-    wells = island(drawing, nrow, prow, variant, WELL_NETS)
-    for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
-                          ("substrate_tap", sources_n), ("guard", drains_p)):
-        up = channel is drains_p
-        channel.connect(ring_terminal(drawing, wells.metals[ring], wells.net(ring), up))
-    for row, below, above in ((nrow, sources_n, drains_n), (prow, sources_p, drains_p)):
-        for terminal in row.terminals:
-            (above if terminal.up else below).connect(terminal)
+    channels, wells = island_channels(drawing, nrow, prow, WELL_NETS, variant)
 
     # stubs, risers left of the substrate ring, tracks; ports run to the left edge
     router = Router(drawing, channels)

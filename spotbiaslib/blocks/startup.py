@@ -2,10 +2,10 @@
 
 from spotbiaslib.blocks.routing import TRACK, TRACK_PITCH, Channel, Router
 from spotbiaslib.blocks.stage import (TOP_PLATE_REACH, TOP_PLATE_STRAP, capacitor, draw_routes,
-                                      label_tracks, nearest_track, netlist, place_pfets,
-                                      plate_strap, row_devices, row_nets, row_records)
+                                      island_channels, label_tracks, nearest_track, netlist,
+                                      plate_strap, row_devices, row_records, source_nets)
 from spotbiaslib.primitives.drawing import Box, Drawing, Primitive
-from spotbiaslib.primitives.island import Row, island, junctions, pwell_hole, ring_terminal
+from spotbiaslib.primitives.island import Row, junctions, pwell_hole
 from spotbiaslib.primitives.mim import check_size
 from spotbiaslib.sizing.startup import CAP_SIDE, PORTS, SIZES, STARTUP
 from spotbiaslib.tech.rules import rule, snap, snap_up
@@ -54,39 +54,19 @@ class Unit:
         self.tag = tag
         self.nrow = Row(row_devices(nfets, sizes), "n")
         self.prow = Row(row_devices(pfets, sizes), "p")
-        tied = [wells["pwell"], wells["dnwell"], wells["substrate"]]
-        below = row_nets(self.nrow, False) + tied
 
         # the unit above keeps dnwell spacing and a free track pitch from the one below
         dy = 0.0
         if floor is not None:
             hole, _ = pwell_hole(self.nrow)
             by_dnwell = floor.dnwell.y1 + rule("dnwell.3") - (hole.y0 - rule("nwell.6"))
-            probe = Channel(below, self.nrow.bottom_landing(False), upward=False)
+            probe = Channel(source_nets(self.nrow, wells), self.nrow.bottom_landing(False),
+                            upward=False)
             by_channel = floor.top_track + TRACK_PITCH - probe.low
             dy = snap_up(max(by_dnwell, by_channel))
         self.nrow.place(drawing, 0.0, dy)
-
-        sources_n = Channel(below, self.nrow.bottom_landing(False), upward=False)
-        drains_n = Channel(row_nets(self.nrow, True), self.nrow.top_landing(True), upward=True)
-        sources_p = row_nets(self.prow, False)
-        place_pfets(drawing, self.nrow, self.prow, drains_n, sources_p)
-        sources_p = Channel(sources_p, self.prow.bottom_landing(False), upward=False)
-        drains_p = Channel(row_nets(self.prow, True) + [wells["dnwell"]],
-                           self.prow.top_landing(True), upward=True)
-        self.channels = [sources_n, drains_n, sources_p, drains_p]
-
-        # rings tied to their nets' tracks
-        self.wells = island(drawing, self.nrow, self.prow, f"{tag} unit", wells)
-        for ring, channel in (("pwell_tap", sources_n), ("nwell_tap", sources_n),
-                              ("substrate_tap", sources_n), ("guard", drains_p)):
-            up = channel is drains_p
-            channel.connect(ring_terminal(drawing, self.wells.metals[ring],
-                                          self.wells.net(ring), up))
-        for row, low, high in ((self.nrow, sources_n, drains_n),
-                               (self.prow, sources_p, drains_p)):
-            for terminal in row.terminals:
-                (high if terminal.up else low).connect(terminal)
+        self.channels, self.wells = island_channels(drawing, self.nrow, self.prow, wells,
+                                                    f"{tag} unit")
 
     @property
     def dnwell(self):
