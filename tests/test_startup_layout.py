@@ -3,7 +3,6 @@
 import importlib
 import json
 from collections import Counter
-from dataclasses import replace
 
 import gdstk
 import klayout.db as db
@@ -22,6 +21,16 @@ from test_stage_layout import capm_sizes, drawn_devices, read, region, stacked
 CELL = table.STARTUP
 # the package exports the function under the module's name
 generator = importlib.import_module("spotbiaslib.blocks.startup")
+
+# every role other than in the table, fingers and the other threshold included
+SECOND_SIZES = {
+    "unit_n": Size("nfet_01v8", 2.0, 0.15, 2),
+    "unit_p": Size("pfet_01v8_lvt", 1.5, 0.75, 3),
+    "clamp_n": Size("nfet_01v8", 0.42, 0.6),
+    "clamp_p": Size("pfet_01v8", 0.5, 1.5),
+    "follower": Size("pfet_01v8_lvt", 2.5, 0.5),
+    "selector": Size("nfet_01v8", 1.0, 0.3),
+}
 
 
 @pytest.fixture(scope="module")
@@ -104,12 +113,8 @@ def test_drawing_reads_no_connectivity_of_the_table(monkeypatch):
 
 
 def test_cell_follows_a_second_set_of_sizes(tmp_path):
-    sizes = dict(table.SIZES)
-    sizes["unit_n"] = replace(sizes["unit_n"], w=2.0, fingers=2)
-    sizes["unit_p"] = replace(sizes["unit_p"], w=1.5, fingers=3)
-    sizes["clamp_n"] = replace(sizes["clamp_n"], l=0.6)
-    sizes["selector"] = replace(sizes["selector"], model="nfet_01v8", l=0.3)
-    sizes["follower"] = replace(sizes["follower"], w=2.5)
+    sizes = SECOND_SIZES
+    assert all(sizes[role] != table.SIZES[role] for role in table.SIZES)
     for side in (16.0, 4.0):
         primitive = startup(sizes=sizes, cap_side=side)
         primitive.write(tmp_path, spice=False)
