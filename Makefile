@@ -5,7 +5,7 @@ SOURCES := $(shell find spotbiaslib -name '*.py')
 # the working tree comes first, also in a copy that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells stages check check-rings test signoff agreement clean
+.PHONY: all cells stages check check-rings test signoff agreement clean flip-study
 
 all: cells stages
 
@@ -47,6 +47,29 @@ signoff: cells stages
 
 check: test check-rings signoff
 	$(MAKE) agreement
+
+# flip study: the chain testbenches give the final values, then every case at each corner,
+# the corners side by side in their own run folders
+FLIP_CORNERS := tt ss_cold ff_hot
+FLIP_CASES := $(basename $(notdir $(wildcard benches/flip/*.sp)))
+
+flip-study: all
+	rm -rf $(BUILD)/flip
+	for corner in $(FLIP_CORNERS); do \
+	  signoff sim signoff/stages.toml chain_pos --corner $$corner > /dev/null && \
+	  signoff sim signoff/stages.toml chain_neg --corner $$corner > /dev/null && \
+	  $(PYTHON) -m spotbiaslib.study reference $$corner || exit 1; \
+	done
+	$(MAKE) $(addprefix flip-,$(FLIP_CORNERS))
+	$(PYTHON) -m spotbiaslib.study report $(BUILD)/flip
+
+flip-%:
+	mkdir -p $(BUILD)/flip/$*
+	for case in $(FLIP_CASES); do \
+	  /usr/bin/time -f "$$case $* %e s" -a -o $(BUILD)/flip/$*/times.txt \
+	    signoff sim signoff/flip.toml $$case --corner $* -D run=$* > $(BUILD)/flip/$*/$$case.txt 2>&1; \
+	  cp -r $(BUILD)/signoff/flip-$*.sim.$$case/spec/$$case/$*/post.log $(BUILD)/flip/$*/$$case.post.log; \
+	done
 
 clean:
 	rm -rf $(BUILD)
