@@ -3,7 +3,7 @@ Switched-polarity charge pump
 
 .. note::
 
-   The two pump stage cells and the sizing module are built, and the chain of four extracted stages has been simulated in steady state with ideal clocks and an ideal VSTART (``signoff run signoff/stages.toml`` at the merge of the pump stage, see the notes on the chain testbenches). The start-up cell, oscillator, driver, POR and the whole block are not built yet, so nothing on this page has been simulated through a start-up or a flip. The figures of the flip sequence and the current limit below are design targets and estimates. The few figures credited to the design review come from its short partial benches, with device sizes chosen for the review (see the design review page).
+   Built and simulated so far: the two pump stage cells and the sizing module, with the chain of four extracted stages in steady state under ideal clocks and an ideal VSTART (``signoff run signoff/stages.toml``, see the notes on the chain testbenches); the start-up cell, alone with VPOL toggled (``startup_unit`` in the same run); and the flip study, the start-up cell with the four extracted stages into 10 pF through a cold start, both flips, brown-outs and VPOL pulses at three corners, clocked from bench sources in place of the driver (``make flip-study``, section Flip study). The oscillator, driver, POR and the whole block are not built. The flip study misses its forward-bias and pair limits in every case, so the sequence below is a starting point, and the figures of the current limit credited to the design review come from its short partial benches with sizes chosen for the review.
 
 ``spot_chargepump`` makes a positive or a negative bias for a high-ohmic actuator input (10 pF, at most 100 nA) from a 1.8 V supply. VPOL selects the polarity. It follows the daisy-chained cross-switch scheme of "A ±25 V Charge Pump With Switchable Polarity in 3.3 V CMOS Technology" (Section II), moved from SOI to bulk sky130A, which changes how the wells are biased and limits how deep the negative branch can go.
 
@@ -202,7 +202,56 @@ The negative output is therefore -2V/(1 + β), about -1.75 V at the extracted β
 Start-up cell
 -------------
 
-``spot_cp_startup`` contains two single-stage units between VSS and VSTART. The positive unit makes VSTART = +V and serves negative mode, and the negative unit makes VSTART = -V and serves positive mode. The latched VPOL gates the clocks of the unit not in use. A follower drives the n-type wells of both units to max(VSTART, 0), and a cross-coupled nfet selector drives the p-well of the negative unit to min(VSTART, 0). The idle unit is parked with its x nodes clamped to its own VSS-side rail. Left floating, it would keep the x nodes it had when its clocks stopped, and those forward-bias its junctions after the next VPOL edge.
+``spot_cp_startup`` contains two single-stage units between VSS and VSTART. The positive unit makes VSTART = +V and serves negative mode, and the negative unit makes VSTART = -V and serves positive mode. The latched VPOL gates the clocks of the unit not in use. A follower drives the n-type wells of both units (ws) to max(VSTART, 0), and a cross-coupled nfet selector drives the p-well of the negative unit (pw) to min(VSTART, 0). The idle unit is parked with its x nodes clamped to its own VSS-side rail by long plain-threshold clamps gated from VSTART, pfets in the positive unit and nfets in the negative one. Left floating, it would keep the x nodes it had when its clocks stopped, and those forward-bias its junctions after the next VPOL edge.
+
+.. list-table:: Start-up cell devices (w per finger, one finger each)
+   :header-rows: 1
+   :widths: 24 26 10 10 30
+
+   * - Devices
+     - Model
+     - w (um)
+     - l (um)
+     - Connection
+   * - Mnp1, Mnp2, Mnn1, Mnn2
+     - nfet_01v8_lvt
+     - 1
+     - 0.5
+     - cross-coupled, sources VSS (positive unit) or VSTART (negative unit)
+   * - Mpp1, Mpp2, Mpn1, Mpn2
+     - pfet_01v8_lvt
+     - 1
+     - 1
+     - cross-coupled, sources VSTART (positive unit) or VSS (negative unit), body ws
+   * - Mcp1, Mcp2
+     - pfet_01v8
+     - 0.42
+     - 1
+     - x of the positive unit to VSS, gate VSTART, body ws
+   * - Mcn1, Mcn2
+     - nfet_01v8
+     - 0.42
+     - 1
+     - x of the negative unit to VSS, gate VSTART, body pw
+   * - Mf1, Mf2
+     - pfet_01v8_lvt
+     - 2
+     - 1
+     - ws to VSTART (gate VSS) and to VSS (gate VSTART)
+   * - Ms1, Ms2
+     - nfet_01v8_lvt
+     - 2
+     - 0.15
+     - pw to VSTART (gate VSS) and to VSS (gate VSTART)
+   * - Cp1, Cp2, Cn1, Cn2
+     - cap_mim_m3_1
+     - 12
+     - 12
+     - x to its plate
+
+The unit devices are lvt so that a unit rectifies at a small swing, and long so that the idle unit's devices at Vgs = 0 leak little at ff and 125 C. With the first sizes (lvt follower and selector at 0.5 um, unit pfets at 0.75 um) the ff_hot leakage into VSTART held it at -0.67 V in a schematic run of the unit. The cell is drawn as two deep n-well islands on ws. The negative unit lies in the lower island with its nfets in a p-well on pw, and the positive unit in the upper island with its nfets in a p-well on VSS and its pfet row holding the clamps and the follower. It measures 25.8 x 63.2 um (1628 um2, ``spot_cp_startup.area_um2`` in ``signoff run signoff/stages.toml`` at the merge of the start-up layout) and is clean in DRC, LVS and extraction.
+
+The start-up unit case (``startup_unit`` in ``signoff/stages.toml``) runs the extracted cell alone into 20 fF for the vpol gates of stage 1: the positive unit from cold, a flip to the negative unit and a flip back, each unit ramped over 40 us through 1 kOhm of driver resistance, and the parked negative unit's plates held at VDRV. It prints every x node against each well it sits in and the stress of each window. In ``signoff sim signoff/stages.toml startup_unit`` (8 s a corner on one core) VSTART settles at -0.789 / +0.779 V at tt, -0.813 / +0.807 V at ss_cold and -0.712 / +0.721 V at ff_hot, and no MOS pair passes 0.87 V. The largest forward bias is 0.198 V at tt, 0.340 V at ss_cold and 0.226 V at ff_hot. At ss_cold it is the p+ drain of the positive unit (xp1) above ws while the unit starts: ws follows VSTART only once VSTART is a pfet threshold above ground, and the unit rectifies only once its swing passes a threshold, so the x node rides above the well for some microseconds. At ff_hot it is an x node of the parked positive unit below VSS. The 0.2 V limit is therefore missed at two corners, and the case is listed as ``misses:startup_unit_forward``. A well driven ahead of the unit by the driver, at VDRV while the positive unit runs, removes the p+ case but leaves 1.77 V between that well and the negative unit's x nodes, so it was not taken.
 
 Output and budget
 -----------------
@@ -259,24 +308,138 @@ The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, 18.6 cycles for 
 Flip sequencer and reset
 ------------------------
 
-A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump. The sequencer in ``spot_driver`` counts oscillator cycles after each accepted VPOL change.
+A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump.
 
-.. list-table::
+The flip study (``make flip-study``, below) settled what the driver and sequencer must realise. Its choices are listed here. Several of its pass conditions are still missed, so the table is the starting point of the driver issue, not a proven sequence.
+
+.. list-table:: Choices for the driver and sequencer, in oscillator cycles
    :header-rows: 1
-   :widths: 15 85
+   :widths: 28 72
 
-   * - Change
-     - Sequence
-   * - VPOL falls
-     - The swing ramps down, the start-up cell reverses, and the swing ramps up again at the current limit below. All four stages keep running for K1 cycles while VOUT falls through zero, then the stage 3 and 4 clocks stop. Mb, Mh and Mv of both stages turn on by themselves as vin3 falls below -Vth, since w1 and w2 are already at 0 V.
-   * - VPOL rises
-     - The swing ramps down, the start-up cell reverses, and the swing ramps up again. Stages 1 and 2 pull vin3 up, and VOUT with it through Mb3 and Mb4. The stage 3 and 4 clocks restart after K2 cycles. How stage 3 is handed over is still open, see below.
+   * - Signal or count
+     - Choice
+   * - Stages 3 and 4
+     - Clocked while VOUT is above 0 V and stopped below it, their swing slewing over 10 cycles when they start or stop. This replaces the K1 and K2 counts and the sensed zero crossing of vin3 (see below). The driver must sense the sign of VOUT, which swings from -1.7 to +3.4 V, so the sensor needs a divider or a level shift that keeps its devices within 1.8 V.
+   * - Swing ramp after a reset
+     - Linear, 0 to VDRV in 150 cycles, all four stages and the negative start-up unit.
+   * - Swing ramps at a fall
+     - Down in positive mode over 120 cycles, the start-up cell reverses at zero swing, up in negative mode over 60 cycles.
+   * - Swing ramps at a rise
+     - Down in negative mode over 60 cycles, reverse, up in positive mode over 120 cycles.
+   * - Parked start-up unit
+     - The positive unit's plates low, the negative unit's plates at VDRV once VSTART is positive and its clamps hold, so that each parked unit keeps the charge it runs with.
+   * - w ahead of vp
+     - Not driven. Every w stays on its own selector (Mw1, Mw2), because no driven level was found that helps both directions (see the misses below).
+   * - VPOL deglitch
+     - 4 cycles, after which VPOL is a level.
+   * - Settling counts
+     - 200 cycles after a fall, a rise and a start. VPOL is sampled only when the count has run out.
+   * - Reset
+     - A release with a negative output and negative mode resumes negative (stages 3 and 4 stay bypassed). Every other release runs the rise sequence.
+   * - Driver output
+     - 1 kOhm in series with each plate in the study's bench. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
 
-K1 must end while VOUT lies between +0.8 V and about -0.3 V. The later end is set by Mb4 and Mv4, not by Mb3. Their gate is w2 = 0 V while their source and body sit at VOUT, so they start to short the still clocked stage 4 once VOUT falls a threshold below zero, and at ff and 125 C they pass 0.46 uA at VOUT = -0.3 V. With the chain time constant of 18 cycles and no ramp this leaves a window of about 9 to 14 cycles after the edge (the ramps below move both ends later), which is narrow enough that the sensed zero crossing of vin3 is the first choice and the count the fallback. If K1 ends too early, the held stages still carry too much of the old level. If it ends too late, a doubler shorted while it pumps drives its x nodes below its own rail. The flip study of delivery step 3 sets K1 and K2, or the sensed crossing, on the schematic at all three corners.
+The first sequence of the study stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing while vin3 crossed zero about 15 us before VOUT did. Stopping on the sign of VOUT puts the stage 3 and 4 change at VOUT = +0.22 V after a fall and -0.37 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V for the fall. Counted K1 and K2 windows were not run on the extracted cells.
 
-Both counts assume that the flip starts from a settled state. A VPOL pulse of a few microseconds would break that, because the falling edge would then clock stages 3 and 4 while Mb still shorts them. We therefore deglitch VPOL over a few oscillator cycles and hand it to the sequencer as a level. The sequencer samples that level only when the settling count since the last start or flip has run out, so any number of edges inside one count gives at most one flip, to the level found at its end. The count is kept for each direction, one after a fall and one after a rise, because the current limit below makes the rise the slower flip. The flip study of delivery step 3 chooses both counts. A change that arrives just after a flip was accepted waits for that flip's count and then takes its own flip, and the two together must meet the 300 us flip limit of the specification at ss_cold with the oscillator 40% slow and 100 nA drawn. Worked by hand with a current limit of 0.34 uA, a held rise after a fall comes to about 255 to 270 us, so there is little margin, and a count that ends on a sensed settle of VOUT is the fallback.
+Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held. At release it reads the sign of the output. If it is negative and the pump was in negative mode, stages 3 and 4 are already bypassed and the pump resumes in negative mode. Otherwise, from a cold start or from a brown-out that left the output positive, it runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL, so that a low VPOL becomes an ordinary fall. The datasheet will state the behaviour after a reset in both polarities.
 
-Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held. At release it reads the sign of vin3, with the same sensor as the zero crossing. If vin3 is negative and VPOL is low, stages 3 and 4 are already bypassed and the pump resumes in negative mode. Otherwise, from a cold start or from a brown-out that left the output positive, it runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL, so that a low VPOL becomes an ordinary fall. A reset straight into negative mode with the output still positive would leave stages 3 and 4 unclocked while a brown-out keeps about 3.2 V on the output, and a reset into a K1 count would drive a cold pump well past the end of the K1 window. The datasheet will state the behaviour after a reset in both polarities.
+Flip study
+----------
+
+``make flip-study`` runs nine cases at tt, ss_cold and ff_hot, each as a deck of ``signoff/flip.toml`` on the extracted start-up cell and four extracted stages into 10 pF. Bench sources stand in for the driver and follow the envelopes of a cycle model of the sequencer (``spotbiaslib.study.sequencer``). Each window starts at a reset release or an accepted flip. Its settle time runs from the VPOL edge it answers until VOUT stays within 10 % of the final value of the chain testbench of the same corner (``chain_pos`` unloaded or at 100 nA, ``chain_neg`` unloaded), and a window that ends outside that band reports its whole length. The stress of each window comes from the stress command on the extracted netlist and the well records of the generators (see the notes on device stress). One corner took 425 to 441 s on one core (``make flip-tt`` and the others under ``taskset``, one core each), within the 8 minutes of design review R5.
+
+.. list-table:: Cases of the flip study
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Case
+     - Review cases
+     - What it runs
+   * - cold_pos
+     - S3
+     - cold start with VPOL high
+   * - cold_neg
+     - S2, S3
+     - cold start with VPOL low: the rise, a settling count, then the fall
+   * - flip_neg
+     - C1, C4
+     - fall from the predicted positive state
+   * - flip_pos
+     - C1, C2
+     - rise from the predicted negative state
+   * - short_pulse
+     - S1
+     - VPOL high for 10 us from negative (a rise, then the fall held to the end of the rise's count) and a 3 us pulse that the deglitch drops
+   * - brownout_vpol_low
+     - S2
+     - brown-out from positive with VPOL falling during a 30 us dip
+   * - brownout_negative
+     - C5
+     - brown-out in negative mode
+   * - held_rise
+     - C3
+     - a rise 6 us after an accepted fall, 100 nA drawn
+   * - vpol_glitch
+     - C6
+     - VPOL glitches inside the fall's count and just after it
+
+The results below are those of ``make flip-study`` on the merge of the start-up layout (``build/flip/report.md``). Every case misses at least one pass condition at every corner.
+
+.. list-table:: Flip study, worst window of each case (tt / ss_cold / ff_hot)
+   :header-rows: 1
+   :widths: 18 27 27 28
+
+   * - Case
+     - Settle from the VPOL edge (us)
+     - Largest MOS pair (V)
+     - Largest forward bias (V)
+   * - cold_pos
+     - 175 / 212 / 157
+     - 1.750 / 1.747 / 1.684
+     - 0.514 / 0.715 / 0.293
+   * - flip_neg
+     - 252 / 306 / 219
+     - 2.445 / 2.590 / 1.802
+     - 0.678 / 0.849 / 0.473
+   * - flip_pos
+     - 236 / 290 / 204
+     - 1.752 / 2.014 / 1.745
+     - 0.681 / 0.782 / 0.499
+   * - cold_neg, fall
+     - 448 / 499 / 415
+     - 2.444 / 2.592 / 1.802
+     - 0.676 / 0.836 / 0.473
+   * - short_pulse, fall
+     - 439 / 448 / 409
+     - 2.414 / 2.014 / 1.802
+     - 0.681 / 0.782 / 0.499
+   * - brownout_vpol_low
+     - 468 / 522 / 435 (fall)
+     - 2.444 / 2.588 / 1.805
+     - 0.677 / 0.849 / 0.473
+   * - brownout_negative
+     - 0 / 0 / 143
+     - 2.078 / 2.285 / 1.669
+     - 0.679 / 0.750 / 0.273
+   * - held_rise, rise
+     - 442 / not within 464 / 406
+     - 1.864 / 2.469 / 1.700
+     - 0.690 / 0.771 / 0.519
+   * - vpol_glitch
+     - 252 / 306 / 219
+     - 2.445 / 2.590 / 1.802
+     - 0.678 / 0.849 / 0.473
+
+What the study shows:
+
+* The forward-bias limit is missed in every window, by 0.29 to 0.85 V. At a cold start it is an x node of stage 3 or 4 against its p-well, or a p+ diffusion of stage 4 above its n-well, while the swing is below the doubler thresholds and the chain current has not been held. A linear ramp of 150 cycles holds the mean chain current near 0.3 uA but not the edge overshoot of the stages that start late. S3 and C1 stay missed (``misses:startup_forward_bias``, ``misses:flip_forward_bias``).
+* The pair limit is missed after a fall at tt and ss_cold (2.44 and 2.59 V, a stage 4 device while its clocks slew to a stop) and after a rise at ss_cold (2.01 V). Stopping on the sign of VOUT at +0.22 V is inside the planned K1 window, yet the window still fails (``misses:k1_window_mb4``).
+* At a rise the stage 3 p-well still leads its n+ diffusions. The largest forward bias of flip_pos is the n+ on vout3 of stage 3 under its p-well at tt (0.68 V) and an x node of stage 3 at ss_cold and ff_hot (0.78 and 0.50 V), so restarting stages 3 and 4 on the sign of VOUT does not settle C2 (``misses:rise_handover_stage3_pwell``).
+* The flips settle in 204 to 306 us, the fall at ss_cold 6 us past the 300 us limit. A rise settles in 236 us at tt, longer than the 200-cycle settling count, so a held second edge is sampled before the first flip has settled. A rise held behind a fall takes 406 to 464 us or more from its own edge (C3, ``misses:flip_budget_held_edge``), and the fall of a VPOL pulse 439 to 448 us (S1, ``misses:lifecycle_vpol_short_pulse``).
+* The sequencer model drops a 3 us pulse and a 2 us glitch and takes a pulse inside a count as at most one flip, so vpol_glitch runs exactly the flip_neg sequence (C6). Its analog window misses as flip_neg does, so ``misses:vpol_glitch`` stays.
+* A brown-out stops the clocks at once. In brownout_negative at tt stage 1 then holds vout1 near -1.24 V with its x nodes apart, and the restart ramp drives x1 0.68 V above w1. In brownout_vpol_low the rise after the release forward-biases stage 4 by 0.35 to 0.45 V (C5 and S2, ``misses:brownout_negative_resume``, ``misses:lifecycle_reset_vpol_low``).
+
+None of these cases was made to pass by a weaker design. The study leaves the driver issue with the counts above as a starting point and these misses as its open work.
 
 Current limit at start-up and flips
 -----------------------------------
@@ -285,9 +448,9 @@ A stage overshoots its rails by about I/(2·f·Cfly·(1 + β)) on every edge, 0.
 
 The driver does this by ramping the clock swing. After a reset the swing ramps from zero up to VDRV. At a flip it ramps down in the old polarity, the start-up cell reverses, and it ramps up in the new one. No ramp may be shorter than Cload·ΔV/(Ilim - Iload), where ΔV is the change of VOUT it makes. A cold start at ss_cold needs about 10 pF x 3 V / 0.24 uA, about 125 us. The w of each stage is also driven up ahead of its vp, so that no p+ drain leads its well.
 
-The flip study of delivery step 3 chooses the ramps and the way w is driven ahead, and forward bias through start-up and both flips is one of its pass conditions. Every ramp must keep every junction within 0.2 V at every corner, and the flips that include one must still meet the 300 us flip limit.
+The flip study chose the ramps above. Forward bias through start-up and both flips is one of its pass conditions, and it is missed at every corner (see Flip study).
 
-The rise handover of stage 3 is not solved yet. During a rise Mb3 stops conducting once vout3 reaches w1 - Vth, about 0.4 V, while stages 1 and 2 keep lifting vin3 and, through Mp24, the p-well vn3. The n+ diffusions on vout3 are then forward-biased by 0.4 to 0.7 V for 8 to 70 us in a partial bench of stage 3 run for the design review, for every K2 and ramp tried, and Mv makes no difference. Every cold start runs this rise. A bgate tied to w1 cannot both keep Mb3 on up to vout3 of about 1 V and hold it V below vin3 in positive steady state, so the flip study must choose between a sequenced, level-shifted bgate and another handover, such as restarting stages 3 and 4 at the rise under the current limit. vn - vout of stages 3 and 4 joins the stress bench.
+The rise handover of stage 3 is not solved yet. During a rise Mb3 stops conducting once vout3 reaches w1 - Vth, about 0.4 V, while stages 1 and 2 keep lifting vin3 and, through Mp24, the p-well vn3. The n+ diffusions on vout3 are then forward-biased by 0.4 to 0.7 V for 8 to 70 us in a partial bench of stage 3 run for the design review, for every K2 and ramp tried, and Mv makes no difference. Every cold start runs this rise. A bgate tied to w1 cannot both keep Mb3 on up to vout3 of about 1 V and hold it V below vin3 in positive steady state, The flip study restarted stages 3 and 4 on the sign of VOUT under the current limit, and the n+ on vout3 still sits 0.68 V under the stage 3 p-well at tt, so the handover stays open. A sequenced, level-shifted bgate was not tried. The stress command lists vn - vout of stages 3 and 4 with every other junction.
 
 Clock path and POR
 ------------------

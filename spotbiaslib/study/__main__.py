@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from spotbiaslib.study.cases import CASES, PLAN
+from spotbiaslib.study.report import report
 from spotbiaslib.study.deck import deck
 from spotbiaslib.study.post import REFERENCE
 
@@ -44,6 +45,11 @@ def main(argv):
             write(argv[1])
         elif len(argv) == 2 and argv[0] == "reference":
             reference(argv[1])
+        elif len(argv) == 2 and argv[0] == "report":
+            text, passed = report(argv[1])
+            print(text)
+            (Path(argv[1]) / "report.md").write_text(text + "\n")
+            return 0 if passed else 1
         else:
             print(__doc__, file=sys.stderr)
             return 2

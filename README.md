@@ -15,7 +15,7 @@ The six primitive generators are built:
 
 Their design, cells and characterisation are in `doc/primitives.rst` (MOS), `doc/matched.rst` (mirror and pair), `doc/mim.rst` and `doc/ladder.rst`.
 
-The first blocks of the pump are built from them: the stage cells `spot_cp_stage` (stages 1 and 2) and `spot_cp_stage_bypass` (stages 3 and 4, with the bypass devices Mb, Mh and Mv). Their ports are vin, vout, vpol, fp, fn, wprev, w and VSS, plus bgate on the bypass variant. The sizing module `spotbiaslib.sizing` holds the device table of a stage, writes each stage's schematic from it, reads β from the extracted stages and writes the four-stage chain netlist and one deck per corner. The stage layout, the sizing, the chain testbenches and the unit cases are described in `doc/stage.rst`, `doc/sizing.rst`, `doc/chain.rst` and `doc/stage_units.rst`, and the pump as a whole in `doc/chargepump.rst`.
+The first blocks of the pump are built from them: the stage cells `spot_cp_stage` (stages 1 and 2) and `spot_cp_stage_bypass` (stages 3 and 4, with the bypass devices Mb, Mh and Mv). Their ports are vin, vout, vpol, fp, fn, wprev, w and VSS, plus bgate on the bypass variant. The sizing module `spotbiaslib.sizing` holds the device table of a stage, writes each stage's schematic from it, reads β from the extracted stages and writes the four-stage chain netlist and one deck per corner. The start-up cell `spot_cp_startup` (ports VSTART, fpp, fnp, fpn, fnn and VSS) has its device table and schematic in `spotbiaslib.sizing.startup`. The stage layout, the sizing, the chain testbenches and the unit cases are described in `doc/stage.rst`, `doc/sizing.rst`, `doc/chain.rst` and `doc/stage_units.rst`, and the pump as a whole in `doc/chargepump.rst`.
 
 ## Use
 
@@ -27,6 +27,10 @@ make check
 ```
 
 `make` first sets up the Python environment `build/venv` (it reuses the system's packages and installs from PyPI what is missing, with this package in editable mode). It then builds every GDS, SPICE netlist and ring record into `build/gds`, `build/spice` and `build/rings`, and the chain netlist and corner decks of the sizing module into `build/sizing`. `make check` runs the tests, the ring continuity check, the sign-off of both configurations and, from the values that sign-off leaves, the test of the sizing relations against the chain testbench. `make clean` removes `build/`, environment included.
+
+`make` also writes the well junctions of each block to `build/wells/CELL.json`, which the stress command `python -m spotbiaslib.checks.stress` reads with an extracted netlist and a transient (see `doc/stress.rst`).
+
+`make flip-study` runs the flip study, outside CI: the chain testbenches of each corner, then every case of `spotbiaslib.study.cases` at tt, ss_cold and ff_hot with `signoff sim signoff/flip.toml`, the three corners side by side. It writes `build/flip/report.md` and exits non-zero while a case misses a pass condition. The decks in `benches/flip` are written by `python3 -m spotbiaslib.study write benches/flip`.
 
 After a sign-off run, `build/venv/bin/python -m spotbiaslib.sizing` prints the sizing table with β from the extracted stages.
 
@@ -52,9 +56,10 @@ The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all 
 |---|---|
 | spotbiaslib/tech | layer map reader and design rules |
 | spotbiaslib/primitives | generators |
-| spotbiaslib/blocks | blocks built from the primitives (the pump stages) |
+| spotbiaslib/blocks | blocks built from the primitives (the pump stages and the start-up cell) |
+| spotbiaslib/study | flip study: sequencer model, cases, decks, settle times and report |
 | spotbiaslib/sizing | stage device table and schematics, Dickson relations, β from extraction, chain netlist, corner decks, predicted nodes, doubler length sweep |
-| spotbiaslib/checks | ring continuity check, Pelgrom hand value, steady-state stress of the pump chain, fall time of a wave |
+| spotbiaslib/checks | ring continuity check, Pelgrom hand value, steady-state stress of the pump chain, stress of a run from its extracted netlist, fall time of a wave |
 | scripts | random draws of sizes, ring mutants, matched groups, MIM arrays and stage sizes (scores, not gates) |
 | spotbiaslib/cells.py | the cells that `make` builds |
 | benches | ngspice decks, the chain testbenches and their post scripts |
