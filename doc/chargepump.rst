@@ -439,6 +439,8 @@ What the study shows:
 * The sequencer model drops a 3 us pulse and a 2 us glitch and takes a pulse inside a count as at most one flip, so vpol_glitch runs exactly the flip_neg sequence (C6). Its analog window misses as flip_neg does, so ``misses:vpol_glitch`` stays.
 * A brown-out stops the clocks at once. In brownout_negative at tt stage 1 then holds vout1 near -1.24 V with its x nodes apart, and the restart ramp drives x1 0.68 V above w1. In brownout_vpol_low the rise after the release forward-biases stage 4 by 0.35 to 0.45 V (C5 and S2, ``misses:brownout_negative_resume``, ``misses:lifecycle_reset_vpol_low``).
 
+Slower ramps were tried once at tt, on copies of the decks with changed counts run by ``signoff sim`` outside ``make flip-study`` (the copies were not kept). A reset ramp of 300 cycles lowered the cold start's forward bias only from 0.51 to 0.48 V and stretched its settling to 296 us. Fall ramps of 200 and 100 cycles gave 0.61 V and 2.24 V, against 0.68 V and 2.45 V, and the fall then settled in 320 us, past the limit. Stages 3 and 4 slewing over 40 cycles in place of 10 changed nothing (0.68 V and 2.45 V). The ramps are therefore not the lever, and the misses point at the stage junctions themselves: the x nodes of a stage that starts late, and the stage 3 and 4 wells while the output crosses zero.
+
 None of these cases was made to pass by a weaker design. The study leaves the driver issue with the counts above as a starting point and these misses as its open work.
 
 Current limit at start-up and flips

@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and the charge pump went through a design review before any design work. Each finding came with a failing case, and each was fixed in the architecture. A figure marked "simulated" comes from a short single-thread ngspice run on the kit's models at schematic level, made for the review. The rest were worked out by hand or by reasoning, as marked. None of those runs was repeated for this page, which was written from the specification, the architecture and the design review of the architecture.
 
-The MOS primitives, the matched groups, the MIM array, the ladder, the two pump stage cells and the sizing module are built. A test named below that belongs to a later step of the architecture (section Delivery order) is marked as not built yet.
+The MOS primitives, the matched groups, the MIM array, the ladder, the two pump stage cells, the sizing module and the start-up cell are built, and the flip study has run. A test named below that belongs to a later step of the architecture (section Delivery order) is marked as not built yet.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - Flip to negative at tt with the stage 3 and 4 clocks stopped at the VPOL edge. VOUT still holds 3.27 V on 10 pF while vin3 drops to 0 V within a few cycles, which puts 3.27 V across gate and source of Mp23 in stage 4 and at least 2.8 V across gate and drain of Mb4 (worked by hand). The flip back stretches stage 2 across 2.1 V or more.
      - high
      - Every flip passes through zero. All four stages stay clocked after a VPOL edge until the chain has carried VOUT through zero, and a sequencer counting K1 or K2 oscillator cycles then stops or restarts stages 3 and 4. If the count window fails at any corner, a sensed zero crossing of vin3 replaces it.
-     - Flip sequencer and stage cells, delivery step 3. The flip study prints the largest pair voltage and the device that sets it for 30 us after each VPOL edge at tt, ss_cold and ff_hot. The stress_mos_pair row follows with the stress bench of step 6. Not built yet.
+     - The flip study (``make flip-study``) prints the largest pair voltage and the device that sets it for every window at tt, ss_cold and ff_hot. Stopping stages 3 and 4 on the sensed sign of vin3 put 2.44 V across a stage 4 device at tt, because VOUT lagged vin3 by about 15 us. The study now stops them on the sign of VOUT, and the pair still reaches 2.45 V at tt and 2.59 V at ss_cold after a fall (see the pump notes, Flip study). The stress_mos_pair row follows with the stress bench of step 6.
    * - R2
      - Negative mode at ss and -40 C. In stage 1, vp1 and wprev1 are both 0 V, so the well selector has no gate drive and w1 falls only from 0.82 V to 0.46 V in 400 us (simulated, 0.3 pF on w1). Mb3, Mb4 and the PMOS of stages 2 to 4 then see about 2.1 V.
      - high
@@ -41,12 +41,12 @@ Findings
      - One doubler with its two driver inverters (10 MOS) took 6.2 s of one core for 60 us (simulated), about 1.5 s per simulated microsecond for the whole block. A 1.2 ms lifecycle run would then cost more than 30 core-minutes before extraction, and the planned sign-off about 4 core-hours against 60 minutes on 2 cores.
      - high
      - One positive run serves all four mismatch rows. The lifecycle bench runs three windows from predicted states, in chunks of a fixed number of cycles. Every bench is timed on one core as soon as it exists, within 30 s for the positive bench and 8 minutes for one lifecycle corner.
-     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The stage testbenches took, each at one corner under ``taskset -c 7`` with extraction (``signoff sim signoff/stages.toml`` at the merge of the pump stage): chain_pos 7.4 to 8.0 s, chain_neg 4.6 to 5.7 s (80 cycles), well_fall 1.5 s, doubler_length 11.1 to 14.3 s, sizing_check 3.3 s and sizing_check_bypass 3.5 to 3.7 s. The positive chain testbench thus stays within the 30 s of a positive run. The pump benches with the clock path are not built yet.
+     - Step 1 has one bench, the MOS threshold characterisation (``benches/mos.sp``). Under ``taskset -c 0``, ``signoff sim signoff/primitives.toml mos`` took 5.0 s at tt, 6.1 s at ss_cold and 6.6 s at ff_hot, extraction included, and the whole ``signoff run signoff/primitives.toml`` took 36 s. Every later bench gets the same timed single-core run in the issue that adds it, and the whole CI is timed on 2 cores before the block is closed in step 5. The stage testbenches took, each at one corner under ``taskset -c 7`` with extraction (``signoff sim signoff/stages.toml`` at the merge of the pump stage): chain_pos 7.4 to 8.0 s, chain_neg 4.6 to 5.7 s (80 cycles), well_fall 1.5 s, doubler_length 11.1 to 14.3 s, sizing_check 3.3 s and sizing_check_bypass 3.5 to 3.7 s. The positive chain testbench thus stays within the 30 s of a positive run. The flip study took 425 to 441 s for one corner on one core (nine cases, 3670 us simulated), within the 8 minutes of a lifecycle corner, and the start-up unit case 8 s a corner. The pump benches with the clock path are not built yet.
    * - R6
      - Flip to negative. The p-well of the idle negative start-up unit follows VSTART up to +0.82 V while its x nodes stay at -0.82 V and 0 V, which forward-biases n+ to p-well by 0.39 to 0.74 V, and still by 0.30 to 0.56 V after 380 us (simulated). The flip back gives 0.35 to 0.54 V across p+ to n-well.
      - high
      - The idle unit is parked with its x nodes clamped to its own VSS-side rail, and the p-well of the negative unit is driven to min(VSTART, 0) by an nfet selector.
-     - Start-up cell, delivery step 3, tested alone with VPOL toggled and every x node to well voltage printed. The stress_junction row follows in step 6. Not built yet.
+     - The ``startup_unit`` testbench of ``signoff/stages.toml`` runs the extracted start-up cell alone with VPOL toggled and prints every x node against its wells. With the clamps and the plates of the parked negative unit held at VDRV, the flips stay within 0.2 V at tt, but the start of the positive unit reaches 0.34 V at ss_cold and a parked x node 0.23 V at ff_hot (``misses:startup_unit_forward``). The stress_junction row follows in step 6.
    * - R7
      - At ff and 125 C a gate fed by the 200 ns ramps of the starved ring draws 4.1 uA (1.1 uA at tt, simulated), and Vtn + \|Vtp\| is down to 0.79 V, so the VDRV inverters carry crowbar current too. With leakage the total reaches 10 to 11 uA against the 10 uA limit.
      - medium
@@ -89,25 +89,25 @@ Four more cases were found by reading the plan against the specification. None o
      - A VPOL pulse shorter than a flip. From steady negative (VOUT = -1.64 V), VPOL goes high for 3 us and low again. VOUT has only reached about -1.3 V, Mb3 and Mb4 still conduct, and the falling edge clocks all four stages for K1 (about 16) cycles. Stages 3 and 4 then pump while shorted, and their x nodes go to about -2.1 V or lower. That puts more than 1.8 V between an x node and its n-well at 0 V, and forward-biases the p-well. A fall 5 us after a positive start fails too, since VOUT is already below -1.0 V when K1 ends.
      - high
      - VPOL is deglitched and sampled as a level only when the settling count since the last start or flip has run out, with one count for each direction (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:lifecycle_vpol_short_pulse``.
+     - Run in the flip study (case short_pulse), still missed. Listed as ``misses:lifecycle_vpol_short_pulse``.
      - Lifecycle bench of delivery step 5, with short-pulse cases added. The count itself is chosen in the flip study of step 3.
    * - S2
      - No reset state of the sequencer is safe for both a cold start and a brown-out with VPOL low. Running positive at 3.27 V, VDD dips, PORB stops the oscillator and VPOL goes low during the dip, while the unloaded 10 pF still holds about 3.2 V. A reset into steady negative leaves stages 3 and 4 unclocked while stages 1 and 2 pull vin3 negative, and Mb4 sees more than 3 V drain to source. A reset into a K1 count instead runs four stages from 0 V on a cold start and drives VOUT toward about -1.9 V, past the -1.0 V bound of the K1 window.
      - high
      - At release the sequencer reads the sign of vin3. A negative vin3 with VPOL low resumes negative mode. Every other reset runs the VPOL rise sequence and lets the output settle positive, and a low VPOL is then applied as an ordinary fall (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:lifecycle_reset_vpol_low``.
+     - Run in the flip study (cases cold_neg, brownout_vpol_low), still missed. Listed as ``misses:lifecycle_reset_vpol_low``.
      - Lifecycle bench of delivery step 5, with a cold start at VPOL low and a brown-out with VPOL falling during the dip added.
    * - S3
      - Full-swing clocks into a discharged pump. With VDRV at 0.9 V, the first edge after PORB lifts x1 to about +0.8 V while w1 is still 0 V, so the p+ drain of Mp21 is forward-biased by 0.8 V, and the other x node drops to about -0.8 V in a p-well at 0 V. Mw1 cannot raise w1 until vp1 passes its threshold. Later edges overshoot the rails by I/(2·f·Cfly·(1 + β)), 0.45 V per uA, and the charging current into 10 pF starts near 1.8 uA, so the overshoot stays above 0.2 V for about 25 cycles.
      - high
      - The clock swing is ramped after reset, at every clock restart and at every flip, holding the chain current below about 0.3 uA, and w is driven up ahead of vp (section Current limit at start-up and flips).
-     - Not built yet. Listed as ``misses:startup_forward_bias``.
+     - Run in the flip study (case cold_pos), still missed: 0.51 to 0.72 V at tt and ss_cold. Listed as ``misses:startup_forward_bias``.
      - Flip study of delivery step 3, with forward bias through start-up and both flips made a pass condition. The max_forward_v figure of the lifecycle bench follows in step 5.
    * - S4
      - The isolated p-well of stage 4 floats in negative mode. Mh ties vp4 to vin4, but nothing ties vn4. After the stage 4 clocks stop near VOUT = 0 V, Mb3, Mb4 and Mh take vin4, vout4 and vp4 to -1.64 V. The gates of Mn24 and Mp24 sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 conducts only once vn4 is a PMOS threshold (raised by body effect) above vin3. The p-well lags its n+ diffusions by 0.4 V or more, worst at ss and -40 C.
      - high
      - An nfet Mv from vn to vin with its gate on bgate is added to ``spot_cp_stage_bypass`` (section Wells and the bypass stages).
-     - Steady state holds. The negative chain testbench starts the stage 4 p-well at 0 V, and with Mv it ends 2.4 mV forward of its n+ diffusions at ss_cold (row ``char_chain_stage4_pwell_neg``). Without Mv the steady p-well also stays within 0.2 V, so this row does not show that Mv is needed. The lag while the chain falls after the stage 4 clocks stop is a transient and stays listed as ``misses:stage4_pwell_float``.
+     - Steady state holds. The negative chain testbench starts the stage 4 p-well at 0 V, and with Mv it ends 2.4 mV forward of its n+ diffusions at ss_cold (row ``char_chain_stage4_pwell_neg``). Without Mv the steady p-well also stays within 0.2 V, so this row does not show that Mv is needed. The lag while the chain falls after the stage 4 clocks stop is a transient. In the flip study (flip_neg) the stage 4 p-well rises 0.30 V above x2 of stage 4 at tt and 0.32 V at ff_hot after the stop, so it stays listed as ``misses:stage4_pwell_float``.
      - Flip study of delivery step 3 for the transient. The max_forward_v figure of the lifecycle bench follows in step 5.
 
 Review of the added rules
@@ -129,37 +129,37 @@ The rules added for S1 to S4 changed the architecture, so they went through the 
      - Both flips forward-bias every stage. Reversing the start-up cell at full swing makes each stage drop about 1.6 V while 10 pF follows, and the edge overshoot of I/(2·f·Cfly·(1 + β)) forward-biases the x-node junctions on the n+ side as much as on the p+ side. One doubler reached 0.2 V of forward bias near 0.5 uA at tt and 0.34 uA at ss and -40 C, and 0.85 V at a 1.6 V drop (simulated, partial bench). The ramp of S3 covered only resets and restarts.
      - high
      - The chain current is held below about 0.3 uA at every reset, restart and flip by ramping the swing, down in the old polarity and up in the new one, and no ramp is shorter than Cload·ΔV/(Ilim - Iload) (section Current limit at start-up and flips).
-     - Not built yet. Listed as ``misses:flip_forward_bias``.
+     - Run in the flip study (flip_neg, flip_pos), still missed: 0.47 to 0.85 V. Listed as ``misses:flip_forward_bias``.
      - Flip study of delivery step 3, then the max_forward_v figure of the lifecycle bench.
    * - C2
      - The rise handover forward-biases the p-well of stage 3 against vout3. Mb3 stops conducting once vout3 reaches w1 - Vth, about 0.4 V, while stages 1 and 2 keep lifting vin3 and, through Mp24, vn3. vn3 - vout3 peaked at 0.61 V at tt and 0.38 to 0.73 V at ss and -40 C, above 0.2 V for 8 to 70 us for every K2 and ramp tried, and 0.60 V for 45 us from a cold start (simulated, partial bench of stage 3). Mv made no difference.
      - high
      - Not fixed yet. A bgate tied to w1 cannot serve both the rise and positive steady state, so the flip study chooses between a sequenced, level-shifted bgate and another handover, and vn - vout of stages 3 and 4 joins the stress bench (section Current limit at start-up and flips).
-     - Open. Listed as ``misses:rise_handover_stage3_pwell``.
+     - Run in the flip study (flip_pos), still missed: 0.68 V at tt. Listed as ``misses:rise_handover_stage3_pwell``.
      - Flip study of delivery step 3, then the lifecycle bench.
    * - C3
      - With the flips current-limited, one settling count for both directions leaves no margin. At ss_cold with 100 nA drawn and the limit at 0.34 uA, the rise takes 134 to 151 us, so a rise held behind a just-accepted fall takes 268 to 302 us against the 300 us limit (worked by hand).
      - medium
      - One count for each direction, about 255 to 270 us for the worst pair by the same hand calculation, with a count ending on a sensed settle of VOUT as the fallback (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:flip_budget_held_edge``.
+     - Run in the flip study (held_rise), still missed: 406 us or more. Listed as ``misses:flip_budget_held_edge``.
      - Lifecycle bench of delivery step 5, with a rise just after an accepted fall at ss_cold.
    * - C4
      - The later end of the K1 window is about -0.3 V, not -1.0 V. Mb4 and Mv4 have their gate at w2 = 0 V and their source and body at VOUT, so they short the still clocked stage 4 once VOUT falls a threshold below zero. At ff and 125 C Mb4 passed 0.46 uA at VOUT = -0.3 V and 2.4 uA at -0.4 V (simulated). The chain time constant by its own relation is 18 cycles, not 22, and the window shrinks to about 9 to 14 cycles.
      - medium
      - The window is set by Mb4 and Mv4, the time constant corrected, and the sensed zero crossing of vin3 made the first choice with the count as fallback (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:k1_window_mb4``.
+     - Run in the flip study (flip_neg): the change falls at +0.22 V, inside the window, but the pair reaches 2.59 V. Listed as ``misses:k1_window_mb4``.
      - Flip study of delivery step 3, at the three corners.
    * - C5
      - After a brown-out in negative mode the output swings positive. With VOUT settled at -1.5 V and VPOL low, a reset into the rise sequence drives the output to +2.7 V or more and holds it for a whole settling count, about 400 us in all before it is negative again (worked by hand).
      - medium
      - At release the sequencer reads the sign of vin3, and a negative vin3 with VPOL low resumes negative mode. The datasheet states the behaviour after a reset in both polarities (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:brownout_negative_resume``.
+     - Run in the flip study (brownout_negative), still missed: it resumes negative with 0.68 V forward at tt. Listed as ``misses:brownout_negative_resume``.
      - Lifecycle bench of delivery step 5, with a brown-out in negative mode.
    * - C6
      - The wording of the VPOL latch left open whether an edge inside a count is held or dropped. If both edges of a short glitch are kept, the glitch causes two flips (worked by hand).
      - low
      - VPOL is deglitched over a few cycles and sampled as a level when the count runs out, so a count gives at most one flip (section Flip sequencer and reset).
-     - Not built yet. Listed as ``misses:vpol_glitch``.
+     - Run in the flip study (vpol_glitch), one flip taken, which misses as flip_neg does. Listed as ``misses:vpol_glitch``.
      - Lifecycle bench of delivery step 5, with a glitch inside and one after a count.
 
 Where the reviewer could not break a rule, it said so. Level sampling keeps every edge away from the sequencer during K1 and K2, so the short-pulse case S1 is gone. After a brown-out from +3.2 V the rise sequence leaves stages 3 and 4 with their normal share of about 1.6 V and Mb3 off, and a reset into a K1 count does reach -1.19 V within 10 cycles of a cold start, as S2 said. A ramp at reset is needed and, with the bound of C1, is enough for the reset itself. Mv is needed in stage 4, is off by V in positive steady state, and sees at most 1.64 V from gate to body in negative mode.
@@ -201,3 +201,38 @@ The pump stage cells, the sizing module and the stage testbenches changed the ve
      - Fault ``stage_well_source_vout`` fails ``char_stage_w1_settled`` (w1 at -0.38 to -0.52 V).
 
 The reviewer also showed, without a failing row, that the clock edges move the figures. A copy of the positive chain testbench with 1 ns edges gave a Rout within 4 % of the relation (the 21 % miss of ``misses:rout_relation_chain`` is mostly the 15 ns edges) and a largest pair of 1.789 V at tt against 1.761 V. The one-stage check of β ran on ``spot_cp_stage`` only, and it now runs on ``spot_cp_stage_bypass`` as well. The extracted stage netlists contain no well diodes, so a junction that our measurement reports as forward-biased draws no current in these testbenches. The stress figures are node voltages, and a forward bias beyond 0.2 V is caught by its row but not simulated as a current.
+
+
+Review of the flip study
+------------------------
+
+The flip study changed the plan: stages 3 and 4 stop and restart on the sign of VOUT in place of K1, K2 or vin3, the swing ramps differ by direction, the parked negative start-up unit holds its plates at VDRV, and a reset decides its sequence from the output's sign. One reviewer who had no part in the change read only the requirements and the change, and ran its cases with ``signoff sim`` on the extracted cells (decks in ``tests/cases/review9`` of its branch, not merged). None of the findings is fixed yet. Each is listed on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - F1
+     - flip_neg at ss_cold: with stages 3 and 4 clocked after the start-up cell reverses, VOUT is held near 2.85 V while vout2 goes negative, so a stage 4 device sees 2.59 V and a junction 0.85 V forward, and the fall settles in 306 us. The ramp-down stalls at 2.82 V at ss_cold, and vin3 crosses 0 V 36.5 us before VOUT at tt, more than the change assumed. A 0.3 uA bleed on VOUT during the ramp-down brought the pair to 1.76 V but left 0.66 V forward.
+     - high
+     - Open, ``misses:k1_window_mb4``, ``misses:flip_forward_bias``, ``misses:flip_settle_fall_ss_cold``.
+   * - F2
+     - flip_pos at ss_cold: 2.01 V across a stage 4 device and 0.78 V forward on an x node of stage 3. The reviewer suggests restarting stages 3 and 4 before vout2 leaves 0 V, not on VOUT (not tried).
+     - high
+     - Open, ``misses:rise_handover_stage3_pwell``.
+   * - F3
+     - A rise 6 us after a fall waits for the 200-cycle count and then 60 + 120 cycles of ramp, so the swing reaches 90 % 366 us after the edge. An opposite VPOL must end the count, or count, ramps and settling must fit 300 us.
+     - high
+     - Open, ``misses:flip_budget_held_edge``.
+   * - F4
+     - The study's sequencer model takes the output's sign at a release from the mode, so a brown-out inside a fall resumes negative with VOUT at +2.83 V, where the rule asks for the rise. The release must be decided from the simulated VOUT.
+     - medium
+     - Open, ``misses:brownout_negative_resume``.
+   * - F5
+     - cold_pos: the input of stage 4 rises ahead of its n-well on the 150-cycle reset ramp (vout3 1.01 V against w4 0.38 V), 0.71 V forward at ss_cold.
+     - medium
+     - Open, ``misses:startup_forward_bias``.
