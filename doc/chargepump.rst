@@ -249,9 +249,9 @@ Start-up cell
      - 12
      - x to its plate
 
-The unit devices are lvt so that a unit rectifies at a small swing, and long so that the idle unit's devices at Vgs = 0 leak little at ff and 125 C. With the first sizes (lvt follower and selector at 0.5 um, unit pfets at 0.75 um) the ff_hot leakage into VSTART held it at -0.67 V in a schematic run of the unit. The cell is drawn as two deep n-well islands on ws. The negative unit lies in the lower island with its nfets in a p-well on pw, and the positive unit in the upper island with its nfets in a p-well on VSS and its pfet row holding the clamps and the follower. It measures 25.8 x 63.2 um (1628 um2, ``spot_cp_startup.area_um2`` in ``signoff run signoff/stages.toml`` at the merge of the start-up layout) and is clean in DRC, LVS and extraction.
+The unit devices are lvt so that a unit rectifies at a small swing, and long so that the idle unit's devices at Vgs = 0 leak little at ff and 125 C. With the first sizes (lvt follower and selector at 0.5 um, unit pfets at 0.75 um) the ff_hot leakage into VSTART held it at -0.67 V, in an ngspice run of the unit's schematic made while sizing it (outside CI, deck not kept). The cell is drawn as two deep n-well islands on ws. The negative unit lies in the lower island with its nfets in a p-well on pw, and the positive unit in the upper island with its nfets in a p-well on VSS and its pfet row holding the clamps and the follower. It measures 25.8 x 63.2 um (1628 um2, ``spot_cp_startup.area_um2`` in ``signoff run signoff/stages.toml`` at the merge of the start-up layout) and is clean in DRC, LVS and extraction.
 
-The start-up unit case (``startup_unit`` in ``signoff/stages.toml``) runs the extracted cell alone into 20 fF for the vpol gates of stage 1: the positive unit from cold, a flip to the negative unit and a flip back, each unit ramped over 40 us through 1 kOhm of driver resistance, and the parked negative unit's plates held at VDRV. It prints every x node against each well it sits in and the stress of each window. In ``signoff sim signoff/stages.toml startup_unit`` (8 s a corner on one core) VSTART settles at -0.789 / +0.779 V at tt, -0.813 / +0.807 V at ss_cold and -0.712 / +0.721 V at ff_hot, and no MOS pair passes 0.87 V. The largest forward bias is 0.198 V at tt, 0.340 V at ss_cold and 0.226 V at ff_hot. At ss_cold it is the p+ drain of the positive unit (xp1) above ws while the unit starts: ws follows VSTART only once VSTART is a pfet threshold above ground, and the unit rectifies only once its swing passes a threshold, so the x node rides above the well for some microseconds. At ff_hot it is an x node of the parked positive unit below VSS. The 0.2 V limit is therefore missed at two corners, and the case is listed as ``misses:startup_unit_forward``. A well driven ahead of the unit by the driver, at VDRV while the positive unit runs, removes the p+ case but leaves 1.77 V between that well and the negative unit's x nodes, so it was not taken.
+The start-up unit case (``startup_unit`` in ``signoff/stages.toml``) runs the extracted cell alone into 20 fF for the vpol gates of stage 1: the positive unit from cold, a flip to the negative unit and a flip back, each unit ramped over 40 us through 1 kOhm of driver resistance, and the parked negative unit's plates held at VDRV. It prints every x node against each well it sits in and the stress of each window. In ``signoff sim signoff/stages.toml startup_unit`` (8 s a corner on one core) VSTART settles at -0.789 / +0.779 V at tt, -0.813 / +0.807 V at ss_cold and -0.712 / +0.721 V at ff_hot, and no MOS pair passes 0.87 V. The largest forward bias is 0.198 V at tt, 0.340 V at ss_cold and 0.226 V at ff_hot. At ss_cold it is the p+ drain of the positive unit (xp1) above ws while the unit starts: ws follows VSTART only once VSTART is a pfet threshold above ground, and the unit rectifies only once its swing passes a threshold, so the x node rides above the well for some microseconds. At ff_hot it is an x node of the parked positive unit below VSS. The 0.2 V limit is therefore missed at two corners, and the case is listed as ``misses:startup_unit_forward``. A well driven ahead of the unit by the driver, at VDRV while the positive unit runs, would remove the p+ case but leave 1.77 V between that well and the negative unit's x nodes (by hand, 0.9 V + 0.87 V), so it was not tried.
 
 Output and budget
 -----------------
@@ -339,7 +339,7 @@ The flip study (``make flip-study``, below) settled what the driver and sequence
    * - Driver output
      - 1 kOhm in series with each plate in the study's bench. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
 
-The first sequence of the study stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing while vin3 crossed zero about 15 us before VOUT did. Stopping on the sign of VOUT puts the stage 3 and 4 change at VOUT = +0.22 V after a fall and -0.37 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V for the fall. Counted K1 and K2 windows were not run on the extracted cells.
+The first sequence of the study stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing at tt (2.8 V at ss_cold in the review run below), and vin3 crossed zero 36.5 us before VOUT at tt (review run). Stopping on the sign of VOUT instead, the stage 3 and 4 gate starts to move (the first 1 % of its travel) at VOUT = +0.03 V after a fall and -0.04 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V. It did not lower the stress. The 2.44 V at tt comes 21 to 51 us before that stop, while stages 3 and 4 are still clocked and hold VOUT up as vout2 goes negative (finding F1 of the review of the flip study). Counted K1 and K2 windows were not run on the extracted cells.
 
 Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held. At release it reads the sign of the output. If it is negative and the pump was in negative mode, stages 3 and 4 are already bypassed and the pump resumes in negative mode. Otherwise, from a cold start or from a brown-out that left the output positive, it runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL, so that a low VPOL becomes an ordinary fall. The datasheet will state the behaviour after a reset in both polarities.
 
@@ -383,7 +383,7 @@ Flip study
      - C6
      - VPOL glitches inside the fall's count and just after it
 
-The results below are those of ``make flip-study`` on the merge of the start-up layout (``build/flip/report.md``). Every case misses at least one pass condition at every corner.
+The results below are those of ``make flip-study`` on the merge of the start-up layout (``build/flip/report.md``), with the stage 3 and 4 change read again from the same runs by the final post. Every case misses at least one pass condition at every corner.
 
 .. list-table:: Flip study, worst window of each case (tt / ss_cold / ff_hot)
    :header-rows: 1
@@ -433,7 +433,7 @@ The results below are those of ``make flip-study`` on the merge of the start-up 
 What the study shows:
 
 * The forward-bias limit is missed in every window, by 0.29 to 0.85 V. At a cold start it is an x node of stage 3 or 4 against its p-well, or a p+ diffusion of stage 4 above its n-well, while the swing is below the doubler thresholds and the chain current has not been held. A linear ramp of 150 cycles holds the mean chain current near 0.3 uA but not the edge overshoot of the stages that start late. S3 and C1 stay missed (``misses:startup_forward_bias``, ``misses:flip_forward_bias``).
-* The pair limit is missed after a fall at tt and ss_cold (2.44 and 2.59 V, a stage 4 device while its clocks slew to a stop) and after a rise at ss_cold (2.01 V). Stopping on the sign of VOUT at +0.22 V is inside the planned K1 window, yet the window still fails (``misses:k1_window_mb4``).
+* The pair limit is missed after a fall at tt and ss_cold (2.44 and 2.59 V on a stage 4 device, 33 and 51 us before stages 3 and 4 stop) and after a rise at ss_cold (2.01 V). The stop itself comes at VOUT = +0.03 V, inside the planned K1 window, yet the fall still fails (``misses:k1_window_mb4``).
 * At a rise the stage 3 p-well still leads its n+ diffusions. The largest forward bias of flip_pos is the n+ on vout3 of stage 3 under its p-well at tt (0.68 V) and an x node of stage 3 at ss_cold and ff_hot (0.78 and 0.50 V), so restarting stages 3 and 4 on the sign of VOUT does not settle C2 (``misses:rise_handover_stage3_pwell``).
 * The flips settle in 204 to 306 us, the fall at ss_cold 6 us past the 300 us limit. A rise settles in 236 us at tt, longer than the 200-cycle settling count, so a held second edge is sampled before the first flip has settled. A rise held behind a fall takes 406 to 464 us or more from its own edge (C3, ``misses:flip_budget_held_edge``), and the fall of a VPOL pulse 439 to 448 us (S1, ``misses:lifecycle_vpol_short_pulse``).
 * The sequencer model drops a 3 us pulse and a 2 us glitch and takes a pulse inside a count as at most one flip, so vpol_glitch runs exactly the flip_neg sequence (C6). Its analog window misses as flip_neg does, so ``misses:vpol_glitch`` stays.

@@ -21,7 +21,7 @@ Findings
      - Flip to negative at tt with the stage 3 and 4 clocks stopped at the VPOL edge. VOUT still holds 3.27 V on 10 pF while vin3 drops to 0 V within a few cycles, which puts 3.27 V across gate and source of Mp23 in stage 4 and at least 2.8 V across gate and drain of Mb4 (worked by hand). The flip back stretches stage 2 across 2.1 V or more.
      - high
      - Every flip passes through zero. All four stages stay clocked after a VPOL edge until the chain has carried VOUT through zero, and a sequencer counting K1 or K2 oscillator cycles then stops or restarts stages 3 and 4. If the count window fails at any corner, a sensed zero crossing of vin3 replaces it.
-     - The flip study (``make flip-study``) prints the largest pair voltage and the device that sets it for every window at tt, ss_cold and ff_hot. Stopping stages 3 and 4 on the sensed sign of vin3 put 2.44 V across a stage 4 device at tt, because VOUT lagged vin3 by about 15 us. The study now stops them on the sign of VOUT, and the pair still reaches 2.45 V at tt and 2.59 V at ss_cold after a fall (see the pump notes, Flip study). The stress_mos_pair row follows with the stress bench of step 6.
+     - The flip study (``make flip-study``) prints the largest pair voltage and the device that sets it for every window at tt, ss_cold and ff_hot. Stopping stages 3 and 4 on the sensed sign of vin3 put 2.44 V across a stage 4 device at tt, because VOUT lagged vin3 by 36.5 us (review run). The study now stops them on the sign of VOUT, and the pair still reaches 2.45 V at tt and 2.59 V at ss_cold after a fall, before the stop (see the pump notes, Flip study). The stress_mos_pair row follows with the stress bench of step 6.
    * - R2
      - Negative mode at ss and -40 C. In stage 1, vp1 and wprev1 are both 0 V, so the well selector has no gate drive and w1 falls only from 0.82 V to 0.46 V in 400 us (simulated, 0.3 pF on w1). Mb3, Mb4 and the PMOS of stages 2 to 4 then see about 2.1 V.
      - high
@@ -147,7 +147,7 @@ The rules added for S1 to S4 changed the architecture, so they went through the 
      - The later end of the K1 window is about -0.3 V, not -1.0 V. Mb4 and Mv4 have their gate at w2 = 0 V and their source and body at VOUT, so they short the still clocked stage 4 once VOUT falls a threshold below zero. At ff and 125 C Mb4 passed 0.46 uA at VOUT = -0.3 V and 2.4 uA at -0.4 V (simulated). The chain time constant by its own relation is 18 cycles, not 22, and the window shrinks to about 9 to 14 cycles.
      - medium
      - The window is set by Mb4 and Mv4, the time constant corrected, and the sensed zero crossing of vin3 made the first choice with the count as fallback (section Flip sequencer and reset).
-     - Run in the flip study (flip_neg): the change falls at +0.22 V, inside the window, but the pair reaches 2.59 V. Listed as ``misses:k1_window_mb4``.
+     - Run in the flip study (flip_neg): the stop starts at VOUT = +0.03 V, inside the window, but the pair reaches 2.59 V before it. Listed as ``misses:k1_window_mb4``.
      - Flip study of delivery step 3, at the three corners.
    * - C5
      - After a brown-out in negative mode the output swings positive. With VOUT settled at -1.5 V and VPOL low, a reset into the rise sequence drives the output to +2.7 V or more and holds it for a whole settling count, about 400 us in all before it is negative again (worked by hand).
@@ -206,7 +206,7 @@ The reviewer also showed, without a failing row, that the clock edges move the f
 Review of the flip study
 ------------------------
 
-The flip study changed the plan: stages 3 and 4 stop and restart on the sign of VOUT in place of K1, K2 or vin3, the swing ramps differ by direction, the parked negative start-up unit holds its plates at VDRV, and a reset decides its sequence from the output's sign. One reviewer who had no part in the change read only the requirements and the change, and ran its cases with ``signoff sim`` on the extracted cells (decks in ``tests/cases/review9`` of its branch, not merged). None of the findings is fixed yet. Each is listed on the pending list.
+The flip study changed the plan: stages 3 and 4 stop and restart on the sign of VOUT in place of K1, K2 or vin3, the swing ramps differ by direction, the parked negative start-up unit holds its plates at VDRV, and a reset decides its sequence from the output's sign. One reviewer who had no part in the change read only the requirements and the change, and ran its cases with ``signoff sim`` on the extracted cells (decks and cases in ``tests/cases/review9``, with their own rows in ``tests/cases/review9/review9.toml``, not run in CI). None of the findings is fixed yet. Each is listed on the pending list.
 
 .. list-table::
    :header-rows: 1

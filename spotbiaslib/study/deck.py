@@ -40,15 +40,19 @@ def top_nets():
     return sorted(nets)
 
 
-def inner_nets():
-    nets = [f"xs{stage}.{net}" for stage in range(1, CHAIN_STAGES + 1)
+def stage_nets():
+    return [f"xs{stage}.{net}" for stage in range(1, CHAIN_STAGES + 1)
             for net in chain.INNER_NETS]
-    return nets + [f"xsu.{net}" for net in STARTUP_INNER]
+
+
+def startup_nets():
+    return [f"xsu.{net}" for net in STARTUP_INNER]
 
 
 def _initial(case):
     """Node levels at t = 0: every net at 0 V when cold, else the predicted steady state."""
-    levels = {net: 0.0 for net in top_nets() + inner_nets() if net not in CLOCKS}
+    levels = {net: 0.0 for net in top_nets() + stage_nets() + startup_nets()
+              if net not in CLOCKS}
     levels.pop("vss")
     levels["gate34"] = 1.0 if case.start.mode == POSITIVE else 0.0
     mode = case.start.mode
@@ -125,8 +129,8 @@ def deck(case, plan):
               "set wr_vecnames",
               f"tran {STEP:g} {case.end:g}"]
     # wrdata wraps past about 34 vectors, so the start-up cell goes to a file of its own
-    chain_written = [net for net in top_nets() if net not in CLOCKS] + inner_nets()[:-len(STARTUP_INNER)]
-    startup_written = [f"xsu.{net}" for net in STARTUP_INNER] + ["gate34", "swing"]
+    chain_written = [net for net in top_nets() if net not in CLOCKS] + stage_nets()
+    startup_written = startup_nets() + ["gate34", "swing"]
     lines.append(f"wrdata {WAVES} " + " ".join(chain_written))
     lines.append(f"wrdata {STARTUP_WAVES} " + " ".join(startup_written))
     lines += [".endc", ".end"]

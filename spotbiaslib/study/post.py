@@ -18,6 +18,8 @@ from spotbiaslib.study.deck import STARTUP_WAVES, WAVES
 # a window has settled once VOUT stays within this fraction of its final value
 BAND = 0.10
 REFERENCE = Path("build") / "flip" / "reference"
+# the stage 3 and 4 gate has started to move once it is this far from its held level
+GATE_MOVED = 0.01
 # rows of the chain testbenches that give the final values
 FINAL_ROWS = {("positive", False): "char_chain_vout_unloaded_pos",
               ("positive", True): "char_chain_vout_loaded_pos",
@@ -96,12 +98,12 @@ def figures(name, corner, folder, plan=PLAN, references=REFERENCE, wells=None):
                 lines += [f"{window}_settle_us = {settle * 1e6:.2f}", f"{window}_settled = 1"]
         end = time <= stop
         lines.append(f"{window}_vout_end_v = {float(vout[end][-1]):.4f}")
-        gate = waves("gate34")
-        change = np.nonzero((time >= begin) & (time <= stop) &
-                            (np.abs(gate - 0.5) < 0.5) & (np.roll(np.abs(gate - 0.5), 1) >= 0.5))[0]
+        # stages 3 and 4 start to change where their gate leaves the level it held
+        inside = np.nonzero((time >= begin) & (time <= stop))[0]
+        gate = waves("gate34")[inside]
+        change = inside[np.abs(gate - gate[0]) > GATE_MOVED]
         if len(change):
-            at = time[change[0]]
-            lines.append(f"{window}_stage34_change_us = {(at - begin) * 1e6:.2f}")
+            lines.append(f"{window}_stage34_change_us = {(time[change[0]] - begin) * 1e6:.2f}")
             lines.append(f"{window}_vout_at_change_v = {float(vout[change[0]]):.4f}")
         lines += measure(folder / "run.sp", [folder / "cells.spice"], folder / "flip_all.txt",
                          wells, begin, stop, prefix=window)
