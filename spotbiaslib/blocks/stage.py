@@ -22,15 +22,20 @@ BYPASS_NFETS = [
     ("Mb", "bypass", "vout", "bgate", "vin"),
     ("Mh", "bypass", "vp", "bgate", "vin"),
     ("Mv", "bypass", "vn", "bgate", "vin"),
+    ("Mx1", "hold", "x1", "bgate", "vn"),
+    ("Mx2", "hold", "x2", "bgate", "vn"),
 ]
 PFETS = [
     ("Mp22", "doubler_p", "x2", "x1", "vp"),
     ("Mp21", "doubler_p", "x1", "x2", "vp"),
     ("Mp23", "switch_p", "vout", "vpol", "vp"),
     ("Mp24", "switch_p", "vin", "vpol", "vn"),
-    ("Mw1", "well", "w", "wprev", "vp"),
+    ("Mw1", "well_drive", "w", "two_back", "vp"),
     ("Mw2", "well", "w", "vout", "wprev"),
+    ("Mw3", "well_vin", "w", "w", "vin"),
 ]
+# the node two stage swings below vp in positive mode: vpol in stages 1 and 2, bgate in 3 and 4
+TWO_BACK = {STAGE: "vpol", BYPASS: "bgate"}
 # flying capacitors: name, top plate, bottom plate, placed above (True) or below the island
 FLYING = [("C21", "x1", "fp", True), ("C22", "x2", "fn", False)]
 # nets of the island's wells
@@ -61,7 +66,9 @@ def _rows(variant, sizes):
     if variant not in VARIANTS:
         raise ParameterError(f"no stage variant {variant!r}, known: {', '.join(VARIANTS)}")
     nfets = NFETS + (BYPASS_NFETS if variant == BYPASS else [])
-    return Row(row_devices(nfets, sizes), "n"), Row(row_devices(PFETS, sizes), "p")
+    pfets = [(name, role, drain, TWO_BACK[variant] if gate == "two_back" else gate, source)
+             for name, role, drain, gate, source in PFETS]
+    return Row(row_devices(nfets, sizes), "n"), Row(row_devices(pfets, sizes), "p")
 
 
 def place_pfets(drawing, nrow, prow, drains_n, sources_p):

@@ -18,21 +18,31 @@ ROWS = [("vout_unloaded_pos", "min", "vout_unloaded", 1.0),
         ("ripple_loaded", "max", "ripple", 1e3)]
 
 REASONS = {
-    "doubler_n": "moves the stage charge from vn to the low x node with the full swing of gate "
-                 "drive and no body bias, so a regular threshold and the shortest length",
+    "doubler_n": "moves the stage charge from vn to the low x node; lvt and two 4 um fingers, so "
+                 "that at the small swings of a cold start it is stronger than the doubler PMOS, "
+                 "the x nodes follow vn as the rails rise and the stage's drop lands on the p "
+                 "side, under the well",
     "doubler_p": "moves the charge on the high side; lvt because in negative mode its well sits "
-                 "up to 2V above its source; two 1 um fingers and the length from the sweep of "
-                 "design review R4, the shortest that holds its drive at ss_cold and its "
-                 "leakage at ff_hot with 50 mV to spare",
+                 "up to 2V above its source. The sweep of design review R4 gives 0.75 um as the "
+                 "shortest length that holds its drive at ss_cold and its leakage at ff_hot; "
+                 "1.0 um keeps it weaker than the doubler nfets at cold-start swings and wins "
+                 "back part of their leakage at ff_hot with VDRV at 0.81 V",
     "switch_n": "passes only the output current (100 nA), so narrow; lvt since Mn23 has V of "
                 "drive against V of body bias in negative mode",
     "switch_p": "the p side of the cross-switch with the same duty, shortest lvt length, twice "
                 "the width for the lower hole mobility",
-    "well": "charges only the well capacitance of w, so narrow; Mw2 sits at Vgs = 0 in "
+    "well": "Mw2 charges only the well capacitance of w, so narrow; it sits at Vgs = 0 in "
             "positive mode and its leakage at ff_hot loads the stage, so 2 um long, which still "
             "pulls w1 down within nanoseconds (design review R2)",
+    "well_drive": "Mw1 takes vp with its gate two stage swings below vp in positive mode, so it "
+                  "follows vp at the small swings of a cold start; 1.5 um long because it sits "
+                  "at Vgs = 0 across up to 2V in negative mode",
+    "well_vin": "Mw3 is a diode that holds vin within one plain threshold of w and never pulls w "
+                "down; plain threshold so that its leakage at Vgs = 0 stays negligible",
     "bypass": "carries the output current through stages 3 and 4 in negative mode with 1.6 V of "
               "drive, so the smallest lvt device",
+    "hold": "Mx1 and Mx2 hold the x nodes of a bypassed stage on vn and carry only junction and "
+            "leakage current, so the smallest lvt device",
 }
 
 

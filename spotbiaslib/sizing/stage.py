@@ -1,6 +1,6 @@
 """Device table of the pump stage and the schematic written from it."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from spotbiaslib.primitives.drawing import ParameterError
 
@@ -23,19 +23,30 @@ class Size:
     fingers: int = 1
 
 
-# Doubler PMOS length, set by the length sweep at ss_cold and ff_hot (design review R4). It is
-# kept apart because that sweep, not this table, decides it.
-DOUBLER_P_LENGTH = 0.75
+# Doubler PMOS length. The length sweep of design review R4 gives the shortest length that holds
+# the drive at ss_cold and the leakage at ff_hot; the cold start and the ff_hot crossing at
+# VDRV = 0.81 V take a longer one (see the reasons in spotbiaslib.sizing.choice).
+DOUBLER_P_LENGTH = 1.0
 
 # sizes by role, with the reasons in spotbiaslib.sizing.choice
 SIZES = {
-    "doubler_n": Size("nfet_01v8", 2.0, 0.15),
-    "doubler_p": Size("pfet_01v8_lvt", 1.0, DOUBLER_P_LENGTH, 2),
+    "doubler_n": Size("nfet_01v8_lvt", 4.0, 0.15, 2),
+    "doubler_p": Size("pfet_01v8_lvt", 2.0, DOUBLER_P_LENGTH),
     "switch_n": Size("nfet_01v8_lvt", 1.0, 0.15),
     "switch_p": Size("pfet_01v8_lvt", 2.0, 0.35),
     "well": Size("pfet_01v8_lvt", 1.0, 2.0),
+    "well_drive": Size("pfet_01v8_lvt", 1.0, 1.5),
+    "well_vin": Size("pfet_01v8", 0.42, 0.5),
     "bypass": Size("nfet_01v8_lvt", 1.0, 0.15),
+    "hold": Size("nfet_01v8_lvt", 0.42, 0.15),
 }
+
+
+# Gate of the well selector's vp device: a node two stage swings below vp in positive
+# mode and at or above w in negative mode. That is vpol in stages 1 and 2 (VSTART and VSS) and
+# bgate, the well two stages back, in stages 3 and 4.
+WELL_GATE = "wgate"
+WELL_GATES = {STAGE: "vpol", BYPASS: "bgate"}
 
 
 @dataclass(frozen=True)
@@ -60,13 +71,16 @@ DEVICES = [
     Device("Mn24", "switch_n", "vout", "vpol", "vn", "vn"),
     Device("Mp23", "switch_p", "vout", "vpol", "vp", "w"),
     Device("Mp24", "switch_p", "vin", "vpol", "vn", "w"),
-    # well selector, Mw2 gated from vout
-    Device("Mw1", "well", "w", "wprev", "vp", "w"),
+    # well selector: vp gated from two stages back, wprev from vout, vin as a diode
+    Device("Mw1", "well_drive", "w", WELL_GATE, "vp", "w"),
     Device("Mw2", "well", "w", "vout", "wprev", "w"),
+    Device("Mw3", "well_vin", "w", "w", "vin", "w"),
     # bypass of stages 3 and 4
     Device("Mb", "bypass", "vout", "bgate", "vin", "vn", True),
     Device("Mh", "bypass", "vp", "bgate", "vin", "vn", True),
     Device("Mv", "bypass", "vn", "bgate", "vin", "vn", True),
+    Device("Mx1", "hold", "x1", "bgate", "vn", "vn", True),
+    Device("Mx2", "hold", "x2", "bgate", "vn", "vn", True),
 ]
 
 # flying capacitors, top plate first
@@ -74,9 +88,12 @@ CAPACITORS = [("C21", "x1", "fp"), ("C22", "x2", "fn")]
 
 
 def devices(variant):
+    """Devices of a variant, the well selector's gate resolved to its net."""
     if variant not in VARIANTS:
         raise ParameterError(f"no stage variant {variant!r}, known: {', '.join(VARIANTS)}")
-    return [device for device in DEVICES if variant == BYPASS or not device.bypass_only]
+    gate = WELL_GATES[variant]
+    return [replace(device, gate=gate) if device.gate == WELL_GATE else device
+            for device in DEVICES if variant == BYPASS or not device.bypass_only]
 
 
 def ports(variant):
