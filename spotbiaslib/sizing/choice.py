@@ -38,11 +38,13 @@ REASONS = {
                   "follows vp at the small swings of a cold start; 1.5 um long because it sits "
                   "at Vgs = 0 across up to 2V in negative mode",
     "well_vin": "Mw3 is a diode that holds vin within one plain threshold of w and never pulls w "
-                "down; plain threshold so that its leakage at Vgs = 0 stays negligible",
+                "down; plain threshold so that its leakage at Vgs = 0 stays negligible, and 0.55 um wide, "
+                "the narrowest plain pfet with a bin in the kit's cards",
     "bypass": "carries the output current through stages 3 and 4 in negative mode with 1.6 V of "
               "drive, so the smallest lvt device",
     "hold": "Mx1 and Mx2 hold the x nodes of a bypassed stage on vn and carry only junction and "
-            "leakage current, so the smallest lvt device",
+            "leakage current; the bypass devices' size, since the kit's lvt nfet has no bin "
+            "for 0.42 um at 0.15 um",
 }
 
 

@@ -36,9 +36,9 @@ SIZES = {
     "switch_p": Size("pfet_01v8_lvt", 2.0, 0.35),
     "well": Size("pfet_01v8_lvt", 1.0, 2.0),
     "well_drive": Size("pfet_01v8_lvt", 1.0, 1.5),
-    "well_vin": Size("pfet_01v8", 0.42, 0.5),
+    "well_vin": Size("pfet_01v8", 0.55, 0.5),
     "bypass": Size("nfet_01v8_lvt", 1.0, 0.15),
-    "hold": Size("nfet_01v8_lvt", 0.42, 0.15),
+    "hold": Size("nfet_01v8_lvt", 1.0, 0.15),
 }
 
 
