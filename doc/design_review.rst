@@ -200,7 +200,7 @@ The pump stage cells, the sizing module and the stage testbenches changed the ve
      - The row holds w1 within 50 mV on both sides of ground. The positive case of the sweep starts half a swing up.
      - Fault ``stage_well_source_vout`` fails ``char_stage_w1_settled`` (w1 at -0.38 to -0.52 V).
 
-The reviewer also showed, without a failing row, that the clock edges move the figures. A copy of the positive chain testbench with 1 ns edges gave a Rout within 4 % of the relation (the 21 % miss of ``misses:rout_relation_chain`` is mostly the 15 ns edges) and a largest pair of 1.789 V at tt against 1.761 V. The one-stage check of β ran on ``spot_cp_stage`` only, and it now runs on ``spot_cp_stage_bypass`` as well. The extracted stage netlists contain no well diodes, so a junction that our measurement reports as forward-biased draws no current in these testbenches. The stress figures are node voltages, and a forward bias beyond 0.2 V is caught by its row but not simulated as a current.
+The reviewer also showed, without a failing row, that the clock edges move the figures. A copy of the positive chain testbench with 1 ns edges gave a Rout within 4 % of the relation (the 21 % miss of ``misses:rout_relation_chain`` is mostly the 15 ns edges) and a largest pair of 1.789 V at tt against 1.761 V. The one-stage check of β ran on ``spot_cp_stage`` only, and it now runs on ``spot_cp_stage_bypass`` as well. The extracted stage netlists contain no well diodes, so a forward-biased well junction (the p-well vn against w, or w against the substrate) draws no current in these testbenches and is a node voltage only. The drain and source junctions of every MOS are simulated as currents, since each extracted MOS carries its diffusion areas and perimeters (Device stress of a run, section What it does not see). A forward bias beyond 0.2 V is caught by its row in both cases.
 
 
 Review of the flip study

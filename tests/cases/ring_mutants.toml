@@ -6,6 +6,8 @@
 #       from the middle of the row
 # cut = "notch": remove a box of depth x length um from the middle of the side's outer edge
 #       of the recorded band
+# cut = "box": remove box = [x0, y0, x1, y1] um, taken from the lower left corner of the
+#       side's recorded contact row, from the contact layer as the mutant draw cuts it
 
 [[case]]
 name = "nwell_tap_top_without_licons"
@@ -154,3 +156,27 @@ cut = "notch"
 depth = 0.29
 length = 0.3
 expect = "fail"
+
+# the two mutants of scripts/draw_ring_mutants.py --seed 1523 that pass the ring check, DRC and LVS
+
+[[case]]
+name = "draw1523_m19_nwell_tap_right_licon"
+about = "draw of seed 1523, m19: a cut of 0.19 x 0.345 um across the right licon row of the n+ ring removes its third licon from the bottom and leaves a run of 0.51 um, within two pitches, so the ring check passes it, as DRC and LVS do (misses:ring_mutant_m19)"
+cell = { generator = "nfet_iso", model = "nfet_01v8", w = 0.42, l = 4.0, fingers = 1 }
+ring = "nwell_tap"
+layer = "licon1"
+side = "right"
+cut = "box"
+box = [-0.01, 0.59, 0.18, 0.935]
+expect = "pass"
+
+[[case]]
+name = "draw1523_m32_guard_left_licon"
+about = "draw of seed 1523, m32: a cut of 0.19 x 0.34 um across the left licon row of the pfet guard ring removes its fourth licon from the bottom and leaves a run of 0.51 um, within two pitches, so the ring check passes it, as DRC and LVS do (misses:ring_mutant_m32)"
+cell = { generator = "pfet_ring", model = "pfet_01v8", w = 2.0, l = 0.5, fingers = 4 }
+ring = "guard"
+layer = "licon1"
+side = "left"
+cut = "box"
+box = [-0.01, 0.875, 0.18, 1.215]
+expect = "pass"

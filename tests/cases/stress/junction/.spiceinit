@@ -1,0 +1,3 @@
+set num_threads=1
+set numdgt=10
+set ngbehavior=hsa
