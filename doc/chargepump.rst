@@ -58,7 +58,7 @@ Stages 1 and 2 are ``spot_cp_stage``. Stages 3 and 4 are ``spot_cp_stage_bypass`
      - Connection
      - Body
    * - Mn21, Mn22
-     - nfet_01v8
+     - nfet_01v8_lvt
      - cross-coupled, sources at vn, drains x1, x2
      - vn (isolated p-well)
    * - Mp21, Mp22
@@ -87,11 +87,15 @@ Stages 1 and 2 are ``spot_cp_stage``. Stages 3 and 4 are ``spot_cp_stage_bypass`
      - w
    * - Mw1
      - pfet_01v8_lvt
-     - vp to w, gate wprev
+     - vp to w, gate vpol in stages 1 and 2, bgate in stages 3 and 4
      - w
    * - Mw2
      - pfet_01v8_lvt
      - wprev to w, gate vout
+     - w
+   * - Mw3
+     - pfet_01v8
+     - vin to w, gate w
      - w
    * - Mb (stages 3, 4)
      - nfet_01v8_lvt
@@ -105,8 +109,12 @@ Stages 1 and 2 are ``spot_cp_stage``. Stages 3 and 4 are ``spot_cp_stage_bypass`
      - nfet_01v8_lvt
      - vn to vin, gate bgate
      - vn
+   * - Mx1, Mx2 (stages 3, 4)
+     - nfet_01v8_lvt
+     - x1, x2 to vn, gate bgate
+     - vn
 
-The low-side cross-switch devices get only V of gate drive against V of body bias, so they are lvt. The doubler PMOS carry the whole output charge and, in negative mode, sit up to 2V below their grounded well, where a plain pfet_01v8 is far too weak at ss and -40 C. They are lvt as well. The lvt device leaks at ff and 125 C, and one PMOS of each doubler always sits at Vgs = 0, so their length was chosen by a sweep at ss_cold and ff_hot (see Stage cells below).
+The low-side cross-switch devices get only V of gate drive against V of body bias, so they are lvt. The doubler PMOS carry the whole output charge and, in negative mode, sit up to 2V below their grounded well, where a plain pfet_01v8 is far too weak at ss and -40 C. They are lvt as well. The lvt device leaks at ff and 125 C, and one PMOS of each doubler always sits at Vgs = 0, so their length was chosen by a sweep at ss_cold and ff_hot (see Stage cells below). The doubler nfets are lvt and wide, so that they are the stronger half of the doubler at the small swings of a cold start (see Cold start below).
 
 Stage cells
 -----------
@@ -123,15 +131,15 @@ The sizing module holds the device table and writes each stage's schematic from 
      - l (um)
      - Fingers
    * - Mn21, Mn22
-     - nfet_01v8
-     - 2
+     - nfet_01v8_lvt
+     - 4
      - 0.15
-     - 1
+     - 2
    * - Mp21, Mp22
      - pfet_01v8_lvt
-     - 1
-     - 0.75
      - 2
+     - 1.0
+     - 1
    * - Mn23, Mn24
      - nfet_01v8_lvt
      - 1
@@ -142,12 +150,22 @@ The sizing module holds the device table and writes each stage's schematic from 
      - 2
      - 0.35
      - 1
-   * - Mw1, Mw2
+   * - Mw1
+     - pfet_01v8_lvt
+     - 1
+     - 1.5
+     - 1
+   * - Mw2
      - pfet_01v8_lvt
      - 1
      - 2
      - 1
-   * - Mb, Mh, Mv
+   * - Mw3
+     - pfet_01v8
+     - 0.55
+     - 0.5
+     - 1
+   * - Mb, Mh, Mv, Mx1, Mx2
      - nfet_01v8_lvt
      - 1
      - 0.15
@@ -160,22 +178,31 @@ The sizing module holds the device table and writes each stage's schematic from 
 
 The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed at ff_hot. In ``signoff run signoff/stages.toml`` on the extracted cells of those sizes, the chain reached only 2.23 V unloaded and -0.58 V in negative mode there, because every PMOS at Vgs = 0 leaks. The largest leak was not the doubler but Mw2, which in positive mode sits at Vgs = 0 across a whole stage swing in every stage, so a longer doubler PMOS alone could not mend it. Mw1 and Mw2 are therefore 2 um long. They still pull w1 down within 0.12 us in negative mode at ss_cold (design review R2, ``well_fall`` in signoff run signoff/stages.toml at the merge of the pump stage). With the well selector mended, the length sweep of design review R4 takes the shortest doubler length that holds the drive at ss_cold and the unloaded stage gain at ff_hot, each with 50 mV to spare. That is 0.75 um for two fingers of 1 um. The sweep and its criteria are in the notes on the unit cases of the pump stage.
 
-``spot_cp_stage`` covers 1830 um2 and ``spot_cp_stage_bypass`` 1866 um2 (CELL.area_um2 in signoff run signoff/stages.toml at the merge of the pump stage), of which the two flying capacitors take about 1000 um2 by their drawn size. Four stages come to about 7,400 um2 of the 40,000 um2 stretch row.
+The cold start changed the doubler (see Cold start below). Mn21 and Mn22 became nfet_01v8_lvt, two fingers of 4 um, so that at the small swings of a cold start the nfets are the stronger half of each doubler. Mp21 and Mp22 became one 2 um finger at 1.0 um, longer than the sweep's 0.75 um, which keeps them the weaker half at small swings and wins back part of the leakage that the lvt nfets add at ff and 125 C. Both R4 rows still hold on the drawn cell (``char_doubler_neg_slow_gain`` 0.750 V against at least 0.6 V, ``char_doubler_pos_gain`` 0.788 V against at least 0.7 V, signoff run signoff/stages.toml at the merge of the cold start work).
+
+``spot_cp_stage`` covers 1872 um2 and ``spot_cp_stage_bypass`` 1980 um2 (CELL.area_um2 in signoff run signoff/stages.toml at the merge of the cold start work), of which the two flying capacitors take about 1000 um2 by their drawn size. The bypass cell is 20 um2 under the 2000 um2 of its own area row, set by the length of its pfet row. Four stages come to about 7,700 um2 of the 40,000 um2 stretch row.
 
 Wells and the bypass stages
 ---------------------------
 
-In bulk the n-wells and deep n-wells sit on the grounded substrate and must never go more than 0.2 V below VSS. Each stage has its own deep n-well island. The isolated p-well is tied to vn, and the n-well with the deep n-well forms the node w. Mw1 and Mw2 drive w to max(vp, wprev), where wprev is the w of the previous stage (VSS for stage 1). The gate of Mw2 comes from vout rather than vp. In positive mode the two are equal, and in negative mode vout is the low side of the stage, which gives Mw2 enough drive to pull w to 0 V even in stage 1. So every w equals its own vp in positive mode and sits at 0 V in negative mode.
+In bulk the n-wells and deep n-wells sit on the grounded substrate and must never go more than 0.2 V below VSS. Each stage has its own deep n-well island. The isolated p-well is tied to vn, and the n-well with the deep n-well forms the node w. The well selector drives w to the highest of vp, wprev and vin, where wprev is the w of the previous stage (VSS for stage 1):
 
-No PMOS terminal can go below -2.0 V, because its well stays above -0.2 V and no pair may exceed 1.8 V. Stage 3 would put vn at -2.7 V in negative mode, so stages 3 and 4 stop pumping in negative steady state. Their clocks are stopped and they are bypassed by three nfets on the gate bgate, which is the w of the stage two places back (w1 for stage 3, w2 for stage 4):
+* Mw1 passes vp. Its gate sits two stage swings below vp in positive mode, which is vpol in stages 1 and 2 (VSTART and VSS) and bgate, the well two stages back, in stages 3 and 4. It therefore follows vp with twice the drive of a gate on wprev at the small swings of a cold start, and in negative mode its gate is at or above w, so it is off.
+* Mw2 passes wprev, with its gate on vout. In positive mode vout equals vp, and in negative mode vout is the low side of the stage, which gives Mw2 enough drive to pull w to 0 V even in stage 1.
+* Mw3 is a plain-threshold diode from vin to w. It holds vin within one threshold of w where the stage is not yet steered, and it never pulls w down.
+
+So every w equals its own vp in positive mode and sits at 0 V in negative mode. vout has no device of its own: in positive mode Mp23 joins it to vp, and in negative mode it is the lowest node of the stage. A fourth device for it did not fit the bypass cell's area row, and no run of the cold start showed vout above w.
+
+No PMOS terminal can go below -2.0 V, because its well stays above -0.2 V and no pair may exceed 1.8 V. Stage 3 would put vn at -2.7 V in negative mode, so stages 3 and 4 stop pumping in negative steady state. Their clocks are stopped and they are bypassed by nfets on the gate bgate, which is the w of the stage two places back (w1 for stage 3, w2 for stage 4):
 
 * Mb joins vin to vout.
 * Mh ties vp to vin, so the unsteered stage 4 has no floating rail.
 * Mv ties vn, and with it the isolated p-well, to vin.
+* Mx1 and Mx2 tie x1 and x2 to vn, so that the x nodes of a stopped stage are not dragged through their junctions when the chain moves.
 
 Mv is needed in stage 4. Its cross-switch gates sit at vin3, level with vin4 and vout4, so Mn24 is off and Mp24 would only hold vn4 a PMOS threshold above vin3. Without Mv the p-well would sit 0.4 V or more above its n+ diffusions. In stage 3 the cross-switch already holds vn, and Mv does no harm there.
 
-In positive mode bgate sits V below vin, so all three devices are off with -V of gate drive, and vn equals vin through Mp24 in any case. In negative mode bgate is at 0 V against a source near -1.7 V, so all three are on.
+In positive mode bgate sits V below vin, so all five devices are off with -V of gate drive, and vn equals vin through Mp24 in any case. In negative mode bgate is at 0 V against a source near -1.7 V, so all five are on.
 
 .. list-table:: Ideal node voltages at V = 0.9 V (real levels are lower by 1/(1 + β))
    :header-rows: 1
