@@ -10,20 +10,26 @@ from spotbiaslib.primitives.mim import check_size
 from spotbiaslib.sizing.startup import CAP_SIDE, PORTS, SIZES, STARTUP
 from spotbiaslib.tech.rules import rule, snap, snap_up
 
-# drawn connectivity of each unit: device, size role, drain, gate, source
+# drawn connectivity of each island: device, size role, drain, gate, source
+# Mfn3 and Mfp3 touch no x node and sit in the other unit's pfet row, which gives the smallest
+# cell with seven devices in each pfet row. Devices on x nodes come first in a row, nearest the
+# risers, because the wiring of an x node lowers the swing of its unit.
 POSITIVE_NFETS = [
     ("Mnp1", "unit_n", "xp1", "xp2", "VSS"),
     ("Mnp2", "unit_n", "xp2", "xp1", "VSS"),
 ]
 POSITIVE_PFETS = [
+    ("Mfp1", "x_pick", "mp", "xp2", "xp1"),
+    ("Mfp2", "x_pick", "mp", "xp1", "xp2"),
     ("Mpp1", "unit_p", "xp1", "xp2", "VSTART"),
     ("Mpp2", "unit_p", "xp2", "xp1", "VSTART"),
     ("Mcp1", "clamp_p", "xp1", "VSTART", "VSS"),
     ("Mcp2", "clamp_p", "xp2", "VSTART", "VSS"),
-    ("Mf1", "follower", "ws", "VSS", "VSTART"),
-    ("Mf2", "follower", "ws", "VSTART", "VSS"),
+    ("Mfn3", "x_feed", "ws", "VSTART", "mn"),
 ]
 NEGATIVE_NFETS = [
+    ("Msx1", "x_selector", "pw", "xn2", "xn1"),
+    ("Msx2", "x_selector", "pw", "xn1", "xn2"),
     ("Mnn1", "unit_n", "xn1", "xn2", "VSTART"),
     ("Mnn2", "unit_n", "xn2", "xn1", "VSTART"),
     ("Mcn1", "clamp_n", "xn1", "VSTART", "VSS"),
@@ -32,19 +38,24 @@ NEGATIVE_NFETS = [
     ("Ms2", "selector", "pw", "VSTART", "VSS"),
 ]
 NEGATIVE_PFETS = [
+    ("Mfn1", "x_pick", "mn", "xn2", "xn1"),
+    ("Mfn2", "x_pick", "mn", "xn1", "xn2"),
     ("Mpn1", "unit_p", "xn1", "xn2", "VSS"),
     ("Mpn2", "unit_p", "xn2", "xn1", "VSS"),
+    ("Mfp3", "x_feed", "ws", "VSS", "mp"),
+    ("Mf1", "follower", "ws", "VSS", "VSTART"),
+    ("Mf2", "follower", "ws", "VSTART", "VSS"),
 ]
 
 # wells of each island; nfet bodies are its p-well, pfet bodies its deep n-well
-POSITIVE_WELLS = {"pwell": "VSS", "dnwell": "ws", "substrate": "VSS"}
+POSITIVE_WELLS = {"pwell": "pw", "dnwell": "ws", "substrate": "VSS"}
 NEGATIVE_WELLS = {"pwell": "pw", "dnwell": "ws", "substrate": "VSS"}
 
 # flying capacitors: name, top plate, bottom plate; the first of a pair sits at the left edge
 ABOVE = [("Cp1", "xp1", "fpp"), ("Cp2", "xp2", "fnp")]
 BELOW = [("Cn1", "xn1", "fpn"), ("Cn2", "xn2", "fnn")]
 
-LABELLED_INNER = ["xp1", "xp2", "xn1", "xn2", "ws", "pw"]
+LABELLED_INNER = ["xp1", "xp2", "xn1", "xn2", "ws", "pw", "mn", "mp"]
 
 
 class Unit:
