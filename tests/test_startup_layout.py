@@ -14,6 +14,7 @@ from spotbiaslib.blocks.__main__ import build
 from spotbiaslib.checks.rings import check_record
 from spotbiaslib.primitives.drawing import ParameterError
 from spotbiaslib.primitives.island import island, junctions
+from spotbiaslib.sizing.relations import SizingError
 from spotbiaslib.sizing.stage import Size
 from spotbiaslib.tech import layer_map
 from test_stage_layout import capm_sizes, drawn_devices, read, region, stacked
@@ -30,6 +31,9 @@ SECOND_SIZES = {
     "clamp_p": Size("pfet_01v8", 0.5, 1.5),
     "follower": Size("pfet_01v8_lvt", 2.5, 0.5),
     "selector": Size("nfet_01v8", 1.0, 0.3),
+    "x_pick": Size("pfet_01v8", 0.5, 0.5, 2),
+    "x_feed": Size("pfet_01v8_lvt", 1.0, 0.35),
+    "x_selector": Size("nfet_01v8", 0.5, 0.15),
 }
 
 
@@ -107,7 +111,7 @@ def test_own_netlist_lists_the_schematic_device_by_device(built):
 
 def test_drawing_reads_no_connectivity_of_the_table(monkeypatch):
     before = startup().spice
-    for name in ("DEVICES", "CAPACITORS", "WELLS", "schematic"):
+    for name in ("DEVICES", "CAPACITORS", "WELLS", "REASONS", "schematic", "size_rows"):
         monkeypatch.setattr(table, name, None)
     assert startup().spice == before
 
@@ -162,8 +166,6 @@ def test_well_records_of_the_three_blocks(tmp_path):
     assert sorted(records) == ["spot_cp_stage", "spot_cp_stage_bypass", CELL]
     assert (tmp_path / "wells" / f"{CELL}.json").read_text() == (
         '{"cell": "spot_cp_startup", "wells": ['
-        '{"kind": "p-well", "anode": "VSS", "cathode": "ws", '
-        '"name": "p-well VSS to deep n-well ws"}, '
         '{"kind": "p-well", "anode": "pw", "cathode": "ws", '
         '"name": "p-well pw to deep n-well ws"}, '
         '{"kind": "substrate", "anode": "VSS", "cathode": "ws", '
@@ -176,14 +178,22 @@ def test_well_records_of_the_three_blocks(tmp_path):
              "name": "deep n-well w to substrate"}]}
 
 
+def test_drawn_well_junctions_equal_the_table():
+    assert [(well["anode"], well["cathode"], well["name"]) for well in startup().wells] == \
+        table.WELLS
+
+
 def test_well_records_follow_the_nets_drawn(monkeypatch):
     monkeypatch.setattr(generator, "NEGATIVE_WELLS",
                         {"pwell": "VSS", "dnwell": "ws", "substrate": "VSS"})
     primitive = startup()
     assert [(well["anode"], well["cathode"]) for well in primitive.wells] == [
-        ("VSS", "ws"), ("VSS", "ws")]
-    assert {line.split()[4] for line in primitive.spice.splitlines()
-            if line.startswith("XMs")} == {"VSS"}
+        ("pw", "ws"), ("VSS", "ws"), ("VSS", "ws")]
+    bodies = {line.split()[0][1:]: line.split()[4] for line in primitive.spice.splitlines()
+              if line.startswith("XM")}
+    negative = [name for name, *_ in generator.NEGATIVE_NFETS]
+    assert {bodies[name] for name in negative} == {"VSS"}
+    assert {bodies[name] for name, *_ in generator.POSITIVE_NFETS} == {"pw"}
 
 
 def test_junctions_put_p_wells_first_in_either_order():
@@ -208,6 +218,21 @@ def test_island_refuses_nets_of_unknown_wells(nets):
     drawing, nrow, prow = stacked(0.0)
     with pytest.raises(ParameterError, match="pwell, dnwell and substrate"):
         island(drawing, nrow, prow, "test", nets)
+
+
+# sizes
+
+def test_every_role_has_a_reason():
+    rows = table.size_rows()
+    assert [row[0] for row in rows] == list(table.SIZES)
+    assert all(row[5] for row in rows)
+
+
+def test_role_without_a_reason_refused():
+    sizes = dict(table.SIZES)
+    sizes["spare"] = Size("nfet_01v8", 1.0, 0.15)
+    with pytest.raises(SizingError, match="roles without a size or a reason: spare"):
+        table.size_rows(sizes)
 
 
 # refusals
