@@ -9,11 +9,12 @@ venvp envp 0 pwl(0 0 40u 1 55u 1 95u 0 200u 0 240u 1)
 venvn envn 0 pwl(0 0 95u 0 135u 1 155u 1 195u 0)
 vpark park 0 pwl(0 0 40u 0 60u 1)
 
-* plates through the driver's output resistance
+* plates through the driver's output resistance; each unit idles on the side of its VSS rail,
+* so the positive unit swings up from 0 and the negative unit down from VDRV
 bfpp fpp_drive 0 v={vdrv}*v(envp)*v(sq)
 bfnp fnp_drive 0 v={vdrv}*v(envp)*(1-v(sq))
-bfpn fpn_drive 0 v={vdrv}*(v(park)+v(envn)*(v(sq)-v(park)))
-bfnn fnn_drive 0 v={vdrv}*(v(park)+v(envn)*(1-v(sq)-v(park)))
+bfpn fpn_drive 0 v={vdrv}*(v(park)-v(envn)*(1-v(sq)))
+bfnn fnn_drive 0 v={vdrv}*(v(park)-v(envn)*v(sq))
 rfpp fpp_drive fpp 1k
 rfnp fnp_drive fnp 1k
 rfpn fpn_drive fpn 1k
@@ -29,22 +30,27 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 300u
 
-* every x node against each well it sits in, forward positive
-let xp1_pwell = 0 - v(xsu.xp1)
-let xp2_pwell = 0 - v(xsu.xp2)
+* every x node against each well it sits in, forward positive; both p-wells are pw
+let xp1_pwell = v(xsu.pw) - v(xsu.xp1)
+let xp2_pwell = v(xsu.pw) - v(xsu.xp2)
 let xp1_nwell = v(xsu.xp1) - v(xsu.ws)
 let xp2_nwell = v(xsu.xp2) - v(xsu.ws)
 let xn1_pwell = v(xsu.pw) - v(xsu.xn1)
 let xn2_pwell = v(xsu.pw) - v(xsu.xn2)
 let xn1_nwell = v(xsu.xn1) - v(xsu.ws)
 let xn2_nwell = v(xsu.xn2) - v(xsu.ws)
+let x_forward = xp1_pwell
 foreach node xp1_pwell xp2_pwell xp1_nwell xp2_nwell xn1_pwell xn2_pwell xn1_nwell xn2_nwell
   meas tran cold_$node max $node from=0 to=100u
   meas tran to_neg_$node max $node from=100u to=200u
   meas tran to_pos_$node max $node from=200u to=300u
+  let x_forward = (x_forward + $node + abs(x_forward - $node)) / 2
 end
+
+* the largest of them over the whole run
+meas tran max_x_forward_v max x_forward from=0 to=300u
 meas tran vstart_neg avg v(vstart) from=150u to=155u
 meas tran vstart_pos avg v(vstart) from=295u to=300u
-wrdata startup_unit.txt vstart vss xsu.xp1 xsu.xp2 xsu.xn1 xsu.xn2 xsu.ws xsu.pw
+wrdata startup_unit.txt vstart vss xsu.xp1 xsu.xp2 xsu.xn1 xsu.xn2 xsu.ws xsu.pw xsu.mn xsu.mp
 .endc
 .end
