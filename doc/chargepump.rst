@@ -202,7 +202,9 @@ The negative output is therefore -2V/(1 + β), about -1.75 V at the extracted β
 Start-up cell
 -------------
 
-``spot_cp_startup`` contains two single-stage units between VSS and VSTART. The positive unit makes VSTART = +V and serves negative mode, and the negative unit makes VSTART = -V and serves positive mode. The latched VPOL gates the clocks of the unit not in use. A follower drives the n-type wells of both units (ws) to max(VSTART, 0), and a cross-coupled nfet selector drives the p-well of the negative unit (pw) to min(VSTART, 0). The idle unit is parked with its x nodes clamped to its own VSS-side rail by long plain-threshold clamps gated from VSTART, pfets in the positive unit and nfets in the negative one. Left floating, it would keep the x nodes it had when its clocks stopped, and those forward-bias its junctions after the next VPOL edge.
+``spot_cp_startup`` contains two single-stage units between VSS and VSTART. The positive unit makes VSTART = +V and serves negative mode, and the negative unit makes VSTART = -V and serves positive mode. The latched VPOL gates the clocks of the unit not in use. A follower drives the n-type wells of both units (ws) to max(VSTART, 0), and a cross-coupled nfet selector drives the p-wells of both units (pw) to min(VSTART, 0). The idle unit is parked with its x nodes clamped to its own VSS-side rail by long plain-threshold clamps gated from VSTART, pfets in the positive unit and nfets in the negative one. Left floating, it would keep the x nodes it had when its clocks stopped, and those forward-bias its junctions after the next VPOL edge.
+
+The wells also follow the x nodes of the running unit. Mfn1 and Mfn2 take the higher x node of the negative unit to mn, Mfp1 and Mfp2 take that of the positive unit to mp, and Mfn3 and Mfp3 join mn and mp to ws. The gate of Mfn3 is VSTART and that of Mfp3 is VSS, so each path is off in the mode where its unit is parked, and ws is never pulled down to a parked unit's x nodes. Msx1 and Msx2 take pw to the lower x node of the negative unit. The positive unit's nfets sit in a p-well on pw as well, because on VSS its parked x nodes follow VSTART down below their p-well through the leakage of Mpp1 and Mpp2 at ff and 125 C.
 
 .. list-table:: Start-up cell devices (w per finger, one finger each)
    :header-rows: 1
@@ -217,7 +219,7 @@ Start-up cell
      - nfet_01v8_lvt
      - 1
      - 0.5
-     - cross-coupled, sources VSS (positive unit) or VSTART (negative unit)
+     - cross-coupled, sources VSS (positive unit) or VSTART (negative unit), body pw
    * - Mpp1, Mpp2, Mpn1, Mpn2
      - pfet_01v8_lvt
      - 1
@@ -243,15 +245,63 @@ Start-up cell
      - 2
      - 0.15
      - pw to VSTART (gate VSS) and to VSS (gate VSTART)
+   * - Mfn1, Mfn2, Mfp1, Mfp2
+     - pfet_01v8_lvt
+     - 0.42
+     - 1
+     - cross-coupled from the x nodes to mn (negative unit) or mp (positive unit), body ws
+   * - Mfn3, Mfp3
+     - pfet_01v8_lvt
+     - 0.42
+     - 1
+     - ws to mn (gate VSTART) and to mp (gate VSS), body ws
+   * - Msx1, Msx2
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.5
+     - cross-coupled from pw to the x nodes of the negative unit, body pw
    * - Cp1, Cp2, Cn1, Cn2
      - cap_mim_m3_1
      - 12
      - 12
      - x to its plate
 
-The unit devices are lvt so that a unit rectifies at a small swing, and long so that the idle unit's devices at Vgs = 0 leak little at ff and 125 C. With the first sizes (lvt follower and selector at 0.5 um, unit pfets at 0.75 um) the ff_hot leakage into VSTART held it at -0.67 V, in an ngspice run of the unit's schematic made while sizing it (outside CI, deck not kept). The cell is drawn as two deep n-well islands on ws. The negative unit lies in the lower island with its nfets in a p-well on pw, and the positive unit in the upper island with its nfets in a p-well on VSS and its pfet row holding the clamps and the follower. It measures 25.8 x 63.2 um (1628 um2, ``spot_cp_startup.area_um2`` in ``signoff run signoff/stages.toml`` at the merge of the start-up layout) and is clean in DRC, LVS and extraction.
+The unit devices are lvt so that a unit rectifies at a small swing, and long so that the idle unit's devices at Vgs = 0 leak little at ff and 125 C. With the first sizes (lvt follower and selector at 0.5 um, unit pfets at 0.75 um) the ff_hot leakage into VSTART held it at -0.67 V, in an ngspice run of the unit's schematic made while sizing it (outside CI, deck not kept). In steady state one device of each pick pair (Mfn1 and Mfn2, or Mfp1 and Mfp2) sits at Vgs = 0 across the running unit's swing, and Mfn3 sits at Vgs = 0 across VSTART in negative mode, so they have the unit pfet's length at the least width. Other sizes were tried on the extracted cell with ``signoff sim signoff/stages.toml startup_unit`` while sizing (outside CI, sizes not kept). Picks of 1/0.5 with a 2/0.35 Mfp3 lowered the largest forward bias at ss_cold by only 0.05 V and dropped VSTART to -0.61 / +0.62 V at ff_hot, below the 0.65 V rows. A 2/0.35 Mfp3 alone left the forward bias at ss_cold unchanged, and Msx1 and Msx2 at 1/0.15 raised the forward bias of the negative unit's start from 0.165 to 0.175 V at tt. The reason for each size is kept with the device table in ``spotbiaslib.sizing.startup``.
 
-The start-up unit case (``startup_unit`` in ``signoff/stages.toml``) runs the extracted cell alone into 20 fF for the vpol gates of stage 1: the positive unit from cold, a flip to the negative unit and a flip back, each unit ramped over 40 us through 1 kOhm of driver resistance, and the parked negative unit's plates held at VDRV. It prints every x node against each well it sits in and the stress of each window. In ``signoff sim signoff/stages.toml startup_unit`` (8 s a corner on one core) VSTART settles at -0.789 / +0.779 V at tt, -0.813 / +0.807 V at ss_cold and -0.712 / +0.721 V at ff_hot, and no MOS pair passes 0.87 V. The largest forward bias is 0.198 V at tt, 0.340 V at ss_cold and 0.226 V at ff_hot. At ss_cold it is the p+ drain of the positive unit (xp1) above ws while the unit starts: ws follows VSTART only once VSTART is a pfet threshold above ground, and the unit rectifies only once its swing passes a threshold, so the x node rides above the well for some microseconds. At ff_hot it is an x node of the parked positive unit below VSS. The 0.2 V limit is therefore missed at two corners, and the case is listed as ``misses:startup_unit_forward``. A well driven ahead of the unit by the driver, at VDRV while the positive unit runs, would remove the p+ case but leave 1.77 V between that well and the negative unit's x nodes (by hand, 0.9 V + 0.87 V), so it was not tried.
+The cell is drawn as two deep n-well islands on ws, each with its nfets in a p-well on pw. The lower island holds the negative unit with its clamps, Ms1, Ms2, Msx1 and Msx2 in its nfet row, and Mfn1, Mfn2, Mfp3 and the follower in its pfet row. The upper island holds the positive unit with its clamps, Mfp1, Mfp2 and Mfn3. Both pfet rows hold seven devices, and the devices on x nodes come first in each row, next to the risers, because the wiring of an x node lowers the swing of its unit. The x nodes carry 27 fF (positive unit) and 33 to 35 fF (negative unit) of extracted wiring capacitance, against about 24 fF before the feeds were added. The cell measures 28.7 x 69.0 um (1979 um2, ``spot_cp_startup.area_um2`` in ``signoff run signoff/stages.toml`` at the x-node feed change) and is clean in DRC, LVS and extraction. Its width is set by the pfet rows and the risers, 2.9 um more than the two capacitors side by side.
+
+The start-up unit case (``startup_unit`` in ``signoff/stages.toml``) runs the extracted cell alone into 20 fF for the vpol gates of stage 1: the positive unit from cold, a flip to the negative unit and a flip back, each unit ramped over 40 us through 1 kOhm of driver resistance. The plates of each unit idle on the side of its fixed rail, so that its x nodes start inside its rails. The positive unit (VSS its low rail) idles with its plates at 0 V and swings up. The negative unit (VSS its high rail) is parked with its plates at VDRV and swings down from there, fp = VDRV·(1 - A(t)·(1 - sq)) and fn = VDRV·(1 - A(t)·sq) for a ramp A(t) and the phase sq. The case prints every x node against each well it sits in, the largest of these over the run (``max_x_forward_v``) and the stress of each window.
+
+.. list-table:: Start-up unit case on the extracted cell (``signoff run signoff/stages.toml`` at the x-node feed change)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VSTART, positive / negative mode (V)
+     - -0.752 / +0.766
+     - -0.780 / +0.798
+     - -0.672 / +0.696
+   * - Largest forward bias, cold start (V)
+     - 0.161
+     - 0.336
+     - 0.138
+   * - Largest forward bias, flip to the negative unit (V)
+     - 0.165
+     - 0.171
+     - 0.129
+   * - Largest forward bias, flip back (V)
+     - 0.162
+     - 0.313
+     - 0.139
+   * - Largest MOS pair (V)
+     - 0.828
+     - 0.833
+     - 0.838
+
+Every largest forward bias is an x node. At ff_hot the parked positive unit no longer falls below its p-well (0.226 V before the change), and at tt the largest figure fell from 0.198 to 0.165 V. VSTART is 0.01 to 0.04 V lower than before, from the added devices and their wiring on the x nodes, and keeps 22 mV to the 0.65 V rows at ff_hot. At ss_cold the p+ drain of the positive unit (xp1) still rides above ws while the unit starts, by 0.336 V at a cold start and 0.313 V after the flip back. Before the unit rectifies, its x nodes swing with the plates, and the only paths that lift ws are pfets in weak inversion at -40 C (Mpp1 and Mf1 through VSTART, or a pick and Mfp3 through mp). They carry too little current to charge the 157 fF of ws at the pace of a 40 us ramp, so ws stays near 50 mV while xp1 reaches 0.38 V. The 0.2 V limit is therefore still missed at ss_cold, the forward bias is printed and not a row, and the case stays listed as ``misses:startup_unit_forward``. A well driven ahead of the unit by the driver, at VDRV while the positive unit runs, would remove the p+ case but leave 1.77 V between that well and the negative unit's x nodes (by hand, 0.9 V + 0.87 V), so it was not tried. The case takes 8.2 to 8.8 s a corner on one core (``signoff sim`` under ``taskset``).
 
 Output and budget
 -----------------
