@@ -47,8 +47,8 @@ cload vout 0 1e-11
 .ic v(w1)=0.0000 v(w2)=0.0000 v(w3)=0.0000 v(w4)=0.0000 v(xs1.vn)=-0.8738 v(xs1.vp)=0.0000
 .ic v(xs1.x1)=-0.8738 v(xs1.x2)=0.0000 v(xs2.vn)=-1.7476 v(xs2.vp)=-0.8738 v(xs2.x1)=-1.7476 v(xs2.x2)=-0.8738
 .ic v(xs3.vn)=-1.7476 v(xs3.vp)=-1.7476 v(xs3.x1)=-1.7476 v(xs3.x2)=-1.7476 v(xs4.vn)=-1.7476 v(xs4.vp)=-1.7476
-.ic v(xs4.x1)=-1.7476 v(xs4.x2)=-1.7476 v(xsu.pw)=0.0000 v(xsu.ws)=0.8738 v(xsu.xn1)=0.0000 v(xsu.xn2)=0.0000
-.ic v(xsu.xp1)=0.0000 v(xsu.xp2)=0.8738
+.ic v(xs4.x1)=-1.7476 v(xs4.x2)=-1.7476 v(xsu.mn)=0.0000 v(xsu.mp)=0.0000 v(xsu.pw)=0.0000 v(xsu.ws)=0.8738
+.ic v(xsu.xn1)=0.0000 v(xsu.xn2)=0.0000 v(xsu.xp1)=0.0000 v(xsu.xp2)=0.8738
 
 .options method=gear maxstep=5e-09
 .control
@@ -56,6 +56,6 @@ set wr_singlescale
 set wr_vecnames
 tran 5e-09 0.0002
 wrdata flip.txt vout vout1 vout2 vout3 vss vstart w1 w2 w3 w4 xs1.vp xs1.vn xs1.x1 xs1.x2 xs2.vp xs2.vn xs2.x1 xs2.x2 xs3.vp xs3.vn xs3.x1 xs3.x2 xs4.vp xs4.vn xs4.x1 xs4.x2
-wrdata flip_startup.txt xsu.xp1 xsu.xp2 xsu.xn1 xsu.xn2 xsu.ws xsu.pw gate34 swing
+wrdata flip_startup.txt xsu.xp1 xsu.xp2 xsu.xn1 xsu.xn2 xsu.ws xsu.pw xsu.mn xsu.mp gate34 swing
 .endc
 .end
