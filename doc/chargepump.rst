@@ -3,7 +3,7 @@ Switched-polarity charge pump
 
 .. note::
 
-   Built and simulated so far: the two pump stage cells and the sizing module, with the chain of four extracted stages in steady state under ideal clocks and an ideal VSTART (``signoff run signoff/stages.toml``, see the notes on the chain testbenches); the start-up cell, alone with VPOL toggled (``startup_unit`` in the same run); and the flip study, the start-up cell with the four extracted stages into 10 pF through a cold start, both flips, brown-outs and VPOL pulses at three corners, clocked from bench sources in place of the driver (``make flip-study``, section Flip study). The oscillator, driver, POR and the whole block are not built. The flip study misses its forward-bias and pair limits in every case, so the sequence below is a starting point, and the figures of the current limit credited to the design review come from its short partial benches with sizes chosen for the review.
+   Built and simulated so far: the two pump stage cells and the sizing module, with the chain of four extracted stages in steady state under ideal clocks and an ideal VSTART (``signoff run signoff/stages.toml``, see the notes on the chain testbenches); the start-up cell, alone with VPOL toggled (``startup_unit`` in the same run); the cold starts of both polarities on the start-up cell and four extracted stages (``cold_pos`` and ``cold_neg`` in the same run, section Cold start); and the flip study, the start-up cell with the four extracted stages into 10 pF through a cold start, both flips, brown-outs and VPOL pulses at three corners, clocked from bench sources in place of the driver (``make flip-study``, section Flip study). The oscillator, driver, POR and the whole block are not built. The flip study misses its forward-bias and pair limits in every case, so the sequence below is a starting point, and the figures of the current limit credited to the design review come from its short partial benches with sizes chosen for the review.
 
 ``spot_chargepump`` makes a positive or a negative bias for a high-ohmic actuator input (10 pF, at most 100 nA) from a 1.8 V supply. VPOL selects the polarity. It follows the daisy-chained cross-switch scheme of "A ±25 V Charge Pump With Switchable Polarity in 3.3 V CMOS Technology" (Section II), moved from SOI to bulk sky130A, which changes how the wells are biased and limits how deep the negative branch can go.
 
@@ -381,6 +381,125 @@ Mismatch moves the chain very little. In 40 fixed-seed samples at tt (``signoff 
 The chain was also run once at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg and for ss_cold. At ff and 125 C with VDRV = 0.81 V it gave 2.899 V unloaded, 2.750 V at 100 nA and -1.472 V in negative mode, every row still met, but with only 99 mV above the 2.8 V unloaded limit, and the stage 4 p-well then sits 0.146 V forward of its n+ diffusions. At ss_cold with VDRV = 0.81 V it gave 3.148 V and 2.969 V. The other crossings (passives against transistors) were not run.
 
 The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, 18.6 cycles for four stages into 10 pF by the sizing table that python3 -m spotbiaslib.sizing printed at the merge of the pump stage. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
+
+Cold start
+----------
+
+A reset, and the second half of every polarity flip, is a cold start: the chain starts discharged, every node at 0 V, and its swing ramps up under the current limit. Through the first part of the ramp the devices of every stage are in weak inversion, up to a swing of about 0.45 V at tt and 0.6 V at ss_cold, and the stages cannot carry the charge that the rising rails ask of their flying capacitors. The shortfall of a stage, its swing less vp - vn, then stands across one of its junctions, on the side of its weaker device. Three measures keep it off the junctions or under a well that follows.
+
+The doubler is sized so that the shortfall lands on the p side. With nfet_01v8 doubler nfets (2/0.15) and lvt PMOS (2/0.75), the PMOS carries 14 times the current of the nfet at 0.3 V of gate drive at tt and 70 times at ff_hot (DC sweep of both devices in ngspice at the three corners, outside CI), so in every stage whose rails rose the x nodes kept their reset charge and sat up to 0.65 V under the p-well. With Mn21 and Mn22 nfet_01v8_lvt of 8 um and Mp21 and Mp22 at 1.0 um long, the nfet is the stronger half: the low x node follows vn, and the high x node rises above vp, where the well selector takes w with it. The rails of the PMOS are vp and w, and Mw1 follows vp with two stage swings of gate drive.
+
+Each group of plates idles on the side of the rail that stays put. A plate is driven to VDRV·(idle + swing·(phase - idle)), so a group with an idle level of 0 ramps up from the bottom and one at 1 ramps down from the top. The idle level sets where the x nodes start within the rails. In a positive start the rails of stages 1 to 4 rise, so their plates idle low. In a negative start the rails of stages 1 and 2 fall, and their plates idle at 0.7·VDRV. Idling low, the unsteered stage 2 pumped vout2 up to +0.34 V before stage 1 steered it, and the stage 3 p-well followed vin3 up while vout3 and the x nodes of stage 3 stayed, which forward-biased them by 0.35 to 0.58 V. Idling at VDRV, stage 1 kept its low x node 0.27 V under vn1 at ss_cold. The running start-up unit idles on the side of VSS: the negative unit's plates start at VDRV and the positive unit's at 0 V.
+
+The start-up cell's wells take its x nodes, and the positive unit's p-well is pw (see Start-up cell).
+
+.. list-table:: Cold start sequence of the driver, in oscillator cycles from the release
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Group
+     - Positive (VPOL high)
+     - Negative (VPOL low)
+   * - Start-up unit of the mode
+     - negative unit, plates idle at VDRV, swing 0 to 40
+     - positive unit, plates idle at 0, swing 0 to 40
+   * - Other start-up unit
+     - positive unit, plates at 0
+     - negative unit, plates rise to VDRV from 60 to 80
+   * - Stages 3 and 4
+     - idle at 0, swing 40 to 190
+     - not clocked, plates at 0
+   * - Stages 1 and 2
+     - idle at 0, swing 60 to 210
+     - idle at 0.7·VDRV, swing 60 to 210
+
+Stages 3 and 4 start 20 cycles ahead of stages 1 and 2 in a positive start. Started with them, the upper stages lagged at ss_cold, the n+ on vout3 sat 0.29 V under the stage 3 p-well while Mb3 handed over, and started 40 or more cycles ahead they pulled vout2 under the stage 2 p-well instead.
+
+The testbenches ``cold_pos`` and ``cold_neg`` of ``signoff/stages.toml`` run this sequence on the extracted start-up cell and four extracted stages into 10 pF for 360 us, with 1 kOhm in series with each plate. Their decks are written by ``python3 -m spotbiaslib.study.cold write benches``, and the post prints the end level, the settle time into 10 % of it and the stress of the whole window from the stress command. The end level and the largest pair are rows. The largest forward bias is printed and is not a row while it misses.
+
+.. list-table:: Cold starts on the extracted cells (tt / ss_cold / ff_hot)
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - cold_pos
+     - cold_neg
+   * - VOUT at 360 us (V)
+     - 3.301 / 3.394 / 3.113
+     - -1.643 / -1.690 / -1.531
+   * - Settle into 10 % of it (us)
+     - 222 / 277 / 205
+     - 216 / 255 / 205
+   * - Largest MOS pair (V)
+     - 1.705 / 1.752 / 1.620
+     - 1.676 / 1.712 / 1.575
+   * - Largest forward bias (V)
+     - 0.283 / 0.372 / 0.216
+     - 0.225 / 0.336 / 0.216
+
+The figures are those of signoff run signoff/stages.toml at the merge of the cold start work. The forward-bias limit of 0.2 V is still missed at every corner. At tt and ff_hot the worst junction is a high x node of stage 1 or 2 over its well at a clock edge, for less than 0.3 us at a time, while the chain catches up with the ramp after the weak zone and carries about 0.5 uA. At ss_cold it is x1 of stage 4 over w4 for 39 us in the positive start, while stages 3 and 4 pump before stage 2 steers them and Mw1 has only the small step of stage 2 as gate drive, and the positive start-up unit's p+ over ws in the negative start (see Start-up cell). Both cases are listed as misses (``misses:startup_forward_bias``, ``misses:cold_start_negative_forward``). With the figures of the flip study's cold start at the merge of the start-up layout (0.514 / 0.715 / 0.293 V) the change lowers the worst figure at every corner, and it removes every case that lasted tens of microseconds at tt and ff_hot.
+
+The unloaded positive output of the chain testbench at ff_hot with VDRV at 0.81 V is 2.832 V (``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` at the same merge), 31 mV above the 2.8 V limit, against 2.899 V with the former sizes. The lvt doubler nfets leak at Vgs = 0 and cost most of that, which is why the doubler PMOS is 1.0 um long and not the sweep's 0.75 um.
+
+Each remedy was first tried in ngspice on copies of the flip study's cold start deck and of the cold start decks, on the extracted cells of the merge of the start-up layout with the changed devices edited into the extracted netlist text and an ideal well where named (a behavioural source), run outside CI with the settings of signoff's .spiceinit. Those scripts were not kept. The table gives the largest forward bias of each attempt at tt / ss_cold / ff_hot, with the start-up cell's own figure apart where it set the worst.
+
+.. list-table:: Attempts on the cold start forward bias (V, tt / ss_cold / ff_hot)
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Attempt
+     - Positive
+     - Negative
+   * - Flip study cold_pos, stages 3 and 4 at half swing while VOUT is near 0 V
+     - 0.514 / 0.715 / 0.293
+     -
+   * - Stages 3 and 4 clocked at full swing from the release
+     - 0.391 / 0.632 / 0.292
+     -
+   * - And an ideal well selector of max(vp, vin, vout, wprev)
+     - 0.315 / 0.361 / 0.325
+     -
+   * - And the start-up unit ramped over 15 cycles ahead of the stages
+     - 0.316 / 0.427 unit / 0.324
+     -
+   * - And doubler nfets nfet_01v8_lvt 2/0.15
+     - 0.273 / 0.427 unit (0.337 stages) / 0.255
+     -
+   * - A 250-cycle ramp in place of 150
+     - 0.308 / 0.427 unit / 0.293
+     -
+   * - Ideal selector taking x1 and x2 too, lvt nfets of 4 um, PMOS 1.5 um long, unit ramp 40
+     - 0.206 / 0.379 unit / 0.225
+     -
+   * - Negative start with the former cells, plates idling at 0
+     -
+     - 0.348 / 0.512 / 0.248
+   * - And the sizes and ideal selector of the seventh row
+     -
+     - 0.366 / 0.576 / 0.000
+   * - And stages 1 and 2 idling at VDRV
+     -
+     - 0.000 / 0.337 unit (0.304 stages) / 0.000
+   * - Idle levels of 0.25, 0.4, 0.55, 0.7 and 0.85 of VDRV, at ss_cold
+     -
+     - 0.432, 0.335, 0.240, 0.247, 0.259
+   * - Ideal stage and start-up wells, lvt nfets of 8 um, PMOS 1.0 um, the final sequence
+     - 0.000 / 0.292 / 0.000
+     - 0.000 / 0.231 / 0.000
+   * - The same with transistor selectors close to those drawn (an lvt vin diode)
+     - 0.268 / 0.307 / 0.205
+     - 0.223 / 0.313 / 0.229
+   * - And plate edges of 40 ns in place of 15 ns
+     - 0.204 / 0.348 / 0.000
+     - 0.217 / 0.266 / 0.212
+   * - And 0.3 pF from vp to w in each stage
+     - 0.227 / 0.305 / 0.000
+     - 0.285 / 0.563 / 0.000
+   * - Drawn cells, cold_pos and cold_neg (table above)
+     - 0.283 / 0.372 / 0.216
+     - 0.225 / 0.336 / 0.216
+
+Slower plate edges remove the edge cases but cost the output: with 40 ns edges the unloaded output at ff_hot fell to 2.853 V and with 80 ns to 2.643 V, because both devices of a doubler conduct during a slow edge. A capacitor from vp to w lets w follow the edges in a positive start, but in a negative start it couples w4 down with the falling chain, 0.563 V below ground at ss_cold. Neither was kept. The exploratory crossing runs at ff_hot with VDRV at 0.81 V chose the doubler: 2.899 V unloaded with the former doubler, 2.860 V with lvt nfets of 4 um, 2.805 V with 8 um, and 2.845 V with 8 um and the PMOS 1.5 um long, which did not fit the bypass cell's area row with the well selector.
 
 Flip sequencer and reset
 ------------------------
