@@ -15,7 +15,7 @@ The six primitive generators are built:
 
 Their design, cells and characterisation are in `doc/primitives.rst` (MOS), `doc/matched.rst` (mirror and pair), `doc/mim.rst` and `doc/ladder.rst`.
 
-The first blocks of the pump are built from them: the stage cells `spot_cp_stage` (stages 1 and 2) and `spot_cp_stage_bypass` (stages 3 and 4, with the bypass devices Mb, Mh and Mv). Their ports are vin, vout, vpol, fp, fn, wprev, w and VSS, plus bgate on the bypass variant. The sizing module `spotbiaslib.sizing` holds the device table of a stage, writes each stage's schematic from it, reads β from the extracted stages and writes the four-stage chain netlist and one deck per corner. The start-up cell `spot_cp_startup` (ports VSTART, fpp, fnp, fpn, fnn and VSS) has its device table and schematic in `spotbiaslib.sizing.startup`. The stage layout, the sizing, the chain testbenches and the unit cases are described in `doc/stage.rst`, `doc/sizing.rst`, `doc/chain.rst` and `doc/stage_units.rst`, and the pump as a whole in `doc/chargepump.rst`.
+The first blocks of the pump are built from them: the stage cells `spot_cp_stage` (stages 1 and 2) and `spot_cp_stage_bypass` (stages 3 and 4, with the bypass devices Mb, Mh and Mv). Their ports are vin, vout, vpol, fp, fn, wprev, w and VSS, plus bgate on the bypass variant. The sizing module `spotbiaslib.sizing` holds the device table of a stage, writes each stage's schematic from it, reads β from the extracted stages and writes the four-stage chain netlist and one deck per corner. The start-up cell `spot_cp_startup` (ports VSTART, fpp, fnp, fpn, fnn and VSS) has its device table and schematic in `spotbiaslib.sizing.startup`. The cold start testbenches `cold_pos` and `cold_neg` run the start-up cell and the four extracted stages into 10 pF from a discharged chain, clocked by bench sources that follow the driver's cold start sequence; their decks are written by `python3 -m spotbiaslib.study.cold write benches`. The stage layout, the sizing, the chain testbenches and the unit cases are described in `doc/stage.rst`, `doc/sizing.rst`, `doc/chain.rst` and `doc/stage_units.rst`, and the pump as a whole in `doc/chargepump.rst`.
 
 ## Use
 
@@ -57,7 +57,7 @@ The project needs Python 3.11 with gdstk, numpy, scipy, klayout and pytest (all 
 | spotbiaslib/tech | layer map reader and design rules |
 | spotbiaslib/primitives | generators |
 | spotbiaslib/blocks | blocks built from the primitives (the pump stages and the start-up cell) |
-| spotbiaslib/study | flip study: sequencer model, cases, decks, settle times and report |
+| spotbiaslib/study | flip study: sequencer model, cases, decks, settle times and report; the cold start decks and their figures |
 | spotbiaslib/sizing | stage device table and schematics, Dickson relations, β from extraction, chain netlist, corner decks, predicted nodes, doubler length sweep |
 | spotbiaslib/checks | ring continuity check, Pelgrom hand value, steady-state stress of the pump chain, stress of a run from its extracted netlist, fall time of a wave |
 | scripts | random draws of sizes, ring mutants, matched groups, MIM arrays and stage sizes (scores, not gates) |
