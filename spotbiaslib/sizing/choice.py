@@ -107,12 +107,13 @@ def choose_cfly(parasitic, unit, vdrv=None, frequency=F_CLOCK, limits=None, **co
                       f"{MARGIN:.0%} margin at {slow / 1e6:g} MHz ({'; '.join(tried)})")
 
 
-def size_rows(sizes=None):
-    """(role, model, w, l, fingers, reason) of every role."""
+def size_rows(sizes=None, reasons=None):
+    """(role, model, w, l, fingers, reason) of every role, of the stage unless given."""
     sizes = SIZES if sizes is None else sizes
-    missing = sorted(set(sizes) ^ set(REASONS))
+    reasons = REASONS if reasons is None else reasons
+    missing = sorted(set(sizes) ^ set(reasons))
     if missing:
         raise SizingError(f"roles without a size or a reason: {', '.join(missing)}")
-    return [(role, size.model, size.w, size.l, size.fingers, REASONS[role])
+    return [(role, size.model, size.w, size.l, size.fingers, reasons[role])
             for role, size in sizes.items()]
 

@@ -10,7 +10,7 @@ also feed ws, through a pfet selector of its higher x node (mn, mp), and the neg
 x nodes feed pw through an nfet selector of the lower one.
 """
 
-from spotbiaslib.sizing.relations import SizingError
+from spotbiaslib.sizing import choice
 from spotbiaslib.sizing.stage import Device, Size
 
 STARTUP = "spot_cp_startup"
@@ -119,10 +119,5 @@ def schematic(sizes=None, cap_side=CAP_SIDE):
 
 
 def size_rows(sizes=None):
-    """(role, model, w, l, fingers, reason) of every role."""
-    sizes = SIZES if sizes is None else sizes
-    missing = sorted(set(sizes) ^ set(REASONS))
-    if missing:
-        raise SizingError(f"roles without a size or a reason: {', '.join(missing)}")
-    return [(role, size.model, size.w, size.l, size.fingers, REASONS[role])
-            for role, size in sizes.items()]
+    """(role, model, w, l, fingers, reason) of every role of the start-up cell."""
+    return choice.size_rows(SIZES if sizes is None else sizes, REASONS)
