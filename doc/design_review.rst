@@ -198,7 +198,7 @@ The pump stage cells, the sizing module and the stage testbenches changed the ve
      - The row ``char_stage_w1_settled`` had only a maximum. A stage with Mw2's source on vout pulls w1 to -0.31 to -0.48 V, which forward-biases the deep n-well to the substrate, and passed. The positive case of the doubler length sweep started above its 0.7 V limit, so a stage that does not pump passed at 1.0 um and longer.
      - low
      - The row holds w1 within 50 mV on both sides of ground. The positive case of the sweep starts half a swing up.
-     - Fault ``stage_well_source_vout`` fails ``char_stage_w1_settled`` (w1 at -0.38 to -0.52 V).
+     - Fault ``stage_well_source_vout`` failed ``char_stage_w1_settled`` (w1 at -0.38 to -0.52 V). Since the cold start work wprev has no other device, so the fault is ``stage_well_drive_vout`` (Mw1 drawn from vout), which fails the same row (w1 at -96, -65 and -134 mV at tt, ss_cold and ff_hot in ``signoff sim signoff/stages.toml well_fall`` with the patch applied).
 
 The reviewer also showed, without a failing row, that the clock edges move the figures. A copy of the positive chain testbench with 1 ns edges gave a Rout within 4 % of the relation (the 21 % miss of ``misses:rout_relation_chain`` is mostly the 15 ns edges) and a largest pair of 1.789 V at tt against 1.761 V. The one-stage check of β ran on ``spot_cp_stage`` only, and it now runs on ``spot_cp_stage_bypass`` as well. The extracted stage netlists contain no well diodes, so a forward-biased well junction (the p-well vn against w, or w against the substrate) draws no current in these testbenches and is a node voltage only. The drain and source junctions of every MOS are simulated as currents, since each extracted MOS carries its diffusion areas and perimeters (Device stress of a run, section What it does not see). A forward bias beyond 0.2 V is caught by its row in both cases.
 
@@ -236,3 +236,40 @@ The flip study changed the plan: stages 3 and 4 stop and restart on the sign of 
      - cold_pos: the input of stage 4 rises ahead of its n-well on the 150-cycle reset ramp (vout3 1.01 V against w4 0.38 V), 0.71 V forward at ss_cold.
      - medium
      - Open, ``misses:startup_forward_bias``.
+
+Review of the cold start
+------------------------
+
+The cold start work changed the stage cells (lvt doubler nfets, a well selector with its vp device gated two stage swings down and a vin diode, x-node holds in the bypass cell), the start-up cell (both p-wells on pw, the x nodes feeding ws and pw) and the driver's sequence (plate idle levels, the start-up unit leading, stages 3 and 4 ahead in a positive start). One reviewer who had no part in the change read only the requirements and the change, and ran its cases with ``signoff sim`` on the extracted cells and a fresh clone of CI on two cores (decks and configuration in ``tests/cases/review14``, not run in CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - CS1
+     - The R2 fault planted as the vin diode drawn from vout was not caught: w1 stayed within 17 mV of ground at every corner, because Mw2 holds w1 against a plain pfet with 0.79 V of drive, and CI failed on it.
+     - high
+     - Fixed. The fault is ``stage_well_drive_vout`` (Mw1 drawn from vout), which fails ``char_stage_w1_settled`` at every corner; faults 13 of 13 in the CI run of a clean clone at the merge.
+   * - CS2
+     - cold_neg at ss_cold: the wells of the bypassed stages are dragged under ground by their falling p+ nodes, w4 to -0.294 V and w3 to -0.198 V (tt: w4 -0.167 V). Mw1 is off in negative mode and Mw2 of stage 4 waits for VOUT, the slowest node.
+     - high
+     - Open, listed in ``misses:cold_start_negative_forward``. No gate of Mw2 that is off in positive mode falls earlier than vout, and a capacitor from w to VSS does not fit the area rows.
+   * - CS3
+     - ``startup_unit`` at ff_hot with VDRV at 0.81 V: VSTART -0.611 V and +0.636 V against the 0.65 V rows (-0.648 and +0.660 V before the start-up change).
+     - medium
+     - Open, ``misses:startup_vstart_crossing``. The cold start at the same crossing still ends at 2.841 V.
+   * - CS4
+     - The cold start settles in 277 us at ss_cold, so a flip through zero that adds its ramp-down cannot fit 300 us. An 80-cycle ramp settles in 172, 219 and 152 us (positive) and 160, 196 and 147 us (negative) at tt, ss_cold and ff_hot, but raises the forward bias to 0.330, 0.421 and 0.302 V and 0.306, 0.336 and 0.299 V (``signoff sim`` of the cold start decks written with that ramp, outside CI).
+     - medium
+     - Open, ``misses:cold_start_flip_budget``, for the flip-through-zero work.
+   * - CS5
+     - The cold start forward-bias misses stood only in a comment of the configuration.
+     - low
+     - Fixed: ``misses:startup_forward_bias`` and ``misses:cold_start_negative_forward`` carry the figures of the cold start testbenches.
+
+The reviewer found the pair limit, the chain rows, the doubler length rows and the plate drive current (0.40 uA unloaded at ff_hot) sound, and the chain at the fast and hot crossing at 2.832 V unloaded and 2.694 V at 100 nA.
+
