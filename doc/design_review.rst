@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and the charge pump went through a design review before any design work. Each finding came with a failing case, and each was fixed in the architecture. A figure marked "simulated" comes from a short single-thread ngspice run on the kit's models at schematic level, made for the review. The rest were worked out by hand or by reasoning, as marked. None of those runs was repeated for this page, which was written from the specification, the architecture and the design review of the architecture.
 
-The MOS primitives, the matched groups, the MIM array, the ladder, the two pump stage cells, the sizing module and the start-up cell are built, and the flip study has run. A test named below that belongs to a later step of the architecture (section Delivery order) is marked as not built yet.
+The MOS primitives, the matched groups, the MIM array, the ladder, the two pump stage cells, the sizing module and the start-up cell are built, the flip study has run, and the cold start has testbenches of its own. A test named below that belongs to a later step of the architecture (section Delivery order) is marked as not built yet.
 
 Findings
 --------
