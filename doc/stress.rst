@@ -89,7 +89,7 @@ The command exits with 1 and a message, and prints no figure, on a missing or un
 What it does not see
 --------------------
 
-The junctions of the MOS diffusions are simulated. Every MOS of an extracted netlist carries the area and perimeter of its drain and source (AD, AS, PD and PS), and the kit's BSIM4 models give each diffusion a junction diode to the body that conducts when forward-biased. The deck ``tests/cases/stress/junction/forward.sp`` shows this. It holds one nfet_01v8 with the size and diffusions of Mn21 as extracted (w = 2 um, l = 0.15 um, AD = 0.57 um2, PD = 4.57 um), its source on its body and its gate on its drain, and sweeps the drain below the body at tt. Run with ``ngspice -b forward.sp`` in its folder, whose ``.spiceinit`` sets one thread, it gives a drain junction current of 6.7 nA at 0.5 V, 0.13 uA at 0.6 V and 2.6 uA at 0.7 V of forward bias. A forward-biased diffusion therefore draws its current in the run. The models return all of it through the body terminal, so the part that a real junction injects into the deep n-well or the substrate is not simulated.
+The junctions of the MOS diffusions are simulated. Every MOS of an extracted netlist carries the area and perimeter of its drain and source (AD, AS, PD and PS), and the kit's BSIM4 models give each diffusion a junction diode to the body that conducts when forward-biased. The deck ``tests/cases/stress/junction/forward.sp`` shows this. It holds one nfet_01v8 with the size and diffusions of Mn21 as extracted (w = 2 um, l = 0.15 um, AD = 0.57 um2, PD = 4.57 um), its source on its body and its gate on its drain, and sweeps the drain below the body at tt. Run with ``signoff sim tests/cases/stress/junction/junction.toml forward --corner tt``, which supplies the kit's models of the corner, it gives a drain junction current of 6.8 nA at 0.5 V, 0.13 uA at 0.6 V and 2.6 uA at 0.7 V of forward bias. A forward-biased diffusion therefore draws its current in the run. The models return all of it through the body terminal, so the part that a real junction injects into the deep n-well or the substrate is not simulated.
 
 The well junctions are not simulated. The extracted netlists have no element for the junction of a p-well to its deep n-well (vn to w in a pump stage, pw to ws in the start-up cell) or of an n-well or deep n-well to the substrate (w and ws to VSS). In the netlists that ``signoff extract signoff/stages.toml`` writes, these nets reach VSS only through wiring capacitance (48 fF from w in ``spot_cp_stage``). A forward bias of a well junction is therefore a node voltage and not a simulated current. On silicon it conducts, clamps the well and injects into the substrate, so a run that reports such a forward bias past 0.2 V shows a hazard but not how the circuit would behave, and its later waveforms are not to be trusted.
 
