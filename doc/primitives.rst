@@ -50,7 +50,7 @@ The rings are drawn by two shared functions of ``spotbiaslib/primitives/mos.py``
 
 Every ring is drawn as four overlapping sides, so its corners cannot open. Each generator records, for every ring, the device it encloses, the outer box and width of each layer band (tap, implant, li1, met1, and the n-well band of the isolated cell), and the box of each contact row: the licon row in the tap and the mcon row in the metal, on each of the four sides. ``make`` writes these records to ``build/rings/CELL.json``.
 
-Two wells are recorded as bands from their edge in to the diffusion: the deep n-well of the isolated cell, in its n+ ring, and the n-well of ``pfet_ring``, in its guard ring. We added the first after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``). The pfet's n-well band came with the contact rows (below), so that a notch in it fails the ring check as well as DRC.
+Two wells are recorded as bands from their edge in to the diffusion: the deep n-well of the isolated cell, in its n+ ring, and the n-well of ``pfet_ring``, in its guard ring. The first was added after a probe showed that an nfet_iso with its deep n-well deleted passes DRC and LVS alike: the p-well then simply becomes substrate, and nothing in the extracted netlist changes at a port. With the band in the record, a missing or shrunk deep n-well fails the ring check (``tests/test_primitives.py``). The pfet's n-well band came with the contact rows (below), so that a notch in it fails the ring check as well as DRC.
 
 The ring continuity check (``python3 -m spotbiaslib.checks.rings``, run by ``make check-rings``) reads each record and its GDS with KLayout. Every recorded band must be covered by its layer without a gap, form one closed loop, and hold the device's diffusion inside. A gap of any size, a missing ring, a ring moved from its recorded place and a missing device fail, and so does an input that cannot be used: a missing or garbled record or GDS, a record without rings or contact rows, a GDS with no top cell or more than one, a band or contact layer with no shapes at all. A strap from a ring to the device is clipped away before the loop test, so a body tie is no fault. Its tests are in ``tests/test_rings.py``. The planted fault ``tests/faults/guard_ring_gap.patch`` cuts a 0.3 um gap through the pfet guard ring, and its ``[[fault]]`` entry in ``signoff/primitives.toml`` expects the check to report ``band tap: gap``.
 
@@ -59,9 +59,9 @@ Contact rows
 
 A ring holds its well through its contacts. A side whose licons are gone reaches li1 only through the n+ or p+ tap along the ring, a few hundred ohms on a small cell and kilohms on a 35 um side, so during the forward-bias injection of a start-up or a flip that side of the well is held weakly. DRC does not see this, since a tap without contacts along part of its length is legal, and LVS does not either, since the tap still joins the ring's net.
 
-The check therefore takes each recorded contact row and the cuts that lie wholly inside it, and measures the longest run along the row without a cut, counting each row end as a cut edge one spacing beyond it. A row fails when that run is longer than **two pitches** (0.68 um for licon, 0.72 um for mcon), or when it has no cut at all. The limit is two pitches because one missing cut leaves a run of one pitch and one space (0.51 um for licon), which still passes: the tap under it is reached by the cuts on both sides within one pitch, and a single lost cut is not the failure we guard against. Two adjacent missing cuts leave a run of two pitches and one space (0.85 um), which fails. A cut that is narrowed or moved partly out of its row does not count as a cut; DRC also fails it.
+The check therefore takes each recorded contact row and the cuts that lie wholly inside it, and measures the longest run along the row without a cut, counting each row end as a cut edge one spacing beyond it. A row fails when that run is longer than **two pitches** (0.68 um for licon, 0.72 um for mcon), or when it has no cut at all. The limit is two pitches because one missing cut leaves a run of one pitch and one space (0.51 um for licon), which still passes: the tap under it is reached by the cuts on both sides within one pitch, and a single lost cut is not the failure the check guards against. Two adjacent missing cuts leave a run of two pitches and one space (0.85 um), which fails. A cut that is narrowed or moved partly out of its row does not count as a cut; DRC also fails it.
 
-The cases ``tests/cases/ring_mutants.toml`` keep the mutants of the first review's draw on real cells (``tests/test_ring_cases.py``): the top side of the n+ ring of ``spot_nfet_iso_01v8lvt_w7p00_l0p15_f1`` without licons, three sides without mcons, two adjacent licons gone and two notches in the pfet's n-well must fail; one missing licon and one missing mcon must pass. All nine hold.
+The cases ``tests/cases/ring_mutants.toml`` keep ring mutants on real cells (``tests/test_ring_cases.py``), 15 in all. Nine are the mutants of the first review's draw: the top side of the n+ ring of ``spot_nfet_iso_01v8lvt_w7p00_l0p15_f1`` without licons, three sides without mcons, two adjacent licons gone and two notches in the pfet's n-well must fail, and one missing licon and one missing mcon must pass. Four cut the substrate ring of the ladder (see the notes on the res_xhigh_po ladder). The last two are m19 and m32 of the draw of seed 1523 (Random draws, below). Each is a box cut across a licon row that removes one licon and leaves a run of 0.51 um, within two pitches, so the check must pass them. DRC and LVS pass them too, so a single lost licon is seen by no check, and both stay listed as misses (``misses:ring_mutant_m19``, ``misses:ring_mutant_m32``). All 15 hold.
 
 Latch-up reach
 --------------
@@ -78,7 +78,7 @@ A cell is named from its generator, model, w, l and fingers, with w and l exact 
 Random draws
 ------------
 
-Random draws are scores, not gates. Each names its seed and what survived.
+Random draws are scores, not gates. Each names its seed and what survived. The ring mutant draws after the repairs were run with ``scripts/draw_ring_mutants.py`` and ``signoff run build/draw_mutants.toml --only drc,lvs`` on the primitives of the merge of the cold start work.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +93,9 @@ Random draws are scores, not gates. Each names its seed and what survived.
    * - 40 ring mutants, seed 20261223: one layer of one ring side cut, narrowed or deleted
      - The ring check caught all 21 mutants on band layers and none of the 18 on licon, mcon or the pfet's n-well. One mutant changed nothing. DRC caught 10 of the 18 and LVS none, and 8 passed every check.
      - ``scripts/draw_ring_mutants.py`` draws its own 40 mutants with this seed over band layers and contact rows. The ring check caught 31. DRC caught 6 of the other 9, all partial cuts. Three passed every check: two with one contact removed, which the two-pitch limit allows, and one whose cut fell between two licons and changed nothing.
+   * - 40 ring mutants, seed 1523, drawn the same way
+     - Not drawn.
+     - The ring check caught 31. DRC caught 7 of the other 9, each a contact cut or narrowed. Two passed every check, m19 and m32, each with one licon removed, which the two-pitch limit allows. Both are kept as ring cases (Contact rows, above). LVS passed all 40.
 
 Refused parameters
 ------------------
