@@ -180,7 +180,7 @@ The first sizes (Mw1 and Mw2 1/0.35, Mp21 and Mp22 two fingers of 2/0.5) failed 
 
 The cold start changed the doubler (see Cold start below). Mn21 and Mn22 became nfet_01v8_lvt, two fingers of 4 um, so that at the small swings of a cold start the nfets are the stronger half of each doubler. Mp21 and Mp22 became one 2 um finger at 1.0 um, longer than the sweep's 0.75 um, which keeps them the weaker half at small swings and wins back part of the leakage that the lvt nfets add at ff and 125 C. Both R4 rows still hold on the drawn cell (``char_doubler_neg_slow_gain`` 0.750 V against at least 0.6 V, ``char_doubler_pos_gain`` 0.788 V against at least 0.7 V, signoff run signoff/stages.toml at the merge of the cold start work).
 
-``spot_cp_stage`` covers 1872 um2 and ``spot_cp_stage_bypass`` 1980 um2 (CELL.area_um2 in signoff run signoff/stages.toml at the merge of the cold start work), of which the two flying capacitors take about 1000 um2 by their drawn size. The bypass cell is 20 um2 under the 2000 um2 of its own area row, set by the length of its pfet row. Four stages come to about 7,700 um2 of the 40,000 um2 stretch row.
+``spot_cp_stage`` covers 1872 um2 and ``spot_cp_stage_bypass`` 1980 um2 (CELL.area_um2 in signoff run signoff/stages.toml at the merge of the cold start work), of which the two flying capacitors take about 1000 um2 by their drawn size. The bypass cell is 20 um2 under the 2000 um2 of its own area row. Four stages come to about 7,700 um2 of the 40,000 um2 stretch row.
 
 Wells and the bypass stages
 ---------------------------
@@ -333,9 +333,9 @@ Every largest forward bias is an x node. At ff_hot the parked positive unit no l
 Output and budget
 -----------------
 
-The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 + β)). Here C is the capacitance a stage transfers per period, which is 2·Cfly because the two flying capacitors of a doubler transfer on alternate half periods. β is read from the extracted netlists of the two stage cells. It counts the wiring and the device capacitance on an x node, while the wiring between the two plates of a capacitor is added to Cfly, since it lies in parallel with it. The worst x node gives β = 0.030 with Cfly = 1.042 pF.
+The sizing module uses Vout = N·VDRV/(1 + β) - Iout·Rout with Rout = N/(fC(1 + β)). Here C is the capacitance a stage transfers per period, which is 2·Cfly because the two flying capacitors of a doubler transfer on alternate half periods. β is read from the extracted netlists of the two stage cells. It counts the wiring and the device capacitance on an x node, while the wiring between the two plates of a capacitor is added to Cfly, since it lies in parallel with it. The worst x node gives β = 0.0498 with Cfly = 1.042 pF, higher than the 0.030 of the former cells because the lvt doubler nfets of 8 um add gate and junction capacitance to the x nodes.
 
-The table compares the relations with the chain testbench, four extracted stages with ideal clocks and VSTART. The predicted figures are those that ``python3 -m spotbiaslib.sizing`` printed, and the simulated ones come from ``signoff run signoff/stages.toml``, both at the merge of the pump stage.
+The table compares the relations with the chain testbench, four extracted stages with ideal clocks and VSTART. The predicted figures are those that ``python3 -m spotbiaslib.sizing`` printed, and the simulated ones come from ``signoff run signoff/stages.toml`` in the CI run of a clean clone, both at the merge of the cold start work.
 
 .. list-table::
    :header-rows: 1
@@ -347,40 +347,40 @@ The table compares the relations with the chain testbench, four extracted stages
      - ss_cold
      - ff_hot
    * - Unloaded positive VOUT (V)
-     - 3.495
+     - 3.429
+     - 3.295
      - 3.398
-     - 3.476
-     - 3.183
+     - 3.093
    * - VOUT at 100 nA (V)
-     - 3.308
-     - 3.244
-     - 3.305
-     - 3.043
+     - 3.247
+     - 3.149
+     - 3.235
+     - 2.965
    * - Rout, positive (MOhm)
-     - 1.86
-     - 1.54
-     - 1.72
-     - 1.40
+     - 1.83
+     - 1.46
+     - 1.63
+     - 1.28
    * - Ripple at 100 nA (mV p-p)
      - 5.0
-     - 6.1
-     - 4.2
-     - 11.6
+     - 5.0
+     - 3.7
+     - 8.0
    * - Unloaded negative VOUT (V)
-     - -1.748
-     - -1.700
-     - -1.738
-     - -1.607
+     - -1.723
+     - -1.633
+     - -1.684
+     - -1.518
 
-The unloaded outputs agree with the relations within 3 % at tt. Rout is 21 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The one-stage check of the same relation is 9 % high, and with 1 ns clock edges instead of 15 ns the chain comes within 4 % (see the sizing notes), so the relations miss the effect of the edges. The testbench ripple includes the spikes at the clock edges.
+The unloaded outputs agree with the relations within 6 % at tt. Rout is 25 % lower in the chain than by the relation, which is past the 15 % that our agreement test allows, so that test is a listed miss. The clock edges account for most of it (see the sizing notes). The testbench ripple includes the spikes at the clock edges.
 
-The edges matter for the stress as well. With 1 ns edges the largest pair at tt rises from 1.761 V to 1.789 V (the same copy of the testbench), so the pair limit must be checked again once the driver sets the real edges. In these steady states the largest MOS terminal-pair voltage is 1.775 V (ss_cold, positive, unloaded) and the largest junction forward bias is 0.135 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.4 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place.
+In these steady states the largest MOS terminal-pair voltage is 1.796 V (ss_cold, positive, unloaded, Mn24 of stage 1 against the bench's ideal VSTART) and the largest junction forward bias is 0.110 V (ff_hot, positive, 100 nA drawn). The stage 4 p-well stays within 2.1 mV of its n+ diffusions in negative mode at ss_cold, with Mv in place. The edges move the pair as well: a copy of the positive testbench with 1 ns edges, run once at tt outside CI, reached 1.812 V, so the pair limit must be checked again once the driver sets the real edges (``misses:chain_pair_fast_edges``).
 
-Mismatch moves the chain very little. In 40 fixed-seed samples at tt (``signoff sim signoff/stages.toml chain_pos --corner tt --samples 40``, outside CI) the unloaded output ranged from 3.395 to 3.403 V, the output at 100 nA from 3.240 to 3.248 V and the ripple from 5.8 to 6.4 mV, and the largest pair stayed at or below 1.764 V.
+Mismatch moved the chain very little with the cells of the merge of the pump stage. In 40 fixed-seed samples at tt (``signoff sim signoff/stages.toml chain_pos --corner tt --samples 40``, outside CI, not repeated since) the unloaded output ranged from 3.395 to 3.403 V, the output at 100 nA from 3.240 to 3.248 V and the ripple from 5.8 to 6.4 mV, and the largest pair stayed at or below 1.764 V.
 
-The chain was also run once at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg and for ss_cold. At ff and 125 C with VDRV = 0.81 V it gave 2.899 V unloaded, 2.750 V at 100 nA and -1.472 V in negative mode, every row still met, but with only 99 mV above the 2.8 V unloaded limit, and the stage 4 p-well then sits 0.146 V forward of its n+ diffusions. At ss_cold with VDRV = 0.81 V it gave 3.148 V and 2.969 V. The other crossings (passives against transistors) were not run.
+The chain was run at the low-supply crossing, outside CI, with ``signoff sim signoff/stages.toml chain_pos --corner ff_hot --at vdrv=0.81`` and the same for chain_neg, at the merge of the cold start work. At ff and 125 C with VDRV = 0.81 V it gave 2.832 V unloaded, 2.694 V at 100 nA and -1.394 V in negative mode, every row still met, but with only 32 mV above the 2.8 V unloaded limit (99 mV with the former cells), and the stage 4 p-well sits 6.3 mV forward of its n+ diffusions. The ss_cold crossing at VDRV = 0.81 V was not run again (3.148 V and 2.969 V with the former cells). The other crossings (passives against transistors) were not run.
 
-The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, 18.6 cycles for four stages into 10 pF by the sizing table that python3 -m spotbiaslib.sizing printed at the merge of the pump stage. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
+The chain time constant is N·Cload/(2·Cfly·(1 + β)) cycles, 18.3 cycles for four stages into 10 pF by the sizing table that python3 -m spotbiaslib.sizing printed at the merge of the cold start work. The oscillator may run 40% slow at ss and -40 C, which stretches Rout and every settling time by the same factor. The supply current of both rails was estimated at 3.1 uA at tt and 7.2 uA at ff and 125 C in the architecture, and is not simulated yet.
 
 Cold start
 ----------

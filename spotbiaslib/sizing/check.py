@@ -16,7 +16,7 @@ from spotbiaslib.sizing.extraction import read_netlist, stage_beta
 from spotbiaslib.sizing.relations import C_LOAD, F_CLOCK, I_LOAD, SizingError, rout, typical
 from spotbiaslib.tech.layers import TechError
 
-# The clock edges here are 1 ns. With 10 ns edges the doubler loses about 30 mV a stage to
+# The clock edges here are 1 ns. With 10 ns edges the doubler loses about 20 to 30 mV a stage to
 # charge that crosses from vp to vn during the edge, which is not beta and would hide it.
 EDGE = 1e-9
 # largest time step; the pulse sources set breakpoints at their own edges

@@ -38,8 +38,8 @@ def test_unloaded_output(compared, mode):
     assert abs(agreement.error(simulated[mode], predicted[mode].vout_unloaded)) <= TOLERANCE
 
 
-# listed miss: at tt the relation gives 1.86 MOhm against 1.54 MOhm from the chain testbench,
-# 21 % high, where the one-stage check of the same relation is 9 % high
+# listed miss: at tt the relation gives 1.83 MOhm against 1.46 MOhm from the chain testbench,
+# 25 % high, where the one-stage check of the same relation is 11 % high
 @pytest.mark.xfail(strict=True, reason="misses:rout_relation_chain in signoff/pending")
 def test_output_resistance(compared):
     simulated, predicted = compared
