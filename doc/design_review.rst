@@ -253,7 +253,7 @@ The cold start work changed the stage cells (lvt doubler nfets, a well selector 
    * - CS1
      - The R2 fault planted as the vin diode drawn from vout was not caught: w1 stayed within 17 mV of ground at every corner, because Mw2 holds w1 against a plain pfet with 0.79 V of drive, and CI failed on it.
      - high
-     - Fixed. The fault is ``stage_well_drive_vout`` (Mw1 drawn from vout), which fails ``char_stage_w1_settled`` at every corner; faults 13 of 13 in the CI run of a clean clone at the merge.
+     - Fixed. The fault is ``stage_well_drive_vout`` (Mw1 drawn from vout), which fails ``char_stage_w1_settled`` at every corner; faults 13 of 13 in the CI run of a clean clone at the merge. The uncaught case stays in ``tests/cases/review14`` and is listed as ``misses:review14_diode_fault_rows``.
    * - CS2
      - cold_neg at ss_cold: the wells of the bypassed stages are dragged under ground by their falling p+ nodes, w4 to -0.294 V and w3 to -0.198 V (tt: w4 -0.167 V). Mw1 is off in negative mode and Mw2 of stage 4 waits for VOUT, the slowest node.
      - high
