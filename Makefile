@@ -5,7 +5,7 @@ SOURCES := $(shell find spotbiaslib -name '*.py')
 # the working tree comes first, also in a copy that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells stages check check-rings test signoff agreement clean flip-study
+.PHONY: all cells stages check check-rings test signoff agreement clean flip-study discharge-study
 
 all: cells stages
 
@@ -70,6 +70,17 @@ flip-%:
 	    signoff sim signoff/flip.toml $$case --corner $* -D run=$* > $(BUILD)/flip/$*/$$case.txt 2>&1; \
 	  cp -r $(BUILD)/signoff/flip-$*.sim.$$case/spec/$$case/$*/post.log $(BUILD)/flip/$*/$$case.post.log; \
 	done
+
+# discharge study: the network of spotbiaslib.sizing.discharge written into the cells that
+# signoff extracts for the positive cold start testbench, every case at three corners
+DISCHARGE_JOBS ?= 2
+
+discharge-study: all
+	mkdir -p $(BUILD)/discharge
+	signoff sim signoff/stages.toml cold_pos --corner tt > $(BUILD)/discharge-cells.log 2>&1
+	$(PYTHON) -m spotbiaslib.study.discharge all --jobs $(DISCHARGE_JOBS) --table doc/discharge_study.rst \
+	  --cells $(BUILD)/signoff/stages.sim.cold_pos/spec/cold_pos/tt/cells.spice \
+	  | tee $(BUILD)/discharge/report.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -504,45 +504,45 @@ Slower plate edges remove the edge cases but cost the output: with 40 ns edges t
 Flip sequencer and reset
 ------------------------
 
-A stage must never lose its swing while the 10 pF output still holds the old level. An unclocked doubler has no DC path, and its inner nodes (1 to 2 pF) move five to ten times faster than VOUT. The held stages would then carry the whole old level across their devices. Every flip therefore keeps all four stages clocked until the chain has walked VOUT through zero, and only then changes how many stages pump.
+Every change of polarity passes through a discharged chain. The driver ramps the swing down in the old mode, ties every stage out through the discharge network (see the notes on the discharge network), lets the start-up unit of the new mode lead, and ramps the stages up as in a cold start. The table below is the specification of the driver for this sequence. The counts come from the cycle model ``spotbiaslib.study.zero`` (notes on the flip sequence through zero) and the key line shapes from the discharge study. Flips with this sequence have not been run on the extracted cells yet, because the network is not in the cell layouts.
 
-The flip study (``make flip-study``, below) settled what the driver and sequencer must realise. Its choices are listed here. Several of its pass conditions are still missed, so the table is the starting point of the driver issue, not a proven sequence.
-
-.. list-table:: Choices for the driver and sequencer, in oscillator cycles
+.. list-table:: Driver specification, counts in oscillator cycles
    :header-rows: 1
-   :widths: 28 72
+   :widths: 26 74
 
-   * - Signal or count
-     - Choice
-   * - Stages 3 and 4
-     - Clocked while VOUT is above 0 V and stopped below it, their swing slewing over 10 cycles when they start or stop. This replaces the K1 and K2 counts and the sensed zero crossing of vin3 (see below). The driver must sense the sign of VOUT, which swings from -1.7 to +3.4 V, so the sensor needs a divider or a level shift that keeps its devices within 1.8 V.
-   * - Swing ramp after a reset
-     - Linear, 0 to VDRV in 150 cycles, all four stages and the negative start-up unit.
-   * - Swing ramps at a fall
-     - Down in positive mode over 120 cycles, the start-up cell reverses at zero swing, up in negative mode over 60 cycles.
-   * - Swing ramps at a rise
-     - Down in negative mode over 60 cycles, reverse, up in positive mode over 120 cycles.
-   * - Parked start-up unit
-     - The positive unit's plates low, the negative unit's plates at VDRV once VSTART is positive and its clamps hold, so that each parked unit keeps the charge it runs with.
-   * - w ahead of vp
-     - Not driven. Every w stays on its own selector (Mw1, Mw2), because no driven level was found that helps both directions (see the misses below).
+   * - Signal or phase
+     - Specification
    * - VPOL deglitch
-     - 4 cycles, after which VPOL is a level.
-   * - Settling counts
-     - 200 cycles after a fall, a rise and a start. VPOL is sampled only when the count has run out.
-   * - Reset
-     - A release with a negative output and negative mode resumes negative (stages 3 and 4 stay bypassed). Every other release runs the rise sequence.
+     - 4 cycles. A shorter pulse is ignored.
+   * - Ramp down
+     - Every running plate group ramps its swing linearly to zero at 1/40 of full swing a cycle, so 40 cycles from full swing. Stages 3 and 4 ramp with stages 1 and 2 in positive mode.
+   * - Zero
+     - 2 cycles at zero swing.
+   * - Key lines
+     - VDD swing with edges of about 15 ns. Static while the chain is settled (dkb low, dkbb high, every key high and its complement low). From the start of any phase in which the chain moves (ramp down, discharge, lead, ramp up, cold start) dkb runs with the clock and every key in antiphase to it.
+   * - Discharge, stage ties
+     - The old mode's key (dkp after a positive output, dkn after a negative one) ramps to zero swing over the last 3 cycles before the close, changes to in phase with dkb, and ramps back to full swing over 20 cycles. The ties stay closed for 35 cycles. The other group stays in antiphase.
+   * - Discharge, VSTART tie
+     - dks closes in the same way 15 cycles after the stage ties and opens with them.
+   * - Plates in the discharge
+     - Step to the idle levels of the new mode's cold start as the ties close.
+   * - Lead and ramp up
+     - The cold start of the new mode (section Cold start): its start-up unit ramps over 40 cycles and leads by 20, stages 1 and 2 ramp over 150 cycles, stages 3 and 4 start 20 cycles earlier in positive mode and stay stopped in negative mode.
+   * - Opening the ties
+     - The key returns to antiphase with a ramp to zero swing and back, as at the close.
+   * - Second VPOL edge
+     - Honoured in any phase. In the ramp down or zero an edge back to the old mode ramps every group up again from where it is and nothing is discharged. In the discharge it only changes the target. In the lead or ramp up of the new mode it starts a new ramp down with the new mode's key for the discharge.
+   * - Brown-out
+     - Swings drop to zero and the ties open as VDD falls. At the release a discharge with the key of the mode the chain held (both keys when it was through zero) is followed by a cold start of the mode VPOL asks for. A reset is the same release with both keys.
    * - Driver output
-     - 1 kOhm in series with each plate in the study's bench. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
+     - 1 kOhm in series with each plate in the testbenches. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
 
-The first sequence of the study stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing at tt (2.8 V at ss_cold in the review run below), and vin3 crossed zero 36.5 us before VOUT at tt (review run). Stopping on the sign of VOUT instead, the stage 3 and 4 gate starts to move (the first 1 % of its travel) at VOUT = +0.03 V after a fall and -0.04 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V. It did not lower the stress. The 2.44 V at tt comes 21 to 51 us before that stop, while stages 3 and 4 are still clocked and hold VOUT up as vout2 goes negative (finding F1 of the review of the flip study). Counted K1 and K2 windows were not run on the extracted cells.
-
-Reset uses the same mechanism. While PORB is low the oscillator is stopped and the sequencer is held. At release it reads the sign of the output. If it is negative and the pump was in negative mode, stages 3 and 4 are already bypassed and the pump resumes in negative mode. Otherwise, from a cold start or from a brown-out that left the output positive, it runs the rise sequence, lets VOUT settle positive for one settling count, and only then samples VPOL, so that a low VPOL becomes an ordinary fall. The datasheet will state the behaviour after a reset in both polarities.
+Without the discharge the flip study below missed every case, because its sequence reversed the chain while the output still held the old level. That sequence stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing at tt (2.8 V at ss_cold in the review run below), and vin3 crossed zero 36.5 us before VOUT at tt (review run). Stopping on the sign of VOUT instead, the stage 3 and 4 gate starts to move (the first 1 % of its travel) at VOUT = +0.03 V after a fall and -0.04 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V. It did not lower the stress. The 2.44 V at tt comes 21 to 51 us before that stop, while stages 3 and 4 are still clocked and hold VOUT up as vout2 goes negative (finding F1 of the review of the flip study). Counted K1 and K2 windows were not run on the extracted cells.
 
 Flip study
 ----------
 
-``make flip-study`` runs nine cases at tt, ss_cold and ff_hot, each as a deck of ``signoff/flip.toml`` on the extracted start-up cell and four extracted stages into 10 pF. Bench sources stand in for the driver and follow the envelopes of a cycle model of the sequencer (``spotbiaslib.study.sequencer``). Each window starts at a reset release or an accepted flip. Its settle time runs from the VPOL edge it answers until VOUT stays within 10 % of the final value of the chain testbench of the same corner (``chain_pos`` unloaded or at 100 nA, ``chain_neg`` unloaded), and a window that ends outside that band reports its whole length. The stress of each window comes from the stress command on the extracted netlist and the well records of the generators (see the notes on device stress). One corner took 425 to 441 s on one core (``make flip-tt`` and the others under ``taskset``, one core each), within the 8 minutes of design review R5.
+The flip study still follows the earlier sequence without a discharge. Its cases have not been rerun with the sequence through zero, because that needs the discharge network in the extracted cells. ``make flip-study`` runs nine cases at tt, ss_cold and ff_hot, each as a deck of ``signoff/flip.toml`` on the extracted start-up cell and four extracted stages into 10 pF. Bench sources stand in for the driver and follow the envelopes of a cycle model of the sequencer (``spotbiaslib.study.sequencer``). Each window starts at a reset release or an accepted flip. Its settle time runs from the VPOL edge it answers until VOUT stays within 10 % of the final value of the chain testbench of the same corner (``chain_pos`` unloaded or at 100 nA, ``chain_neg`` unloaded), and a window that ends outside that band reports its whole length. The stress of each window comes from the stress command on the extracted netlist and the well records of the generators (see the notes on device stress). One corner took 425 to 441 s on one core (``make flip-tt`` and the others under ``taskset``, one core each), within the 8 minutes of design review R5.
 
 .. list-table:: Cases of the flip study
    :header-rows: 1

@@ -81,10 +81,18 @@ def test_ramp_up_is_the_cold_start_shifted(mode):
             assert found == pytest.approx(expected), group
 
 
-def test_the_plates_take_their_cold_idle_level_when_the_ties_close():
+def test_the_plates_ramp_to_their_cold_idle_level_once_the_ties_are_on():
     idle = flip(POSITIVE, 10).idle
-    assert idle["12"].at(CLOSE - 1) == 0 and float(idle["12"].at(CLOSE)) == 0.7
-    assert idle["negative_unit"].at(CLOSE - 1) == 1 and idle["negative_unit"].at(CLOSE) == 0
+    on = CLOSE + zero.PLAN.idle_delay
+    assert idle["12"].at(on) == 0 and float(idle["12"].at(on + 7)) == pytest.approx(0.7)
+    assert float(idle["12"].at(on + 3.5)) == pytest.approx(0.35)
+    assert idle["negative_unit"].at(on) == 1 and idle["negative_unit"].at(on + 10) == 0
+
+
+def test_an_idle_ramp_past_the_discharge_fails():
+    with pytest.raises(SequenceError, match="idle_delay"):
+        replace(zero.PLAN, idle_delay=30, idle_ramp=6).check()
+    replace(zero.PLAN, idle_delay=30, idle_ramp=5).check()
 
 
 @pytest.mark.parametrize("mode", [POSITIVE, NEGATIVE])

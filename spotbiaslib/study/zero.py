@@ -28,6 +28,8 @@ class ZeroPlan:
     zero: int = 2
     discharge: int = 35        # tie key of the held mode closed
     vstart_delay: int = 15     # VSTART tie closes this long after the stage ties
+    idle_delay: int = 20       # plates move to the new idle levels once the ties are on
+    idle_ramp: int = 10        # at this many cycles for the whole swing
     cold_start: ColdPlan = COLD_PLAN
 
     def check(self):
@@ -44,6 +46,9 @@ class ZeroPlan:
                 raise SequenceError(f"{name} = 0: a swing ramp of 0 cycles is a full-swing step")
         if self.deglitch == 0:
             raise SequenceError("deglitch = 0: VPOL must hold a level for at least a cycle")
+        if self.idle_delay + self.idle_ramp > self.discharge:
+            raise SequenceError(f"idle_delay + idle_ramp = {self.idle_delay + self.idle_ramp} "
+                                f"ends after the discharge of {self.discharge} cycles")
         if self.vstart_delay >= self.discharge:
             raise SequenceError(f"vstart_delay = {self.vstart_delay} is not inside the "
                                 f"discharge of {self.discharge} cycles, so VSTART is never tied")
@@ -365,10 +370,12 @@ class ZeroSequencer:
             self._cold_idle(cycle, self.target)
 
     def _cold_idle(self, cycle, mode):
-        """Plates step to the idle levels of the mode's cold start while the ties still hold the
-        x nodes, so the chain leaves the discharge as the cold start testbenches begin."""
+        """Plates ramp to the idle levels of the mode's cold start while the ties hold the x
+        nodes, so the chain leaves the discharge as the cold start testbenches begin. A step
+        there forward-biased x nodes by 0.5 to 0.64 V before the ties were on."""
+        start = max(cycle, self.phase_end - self.plan.discharge + self.plan.idle_delay)
         for group, (_, idle) in cold_schedule(mode, self.plan.cold_start).items():
-            self.schedule.idle[group].set(cycle, idle.points[0][1])
+            self.schedule.idle[group].ramp(start, idle.points[0][1], self.plan.idle_ramp)
 
     def _open(self, cycle):
         for key in self.keys + ["vstart"]:

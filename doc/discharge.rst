@@ -1,0 +1,133 @@
+Discharge network
+=================
+
+Every change of polarity passes through a discharged chain (notes on the switched-polarity
+charge pump, section Cold start, and the sequence in the notes on the flip sequence through
+zero). The discharge network ties each stage out once the swing has ramped down: vin to vout,
+x1 and x2 to vn, and the old mode's rails (vn to vin and vp to vout after a positive output, vn
+to vout and vp to vin after a negative one). The start-up cell ties VSTART to VSS. This page
+describes the network and its gate drive as designed in ``spotbiaslib.sizing.discharge`` and
+proven at schematic level on the extracted cells. The network is not drawn in the cell layouts
+yet, so it is not in drc, lvs or pex and no testbench of ``signoff/stages.toml`` runs it.
+
+Gate drive
+----------
+
+A tie is an nfet in the p-well of its own stage, so its gate must sit above that stage's vn by
+more than a threshold to close it and at vn to open it, whatever the level of the stage (vn of
+stage 4 is near 2.6 V in positive mode and near -1.7 V in negative mode). No ground-referenced
+switch can reach such a gate within 1.8 V, so the level crosses into the stage through MIM
+capacitors, which carry the DC difference.
+
+Each stage has three front ends. A front end is a pair of MIM capacitors driven by a key line
+and its complement at VDD swing, into a cross-coupled pair of nfets that clamps the low node to
+vn at every edge. Its nodes therefore swing from vn to about vn + 1.1 to 1.4 V at any level of the
+stage, as the x nodes of the doubler do. Front end B runs with the clock. Front ends P and N
+feed the gates gp and gn through transfer nfets gated by B.
+
+.. list-table:: States of a group's key line against B
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key line
+     - Gate of the group
+   * - In phase with B
+     - The transfer passes the key node's high level while B is high, so the gate is pumped to
+       about vn + 0.7 to 0.8 V (B's swing less the transfer's threshold). The ties are closed.
+   * - In antiphase
+     - The transfer connects the gate to the key node's low level (vn) while B is high. The
+       gate is held at vn every half cycle and the ties are open.
+   * - Static, B low and the key high
+     - One transfer holds the gate at vn. This is the state while the chain is settled, so
+       the lines draw no supply current and inject no charge into the stages.
+
+The lines run, B with the clock and the keys in antiphase, whenever the chain moves (cold
+start, ramps, discharge), because a front end that stands still does not follow its well. A
+static front end tolerates the small moves of a settled chain. Three diode-connected nfets in
+series from each gate to vn bound the gate to three thresholds over vn while the chain falls
+under a closed gate. Without them the gate of stage 4 stayed near 2.7 V with vn at 0 V.
+
+Before a group closes, its key line ramps to zero swing over 3 cycles, changes phase, and ramps
+back to full swing over 20 cycles. The ties then turn on gradually and the stages fall
+together. Closed at once, the chain fell 2 V in 0.3 us and the high node of a front end was left
+3 V over vn.
+
+The start-up tie has the same shifter, with its front ends clamped to pw, the p-well of the
+start-up cell (min(VSTART, 0)).
+
+Devices
+-------
+
+.. list-table:: Network of one stage (both stage cells), nfet_01v8_lvt, body vn
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Devices
+     - W/L (um)
+     - Connection
+   * - Mckb1-2, Mckp1-2, Mckn1-2
+     - 1/0.15
+     - cross-coupled clamps of the front ends B, P and N to vn
+   * - Ckb1-2
+     - MIM 4 x 4
+     - kb1, kb2 from dkb, dkbb
+   * - Ckp1-2, Ckn1-2
+     - MIM 3 x 3
+     - kp1, kp2 from dkp, dkpb and kn1, kn2 from dkn, dknb
+   * - Mtgp1-2, Mtgn1-2
+     - 1/0.15
+     - kp1, kp2 to gp and kn1, kn2 to gn, gated by kb1, kb2
+   * - Mdgp1-3, Mdgn1-3
+     - 1/0.15
+     - diode stacks from gp and gn to vn
+   * - Mzp1, Mzn1
+     - 2/1
+     - vin to vout
+   * - Mzp2-3, Mzn2-3
+     - 1/1
+     - x1 and x2 to vn
+   * - Mzp4, Mzp5
+     - 2/1
+     - vn to vin and vp to vout (positive group, gate gp)
+   * - Mzn4, Mzn5
+     - 2/1
+     - vn to vout and vp to vin (negative group, gate gn)
+
+The start-up cell adds front ends sb (MIM 4 x 4, lines dkb and dkbb) and ss (MIM 3 x 3, lines
+dks and dksb) clamped to pw, two transfers, a stack of three, and Mzs from VSTART to VSS
+(1/0.5, body pw). Each size has its reason in ``spotbiaslib.sizing.discharge``.
+
+An open tie sits at Vgs = 0 with up to one stage swing across it. With the kit's ff card at
+125 C an nfet_01v8_lvt at Vgs = 0 and Vds = 0.9 V leaks 0.17 nA at 2/1, 0.09 nA at 1/1 and 0.55 nA
+at 1/0.15 (``tests/cases/discharge/leak.sp``, run by hand with ngspice). The twelve to sixteen
+open ties of the pump thus leak a few nA, far below the 10 uA supply row.
+
+Discharge study
+---------------
+
+``make discharge-study`` extracts the cells through ``signoff sim signoff/stages.toml cold_pos``
+at tt, writes the network from the device table into the extracted stage and start-up cells,
+and runs four cases at three corners with ngspice, one thread each. A case starts from the
+predicted steady state of its mode, runs 30 cycles at full swing with the key lines static,
+ramps the swing down over 40 cycles with the key lines running, holds 2 cycles at zero swing,
+closes the old mode's group and 15 cycles later the start-up tie, and ends 60 cycles after the
+close. Stress is measured from the start of the ramp down by the stress command over every MOS
+and junction of the extracted cells and the network. One case takes about 40 s on one core.
+
+.. include:: discharge_study.rst
+
+The stage network itself stays within the limits in most cases. What misses is listed here with
+its cause.
+
+* The ramp down alone, with the network open, forward-biases x1 of stage 1 by 0.35 V at ff_hot
+  after a negative output and puts 1.9 V across a stage 3 device at ff_hot after a positive
+  one (the same decks with the network left out). Closing the ties after 20 cycles of ramp
+  instead of 40 made the positive case worse (2.3 V).
+* vn of stage 1 rises 0.24 to 0.26 V over vin while the swing ramps down at tt and ss_cold.
+* The front ends of the start-up tie are referenced to pw, which moves when VSTART is tied, and
+  the negative unit's x nodes fall under pw once VSTART is at 0 V. Both give 0.24 to 0.3 V of
+  forward bias, and a B clamp of the start-up cell reaches 1.9 V at ss_cold.
+* A transfer of the open group sees the key node's high level against B's low level, 1.80 V at
+  tt.
+* After a positive output at ss_cold the lower stages fall ahead of stage 3, so Mn24 of stage 3
+  (vout3 against vout1) reaches 1.83 V, because the gates are only 0.25 V over threshold there.
