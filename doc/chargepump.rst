@@ -525,7 +525,7 @@ Every change of polarity passes through a discharged chain. The driver ramps the
    * - Discharge, VSTART tie
      - dks closes in the same way 15 cycles after the stage ties and opens with them.
    * - Plates in the discharge
-     - Step to the idle levels of the new mode's cold start as the ties close.
+     - From 20 cycles after the close, ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close forward-biased x nodes by 0.5 to 0.64 V in the flip cases of the discharge study.
    * - Lead and ramp up
      - The cold start of the new mode (section Cold start): its start-up unit ramps over 40 cycles and leads by 20, stages 1 and 2 ramp over 150 cycles, stages 3 and 4 start 20 cycles earlier in positive mode and stay stopped in negative mode.
    * - Opening the ties
@@ -533,7 +533,7 @@ Every change of polarity passes through a discharged chain. The driver ramps the
    * - Second VPOL edge
      - Honoured in any phase. In the ramp down or zero an edge back to the old mode ramps every group up again from where it is and nothing is discharged. In the discharge it only changes the target. In the lead or ramp up of the new mode it starts a new ramp down with the new mode's key for the discharge.
    * - Brown-out
-     - Swings drop to zero and the ties open as VDD falls. At the release a discharge with the key of the mode the chain held (both keys when it was through zero) is followed by a cold start of the mode VPOL asks for. A reset is the same release with both keys.
+     - Swings drop to zero as VDD falls. Closed ties stay closed, because their gates keep their charge (finding D2 of the review of the discharge network). At the release the key lines run for 3 cycles, then a discharge with the key of the mode the chain held (both keys when it was through zero) is followed by a cold start of the mode VPOL asks for. A reset is the same release with both keys.
    * - Driver output
      - 1 kOhm in series with each plate in the testbenches. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
 

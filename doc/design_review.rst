@@ -273,3 +273,66 @@ The cold start work changed the stage cells (lvt doubler nfets, a well selector 
 
 The reviewer found the pair limit, the chain rows, the doubler length rows and the plate drive current (0.40 uA unloaded at ff_hot) sound, and the chain at the fast and hot crossing at 2.832 V unloaded and 2.694 V at 100 nA.
 
+
+Review of the discharge network
+-------------------------------
+
+The discharge network and its gate drive (notes on the discharge network) and the flip sequence through zero (notes on the flip sequence through zero) went to one reviewer who had no part in them. The reviewer read the requirements and the change, and ran single-thread ngspice decks built with the study's writer on the extracted cells with the network added, at schematic level. The decks are in ``tests/cases/review15``.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Status
+   * - D1
+     - The cold start after a discharge, with the network present and the key lines running as the notes ask: at ss_cold cold_pos puts up to 2.03 V on a transfer of stage 3 (12 to 193 us over 1.8 V) and cold_neg 2.13 V on one of stage 2. The running lines bounce vn of stage 2 from -0.33 to +0.23 V. With the lines static a B clamp of the start-up cell holds 1.92 V from 33 us to the end.
+     - high
+     - Open, ``misses:discharge_cold_start_key_lines``. The flip cases of the discharge study show the same at ss_cold (2.14 V on a transfer of stage 2 at 157 us). Neither key line regime is clean in a cold start, so the front ends need less charge per edge and a bound to their well.
+   * - D2
+     - A brown-out in the middle of the discharge at ss_cold: the tie gates keep vn + 0.57 to 0.96 V, so the ties stay on, and when VDD returns the B front end of stage 4 stays latched with kb1 at vn and kb2 swinging 2.1 to 3.7 V over vn, 3.77 V on a transfer.
+     - high
+     - Open, ``misses:discharge_brownout_latch``. The notes on the sequence and the driver table now say that closed ties stay closed through a dip. A reset of the latched pair is not designed.
+   * - D3
+     - VDD lost from the settled state with static lines: nodes of the front ends of stage 1 fall 0.40 V under vn at tt (0.43 V under pw in the start-up cell), and after VDD returns the high nodes sit at 1.47 to 1.69 V over vn.
+     - medium
+     - Open, ``misses:discharge_vdd_loss``.
+   * - D4
+     - Static front ends leak away at ff_hot: kp1 falls from 1.20 to 0.14 V over vn in 30 us, after which no transfer holds the gate. From that state the study's key start reaches 1.82 V and 0.22 V.
+     - medium
+     - Open, ``misses:discharge_static_leak``. The settled window of the study starts from the ideal levels, which is optimistic at ff_hot.
+   * - D5
+     - The plates stepped to the new idle levels as the ties closed: 0.50 V forward and 1.93 V at ss_cold.
+     - medium
+     - Fixed. The sequence ramps the idle levels from 20 cycles after the close at 10 cycles for the whole swing (``tests/test_zero.py``). The flip cases of the study ran with it.
+   * - D6
+     - A release closed the ties in its own cycle, with no cycles for the key lines to start and ramp, and a second close inside the key ramp of the first was refused by the study's key shapes.
+     - medium
+     - Fixed. A close follows a release after 3 cycles (``key_lead``), and a close inside the ramp of the one before ramps down from there (``tests/test_discharge.py``).
+   * - D7
+     - By reasoning: the key lines need their own ramped supplies, exact complements and a bounded skew to B, and the study drives them from ideal sources.
+     - low
+     - Open. The driver table lists the key line shapes; skew and output resistance are not specified or modelled.
+   * - D8
+     - Hand calculation: running lines draw about 1.16 uA from VDD, static lines nothing, open ties a few nA.
+     - low
+     - Open until the supply row of the block exists.
+
+The four findings of the review of the change to flips through zero that this work carries are answered as follows.
+
+.. list-table:: Findings Z1, Z3, Z4 and Z5
+   :header-rows: 1
+   :widths: 6 94
+
+   * - No.
+     - Status
+   * - Z1
+     - The tie gates are referenced to the stage's own vn, so there is no second level to switch in and no stall near -Vth after a negative output. In the discharge cases of the study (both outputs, with and without 100 nA, tt, ss_cold and ff_hot) every stage step and VOUT end within 9 mV of zero, and VOUT is within 50 mV 12 to 17 us after the close. The network is at schematic level only.
+   * - Z3
+     - The cycle model reverses a ramp down on an edge back to the old mode without a discharge (``tests/test_zero.py``). The short-pulse case on the extracted cells was not run.
+   * - Z4
+     - The kit's ff card at 125 C gives 0.09 to 0.55 nA for an open tie at Vgs = 0 and 0.9 V (``tests/cases/discharge/leak.sp``), not the 0.2 uA per 0.42 um of the finding. chain_pos at ff_hot with the network in place was not run, because the network is not in the extracted cells.
+   * - Z5
+     - No device connects a tie gate to a ground-referenced level. The MIM capacitors of the front ends carry the difference. The study measures every network device in the settled state with static key lines and from the ramp down on. The steady chain benches with the network were not run, and D1 to D4 show states the study did not cover.

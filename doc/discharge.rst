@@ -107,27 +107,42 @@ Discharge study
 
 ``make discharge-study`` extracts the cells through ``signoff sim signoff/stages.toml cold_pos``
 at tt, writes the network from the device table into the extracted stage and start-up cells,
-and runs four cases at three corners with ngspice, one thread each. A case starts from the
-predicted steady state of its mode, runs 30 cycles at full swing with the key lines static,
+and runs six cases at three corners with ngspice, one thread each. A discharge case starts from
+the predicted steady state of its mode, runs 30 cycles at full swing with the key lines static,
 ramps the swing down over 40 cycles with the key lines running, holds 2 cycles at zero swing,
 closes the old mode's group and 15 cycles later the start-up tie, and ends 60 cycles after the
-close. Stress is measured from the start of the ramp down by the stress command over every MOS
-and junction of the extracted cells and the network. One case takes about 40 s on one core.
+close. A flip case settles for 30 cycles in the same way, then follows the envelopes of the
+cycle model for a VPOL edge at 30 us (ramp down, discharge, cold start of the new mode) for
+400 cycles. Stress is measured by the stress command over every MOS and junction of the
+extracted cells and the network, once in the settled state (from 10 to 30 us, key lines static)
+and once from the start of the ramp down or the VPOL edge to the end. A flip settles when VOUT
+stays within 10 % of its value at the end of the run. One discharge case takes about 44 s and
+one flip case about 2 minutes on one core; the whole study took 7 minutes with five runs side
+by side. The table below is from the run of ``make discharge-study`` at the last commit of
+this work.
 
 .. include:: discharge_study.rst
 
-The stage network itself stays within the limits in most cases. What misses is listed here with
-its cause.
+Every discharge ends within 9 mV of zero at every stage and at VOUT, and the settled state
+with static key lines stays within 1.79 V and 0.15 V. The rest misses as follows.
 
-* The ramp down alone, with the network open, forward-biases x1 of stage 1 by 0.35 V at ff_hot
-  after a negative output and puts 1.9 V across a stage 3 device at ff_hot after a positive
-  one (the same decks with the network left out). Closing the ties after 20 cycles of ramp
-  instead of 40 made the positive case worse (2.3 V).
-* vn of stage 1 rises 0.24 to 0.26 V over vin while the swing ramps down at tt and ss_cold.
-* The front ends of the start-up tie are referenced to pw, which moves when VSTART is tied, and
-  the negative unit's x nodes fall under pw once VSTART is at 0 V. Both give 0.24 to 0.3 V of
-  forward bias, and a B clamp of the start-up cell reaches 1.9 V at ss_cold.
-* A transfer of the open group sees the key node's high level against B's low level, 1.80 V at
-  tt.
-* After a positive output at ss_cold the lower stages fall ahead of stage 3, so Mn24 of stage 3
-  (vout3 against vout1) reaches 1.83 V, because the gates are only 0.25 V over threshold there.
+* Forward bias during a discharge reaches 0.23 to 0.39 V. The same decks without the network
+  (``python -m spotbiaslib.study.discharge run CASE --without-network``, run folders
+  ``build/discharge/bare_*``) give 0.15 V at tt and 0.14 V at ss_cold after a positive output,
+  so the running key lines add most of it (vn of stage 1 lifts over vin while the swing ramps
+  down) together with the start-up tie, whose front ends are referenced to pw, which moves when
+  VSTART is tied. After a negative output at ff_hot the ramp down alone gives 0.35 V (x1 of
+  stage 1 under vn).
+* The largest pair of a discharge is 1.83 V, on a transfer of the open group at tt with 100 nA
+  drawn and on Mn24 of stage 3 at ss_cold after a positive output, where the lower stages fall
+  ahead of stage 3 because the gates are only about 0.25 V over threshold.
+* The flips put 1.81 to 2.14 V across a transfer and forward-bias junctions by 0.31 to 0.40 V,
+  mostly in the cold start with the key lines running (finding D1 of the review). They settle
+  in 287 to 305 us at ff_hot and tt and in 338 and 358 us at ss_cold, past the 300 us of the
+  flip row, as case CS4 of the review of the cold start expected.
+
+The review of this network (design review, section Review of the discharge network) found two
+states that the study does not cover and that fail: the cold start with the key lines running
+or static, and a brown-out during the discharge, which leaves the ties on and a front end
+latched. The gate drive needs less charge per edge of the key lines and a bound from each front
+end node to its well before it is drawn.

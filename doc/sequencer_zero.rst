@@ -25,7 +25,7 @@ A flip to mode M runs these phases. The lead and ramp up are the cold start of M
      - Every swing is held at 0.
    * - Discharge
      - 35
-     - The tie key of the old mode is closed. The VSTART tie closes 15 cycles after it and opens with it. The plates step to the idle levels of the new mode's cold start as the ties close.
+     - The tie key of the old mode is closed. The VSTART tie closes 15 cycles after it and opens with it. From 20 cycles after the close the plates ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close forward-biased x nodes by 0.5 to 0.64 V, before the ties were on.
    * - Lead
      - 60
      - The start-up unit of M ramps its swing over 40 cycles and runs 20 more cycles alone.
@@ -57,7 +57,7 @@ Second edges and brown-outs
 
 A VPOL edge is honoured in whatever phase it arrives, so no count has to run out first. An edge accepted at the end of a cycle counts in the phase that ran through that cycle. An edge accepted in the cycle in which the ties would close therefore still reverses the ramp, and one accepted a cycle later lets the discharge run.
 
-A brown-out stops the clocks at once. Every swing drops to 0, the idle levels hold, and every tie opens because the tie switches need VDD. The sequencer is held until the first cycle boundary at or after the end of the dip. Then the deglitch starts afresh, the ties close with the key in the table below, and when the discharge has run the cold start of the mode that VPOL then asks for follows. A reset is the same release with the chain state unknown, so it closes both stage keys. If VPOL has no level when the discharge count runs out, the ties stay closed until it has one.
+A brown-out stops the clocks at once. Every swing drops to 0 and the idle levels hold. The model opens every tie key, but the tie gates keep their charge when the key lines stop, so a tie that was closed stays closed through the dip (finding D2 of the review of the discharge network, where the gates held at vn + 0.57 to 0.96 V). The sequencer is held until the first cycle boundary at or after the end of the dip. Then the deglitch starts afresh, the ties close with the key in the table below 3 cycles after the release (so that the key lines run and ramp before a close), and when the discharge has run the cold start of the mode that VPOL then asks for follows. A reset is the same release with the chain state unknown, so it closes both stage keys. If VPOL has no level when the discharge count runs out, the ties stay closed until it has one.
 
 .. list-table:: What a second edge or a brown-out does in each phase
    :header-rows: 1

@@ -183,3 +183,41 @@ def test_residual_just_past_the_limit():
 def test_a_run_without_its_waves_fails(tmp_path):
     with pytest.raises(Exception, match="discharge_chain.txt"):
         study.figures("from_pos", tmp_path)
+
+
+# flips and the report
+
+def test_flip_deck_follows_the_cycle_model():
+    text = study.deck("flip_to_neg")
+    assert "positive ties closed" in text and "cold start negative" in text
+    phase = pwl(text, "vdkp_phase")
+    assert [level for _, level in phase] == [0, 0, 1, 1, 0]
+    assert pwl(text, "vdkn_phase") == [(0, 0)]
+    assert re.search(r"^vswing_12 swing_12 0 pwl\(", text, re.M)
+
+
+def test_key_shape_ramps_only_at_a_close():
+    text = study.deck("flip_to_pos")
+    close = [time for time, level in pwl(text, "vdkn_phase")][1]
+    swing = pwl(text, "vdkn_swing")
+    assert swing[1:] == [(close - study.PLAN.key_down, 1), (close, 0),
+                         (close + study.PLAN.key_up, 1)]
+
+
+def test_report_marks_missing_and_failed_figures():
+    found = study.found_figures(["flip_to_neg: x", "settle_us = 300.0", "max_pair_v = 1.8"])
+    assert found["settle_us"] == "300.0" and found["residual_v"] == "-"
+    assert set(study.found_figures(["error: ngspice failed"]).values()) == {"error"}
+    assert set(study.found_figures([]).values()) == {"error"}
+
+
+def test_a_close_inside_the_ramp_of_the_one_before_ramps_down_from_there():
+    from fractions import Fraction
+
+    class Ties:
+        points = [(Fraction(0), 0), (Fraction(76), 0), (Fraction(76), 1), (Fraction(80), 1),
+                  (Fraction(80), 0), (Fraction(88), 0), (Fraction(88), 1)]
+    phase, swing = study.key_shape(Ties())
+    words = swing.split()
+    points = [(float(t.rstrip("u")), float(v)) for t, v in zip(words[::2], words[1::2])]
+    assert points == [(0, 1), (73, 1), (76, 0), (85, 0.45), (88, 0), (108, 1)]

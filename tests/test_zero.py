@@ -195,7 +195,7 @@ def test_an_edge_while_ramping_back_up_ramps_down_again():
 ])
 def test_a_brownout_discharges_with_the_held_key_then_starts_cold(start, keys):
     schedule = flip(POSITIVE, 10, brownouts=[(start, 10)])
-    release = start + 10
+    release = start + 10 + zero.PLAN.key_lead
     for group in zero.GROUPS:
         assert schedule.swing[group].at(start + 0.5) == 0
     for key in zero.KEYS:
@@ -210,7 +210,7 @@ def test_a_brownout_discharges_with_the_held_key_then_starts_cold(start, keys):
 def test_back_to_back_brownouts_restart_once():
     schedule = flip(POSITIVE, brownouts=[(20, 10), (30, 5)])
     assert [text for _, text in schedule.actions].count("release") == 1
-    assert closed(schedule.ties["positive"]) == [(35, 70)]
+    assert closed(schedule.ties["positive"]) == [(38, 73)]
 
 
 def test_a_brownout_past_the_end_leaves_the_clocks_stopped():
@@ -222,17 +222,18 @@ def test_a_brownout_past_the_end_leaves_the_clocks_stopped():
 @pytest.mark.parametrize("mode", [POSITIVE, NEGATIVE])
 def test_a_reset_ties_both_keys_then_starts_the_vpol_mode(mode):
     schedule = zero.run([(0.0, HIGH[mode])], 300 * US)
-    assert closed(schedule.ties["positive"]) == closed(schedule.ties["negative"]) == [(0, 35)]
-    assert closed(schedule.ties["vstart"]) == [(15, 35)]
-    assert schedule.ties["positive"].pwl() == "0.000000u 1 35.000000u 1 35.000001u 0"
-    assert opened(schedule) == [(35, mode)]
+    assert closed(schedule.ties["positive"]) == closed(schedule.ties["negative"]) == [(3, 38)]
+    assert closed(schedule.ties["vstart"]) == [(18, 38)]
+    assert schedule.ties["positive"].pwl() == ("0.000000u 0 3.000000u 0 3.000001u 1 38.000000u 1 "
+                                               "38.000001u 0")
+    assert opened(schedule) == [(38, mode)]
     assert schedule.flips == []
 
 
 def test_after_a_reset_the_ties_wait_for_a_vpol_level():
     vpol = [(cycle * US, cycle % 4 == 0) for cycle in range(0, 42, 2)]
     schedule = zero.run(vpol, 300 * US)
-    assert closed(schedule.ties["positive"]) == [(0, 44)]
+    assert closed(schedule.ties["positive"]) == [(3, 44)]
     assert opened(schedule) == [(44, POSITIVE)]
 
 

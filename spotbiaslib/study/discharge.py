@@ -239,10 +239,15 @@ def key_shape(envelope, plan=PLAN):
         time = float(time)
         phase += [(time, 1.0 - level), (time + EDGE / PERIOD, float(level))]
         if level == 1:
-            if time - plan.key_down < swing[-1][0]:
-                raise StudyError(f"ties close at {time:g} cycles, inside the key ramp of "
-                                 f"the close before")
-            swing += [(time - plan.key_down, 1.0), (time, 0.0), (time + plan.key_up, 1.0)]
+            # a close inside the ramp of the close before ramps down from where that one is
+            start = time - plan.key_down
+            if start < swing[-1][0]:
+                (t0, v0), (t1, v1) = swing[-2], swing[-1]
+                here = v0 + (v1 - v0) * (max(start, t0) - t0) / (t1 - t0)
+                swing = swing[:-1] + [(max(start, t0), here)]
+            else:
+                swing.append((start, 1.0))
+            swing += [(time, 0.0), (time + plan.key_up, 1.0)]
 
     def text(points):
         return " ".join(f"{time * PERIOD * 1e6:.6g}u {level:g}" for time, level in points)
@@ -422,7 +427,8 @@ def main(argv=None):
             print("\n".join(run(args.case, args.corner, args.cells, folder,
                                  network=not args.without_network)))
             return 0
-        jobs = [(case, corner) for corner in args.corners.split(",") for case in CASES]
+        jobs = [(case, corner) for corner in args.corners.split(",")
+                for case in list(CASES) + list(FLIPS)]
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(
                 lambda job: (job, _safe_run(job, args.cells)), jobs))
@@ -441,7 +447,16 @@ def main(argv=None):
 
 
 FIGURES = ("settled_max_pair_v", "settled_max_forward_v", "max_pair_v", "max_forward_v",
-           "residual_v", "vout_zero_us")
+           "residual_v", "vout_zero_us", "vout_end_v", "settle_us")
+
+
+def found_figures(lines):
+    """Figures of a run by name; a figure that the case does not make is '-', and every figure
+    of a run that failed is 'error'."""
+    if not lines or lines[0].startswith("error"):
+        return {name: "error" for name in FIGURES}
+    found = dict(line.split(" = ", 1) for line in lines if " = " in line)
+    return {name: found.get(name, "-") for name in FIGURES}
 
 
 def table(results):
@@ -449,9 +464,8 @@ def table(results):
     rows = ["| case | corner | " + " | ".join(FIGURES) + " |",
             "|---|---|" + "---|" * len(FIGURES)]
     for (case, corner), lines in results:
-        found = dict(line.split(" = ", 1) for line in lines if " = " in line)
-        rows.append(f"| {case} | {corner} | " +
-                    " | ".join(found.get(name, "error") for name in FIGURES) + " |")
+        found = found_figures(lines)
+        rows.append(f"| {case} | {corner} | " + " | ".join(found[name] for name in FIGURES) + " |")
     return rows
 
 
@@ -464,11 +478,12 @@ def rst_table(results, cells):
              "   * - Case", "     - Corner", "     - Settled, largest pair (V)",
              "     - Settled, largest forward bias (V)", "     - Largest pair (V)",
              "     - Largest forward bias (V)", "     - Residual (V)",
-             "     - VOUT within 50 mV after (us)"]
+             "     - VOUT within 50 mV after (us)", "     - VOUT at the end (V)",
+             "     - Settle from the VPOL edge (us)"]
     for (case, corner), found in results:
-        figures_found = dict(line.split(" = ", 1) for line in found if " = " in line)
+        figures_found = found_figures(found)
         lines += [f"   * - {case}", f"     - {corner}"]
-        lines += [f"     - {figures_found.get(name, 'error')}" for name in FIGURES]
+        lines += [f"     - {figures_found[name]}" for name in FIGURES]
     return "\n".join(lines) + "\n"
 
 

@@ -30,6 +30,7 @@ class ZeroPlan:
     vstart_delay: int = 15     # VSTART tie closes this long after the stage ties
     idle_delay: int = 20       # plates move to the new idle levels once the ties are on
     idle_ramp: int = 10        # at this many cycles for the whole swing
+    key_lead: int = 3          # after a release the key lines run this long before a close
     cold_start: ColdPlan = COLD_PLAN
 
     def check(self):
@@ -406,7 +407,8 @@ class ZeroSequencer:
         self.release = cycle
         if cycle:
             self._log(cycle, "release")
-        self._close(cycle, [held] if held else [POSITIVE, NEGATIVE])
+        # the key lines must run and ramp before their gates can be pumped
+        self._close(cycle + self.plan.key_lead, [held] if held else [POSITIVE, NEGATIVE])
 
 
 def run(vpol, end, start=RESET, brownouts=(), plan=PLAN):
