@@ -32,6 +32,8 @@ make check
 
 `make flip-study` runs the flip study, outside CI: the chain testbenches of each corner, then every case of `spotbiaslib.study.cases` at tt, ss_cold and ff_hot with `signoff sim signoff/flip.toml`, the three corners side by side. It writes `build/flip/report.md` and exits non-zero while a case misses a pass condition. The decks in `benches/flip` are written by `python3 -m spotbiaslib.study write benches/flip`.
 
+`make discharge-study` runs the discharge study, outside CI: the discharge network of `spotbiaslib.sizing.discharge` written into the cells that `signoff sim` extracts, discharged from both outputs with and without 100 nA and flipped through zero, at tt, ss_cold and ff_hot (`DISCHARGE_JOBS` runs side by side, 2 by default). It prints the figures, writes `build/discharge/report.txt` and regenerates `doc/discharge_study.rst`. The network is not in the cell layouts yet.
+
 After a sign-off run, `build/venv/bin/python -m spotbiaslib.sizing` prints the sizing table with β from the extracted stages.
 
 A cell of your own size comes straight from Python, with the environment's interpreter:
