@@ -116,15 +116,18 @@ cycle model for a VPOL edge at 30 us (ramp down, discharge, cold start of the ne
 400 cycles. Stress is measured by the stress command over every MOS and junction of the
 extracted cells and the network, once in the settled state (from 10 to 30 us, key lines static)
 and once from the start of the ramp down or the VPOL edge to the end. A flip settles when VOUT
-stays within 10 % of its value at the end of the run. One discharge case takes about 44 s and
-one flip case about 2 minutes on one core; the whole study took 7 minutes with five runs side
-by side. The table below is from the run of ``make discharge-study`` at the last commit of
+stays within 10 % of its value at the end of the run. One discharge case took 40 s and one flip case 115 s on one core (from_pos and flip_to_neg at
+ss_cold, under taskset), and the whole study took 7 minutes with five runs side by side. The table below is from the run of ``make discharge-study`` at the last commit of
 this work.
 
 .. include:: discharge_study.rst
 
 Every discharge ends within 9 mV of zero at every stage and at VOUT, and the settled state
-with static key lines stays within 1.79 V and 0.15 V. The rest misses as follows.
+with static key lines stays within 1.79 V and 0.15 V. As a hand check of the time to zero, the ties
+turn on when the ramping gate crosses their threshold. With the constant-current threshold of a
+2/1 tie at tt (0.447 V at 100 nA per square, ``tests/cases/discharge/vt_tt.sp``) and the gate
+level of the run at tt (0.62 to 0.65 V over vn), that is 20 x 0.447/0.63 = 14.2 us after the
+close, against 11.78 us simulated, because the ties already conduct below threshold. The rest misses as follows.
 
 * Forward bias during a discharge reaches 0.23 to 0.39 V. The same decks without the network
   (``python -m spotbiaslib.study.discharge run CASE --without-network``, run folders
