@@ -149,3 +149,30 @@ states that the study does not cover and that fail: the cold start with the key 
 or static, and a brown-out during the discharge, which leaves the ties on and a front end
 latched. The gate drive needs less charge per edge of the key lines and a bound from each front
 end node to its well before it is drawn.
+
+Attempts
+--------
+
+The sizes were chosen from runs of the study's decks with the device table changed in the run
+(not kept). The figures name the case and corner that limited each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - Front ends of 4 um MIM, gates closed at once, 1/0.15 ties
+     - The chain fell 2 V in 0.3 us. Front-end nodes were left up to 3.2 V over vn and the gate of stage 4 stayed near 2.7 V over a discharged vn (tt).
+   * - The same with the bounding stacks and 1/1 ties
+     - Discharge complete at every corner, but 1.9 to 2.0 V on front-end devices while the chain fell.
+   * - A MOS load on every front-end node (2/1 and 2/2)
+     - Front-end swing down to 0.8 to 1.0 V, gates 0.43 V over vn at ss_cold, no discharge there.
+   * - Key lines ramped over 20 cycles at the close, B 5 um, P and N 3 um
+     - The stages fell together. B clamps reached 1.85 V at tt in the ramp down, so B went to 4 um.
+   * - One group for both modes, vn and vp tied to both rails through 1/4 ties
+     - 2.18 V on Mn24 of stage 3 and 0.42 V forward at ss_cold after a positive output.
+   * - Key lines running in the settled state
+     - vout2 0.04 to 0.06 V higher at ss_cold (1.84 V on Mn24 of stage 2), so the lines stand still while the chain is settled.
+   * - B 3 um, P and N 2.5 um (flips at tt and ss_cold)
+     - Front-end stress gone in three of the four flips, but the weaker gates let the lower stages fall ahead at ss_cold after a positive output, 2.32 V on Mn24 of stage 3.
