@@ -333,6 +333,6 @@ The four findings of the review of the change to flips through zero that this wo
    * - Z3
      - The cycle model reverses a ramp down on an edge back to the old mode without a discharge (``tests/test_zero.py``). The short-pulse case on the extracted cells was not run.
    * - Z4
-     - The kit's ff card at 125 C gives 0.09 to 0.55 nA for an open tie at Vgs = 0 and 0.9 V (``tests/cases/discharge/leak.sp``), not the 0.2 uA per 0.42 um of the finding. chain_pos at ff_hot with the network in place was not run, because the network is not in the extracted cells.
+     - The kit's ff card at 125 C gives 0.09 to 0.55 nA for an open tie at Vgs = 0 and 0.9 V (``signoff sim tests/cases/discharge/devices.toml leak --corner ff_hot``), not the 0.2 uA per 0.42 um of the finding. chain_pos at ff_hot with the network in place was not run, because the network is not in the extracted cells.
    * - Z5
      - No device connects a tie gate to a ground-referenced level. The MIM capacitors of the front ends carry the difference. The study measures every network device in the settled state with static key lines and from the ramp down on. The steady chain benches with the network were not run, and D1 to D4 show states the study did not cover.

@@ -99,7 +99,7 @@ dks and dksb) clamped to pw, two transfers, a stack of three, and Mzs from VSTAR
 
 An open tie sits at Vgs = 0 with up to one stage swing across it. With the kit's ff card at
 125 C an nfet_01v8_lvt at Vgs = 0 and Vds = 0.9 V leaks 0.17 nA at 2/1, 0.09 nA at 1/1 and 0.55 nA
-at 1/0.15 (``tests/cases/discharge/leak.sp``, run by hand with ngspice). The twelve to sixteen
+at 1/0.15 (``signoff sim tests/cases/discharge/devices.toml leak --corner ff_hot``). The twelve to sixteen
 open ties of the pump thus leak a few nA, far below the 10 uA supply row.
 
 Discharge study
@@ -125,7 +125,8 @@ this work.
 Every discharge ends within 9 mV of zero at every stage and at VOUT, and the settled state
 with static key lines stays within 1.79 V and 0.15 V. As a hand check of the time to zero, the ties
 turn on when the ramping gate crosses their threshold. With the constant-current threshold of a
-2/1 tie at tt (0.447 V at 100 nA per square, ``tests/cases/discharge/vt_tt.sp``) and the gate
+2/1 tie at tt (0.447 V at 100 nA per square,
+``signoff sim tests/cases/discharge/devices.toml threshold --corner tt``) and the gate
 level of the run at tt (0.62 to 0.65 V over vn), that is 20 x 0.447/0.63 = 14.2 us after the
 close, against 11.78 us simulated, because the ties already conduct below threshold. The rest misses as follows.
 

@@ -1,16 +1,23 @@
-* Off leakage of the discharge tie sizes at ff and 125 C, Vgs = 0 and Vds = 0.9 V (run: ngspice -b leak.sp)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.temp 125
-vd d 0 0.9
-x1 d 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-x2 d2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+Off leakage of the discharge tie sizes, Vgs = 0 and Vds = 0.9 V
+.include @HEADER@
+* the stage netlist is read for its subcircuit only; the ties below are kit devices
+.include @NETLIST@
+
+vd1 d1 0 0.9
+x1 d1 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 vd2 d2 0 0.9
-x3 d3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+x2 d2 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 vd3 d3 0 0.9
+x3 d3 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+
 .control
+set num_threads=1
 op
-print i(vd)
-print i(vd2)
-print i(vd3)
+let tie_2x1_na = -i(vd1)*1e9
+let tie_1x1_na = -i(vd2)*1e9
+let tie_1x015_na = -i(vd3)*1e9
+echo tie_2x1_na = $&tie_2x1_na
+echo tie_1x1_na = $&tie_1x1_na
+echo tie_1x015_na = $&tie_1x015_na
 .endc
 .end

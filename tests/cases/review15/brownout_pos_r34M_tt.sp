@@ -1,5 +1,5 @@
 Discharge study, from_pos_loaded: the chain from the settled positive output to zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include @HEADER@
 .temp 27
 .param vdd=1.8 vdrv=0.9
 .include cells.spice

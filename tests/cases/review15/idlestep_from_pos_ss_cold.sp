@@ -1,5 +1,5 @@
 Discharge study, from_pos: the chain from the settled positive output to zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include @HEADER@
 .temp -40
 .param vdd=1.8 vdrv=0.9
 .include cells.spice

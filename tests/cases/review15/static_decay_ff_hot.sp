@@ -1,5 +1,5 @@
 Static front end of one stage held with the key lines still, ff_hot
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.include @HEADER@
 .temp 125
 .param vdd=1.8 vdrv=0.9
 .subckt net vin vout vn vp x1 x2

@@ -1,6 +1,7 @@
 # brown-out on a study deck: the key lines and the plates fall with VDD; after the dip the key
 # lines come back and the plates stay stopped, as the sequencer holds them
 # brownout2.py CASE CORNER FOLDER DIP_START_US DIP_END_US END_US static|study [RLOAD] [FALL_US]
+import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ dip, back, end = (float(value) for value in sys.argv[4:7])
 timing = sys.argv[7]
 rload = sys.argv[8] if len(sys.argv) > 8 and sys.argv[8] != "none" else None
 fall = float(sys.argv[9]) if len(sys.argv) > 9 else 1.0
-cells = "/work/review15/cells/network_now.spice"
+cells = str(Path(os.environ.get("REVIEW_RUNS", "review15")) / "cells" / "network_now.spice")
 folder = Path(folder)
 folder.mkdir(parents=True, exist_ok=True)
 text = d.deck(case)

@@ -1,5 +1,6 @@
 # the cold start deck of signoff run on cells with the discharge network, key lines running
 # cold_network.py SOURCE_RUN_SP FOLDER network|bare
+import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ source, folder, kind = sys.argv[1:4]
 folder = Path(folder)
 folder.mkdir(parents=True, exist_ok=True)
 text = Path(source).read_text()
-cells = Path("/work/review15/cells") / ("network_now.spice" if kind == "network" else "stages_now.spice")
+cells = Path(os.environ.get("REVIEW_RUNS", "review15")) / "cells" / ("network_now.spice" if kind == "network" else "stages_now.spice")
 (folder / "cells.spice").write_text(cells.read_text())
 (folder / ".spiceinit").write_text(d.SPICEINIT)
 
