@@ -13,9 +13,8 @@ each gate to three thresholds over vn while the chain falls. The start-up cell h
 VSTART to VSS on the same kind of shifter, referenced to its p-well pw.
 """
 
-from spotbiaslib.primitives.drawing import ParameterError
 from spotbiaslib.sizing import choice
-from spotbiaslib.sizing.stage import Device, Size
+from spotbiaslib.sizing.stage import Device, Size, device_lines
 
 # key lines of a stage: the clock-phase front end B, then the positive and negative groups
 STAGE_LINES = ["dkb", "dkbb", "dkp", "dkpb", "dkn", "dknb"]
@@ -121,15 +120,7 @@ def lines(network, sizes=None):
     """SPICE lines of a network's devices, one for each finger, then its capacitors."""
     sizes = SIZES if sizes is None else sizes
     devices, capacitors = network
-    written = []
-    for device in devices:
-        if device.role not in sizes:
-            raise ParameterError(f"{device.name}: no size for the role {device.role!r}")
-        size = sizes[device.role]
-        for finger in range(size.fingers):
-            suffix = f"_{finger}" if size.fingers > 1 else ""
-            written.append(f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} "
-                           f"{device.body} sky130_fd_pr__{size.model} w={size.w:g} l={size.l:g}")
+    written = device_lines(devices, sizes)
     for name, top, bottom in capacitors:
         side = cap_side(name)
         written.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side:g} "

@@ -101,17 +101,26 @@ def ports(variant):
     return list(BYPASS_PORTS if variant == BYPASS else PORTS)
 
 
-def schematic(variant, sizes=None, cfly_side=CFLY_SIDE):
-    """SPICE subcircuit of one stage, one kit device line for each finger."""
-    sizes = SIZES if sizes is None else sizes
-    lines = [f"* {variant}: pump stage written from the device table of spotbiaslib.sizing.stage",
-             f".subckt {variant} {' '.join(ports(variant))}"]
-    for device in devices(variant):
+def device_lines(table, sizes):
+    """One kit device line for each finger of each device of a table."""
+    lines = []
+    for device in table:
+        if device.role not in sizes:
+            raise ParameterError(f"{device.name}: no size for the role {device.role!r}")
         size = sizes[device.role]
         for finger in range(size.fingers):
             suffix = f"_{finger}" if size.fingers > 1 else ""
             lines.append(f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} "
                          f"{device.body} sky130_fd_pr__{size.model} w={size.w:g} l={size.l:g}")
+    return lines
+
+
+def schematic(variant, sizes=None, cfly_side=CFLY_SIDE):
+    """SPICE subcircuit of one stage, one kit device line for each finger."""
+    sizes = SIZES if sizes is None else sizes
+    lines = [f"* {variant}: pump stage written from the device table of spotbiaslib.sizing.stage",
+             f".subckt {variant} {' '.join(ports(variant))}"]
+    lines += device_lines(devices(variant), sizes)
     for name, top, bottom in CAPACITORS:
         lines.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={cfly_side:g} "
                      f"l={cfly_side:g}")

@@ -11,7 +11,7 @@ x nodes feed pw through an nfet selector of the lower one.
 """
 
 from spotbiaslib.sizing import choice
-from spotbiaslib.sizing.stage import Device, Size
+from spotbiaslib.sizing.stage import Device, Size, device_lines
 
 STARTUP = "spot_cp_startup"
 
@@ -105,12 +105,7 @@ def schematic(sizes=None, cap_side=CAP_SIDE):
     lines = [f"* {STARTUP}: start-up cell written from the device table of "
              "spotbiaslib.sizing.startup",
              f".subckt {STARTUP} {' '.join(PORTS)}"]
-    for device in DEVICES:
-        size = sizes[device.role]
-        for finger in range(size.fingers):
-            suffix = f"_{finger}" if size.fingers > 1 else ""
-            lines.append(f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} "
-                         f"{device.body} sky130_fd_pr__{size.model} w={size.w:g} l={size.l:g}")
+    lines += device_lines(DEVICES, sizes)
     for name, top, bottom in CAPACITORS:
         lines.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={cap_side:g} "
                      f"l={cap_side:g}")

@@ -15,14 +15,9 @@ import numpy as np
 
 from spotbiaslib.checks.steady import SteadyError
 from spotbiaslib.checks.stress import StressError, measure
-from spotbiaslib.sizing import chain
-from spotbiaslib.sizing.nodes import CHAIN_STAGES
 from spotbiaslib.sizing.relations import C_LOAD
-from spotbiaslib.sizing.stage import ports
-from spotbiaslib.sizing.startup import PORTS as STARTUP_PORTS
-from spotbiaslib.sizing.startup import STARTUP
-from spotbiaslib.study.deck import (CLOCKS, DRIVE_R, EDGE, STARTUP_NETS, STEP, chain_nets,
-                                    stage_nets, startup_nets, top_nets)
+from spotbiaslib.study.deck import (CLOCKS, DRIVE_R, EDGE, STEP, instance_lines, stage_nets,
+                                    startup_nets, top_nets)
 from spotbiaslib.study.post import BAND, StudyError, merged
 from spotbiaslib.study.sequencer import NEGATIVE, PERIOD, POSITIVE
 
@@ -95,6 +90,22 @@ def schedule(mode, plan=PLAN):
     raise StudyError(f"no mode {mode!r}, known: {POSITIVE}, {NEGATIVE}")
 
 
+def plate_sources(envelopes):
+    """Swing and idle sources of each plate group (pwl text by group) and its plates through
+    the driver's output resistance."""
+    lines = []
+    for name, (swing, idle) in envelopes.items():
+        lines.append(f"vswing_{name} swing_{name} 0 pwl({swing})")
+        lines.append(f"vidle_{name} idle_{name} 0 pwl({idle})")
+    lines += ["", "* plates through the driver's output resistance"]
+    for name, (plate, complement) in GROUPS.items():
+        for net, phase in ((plate, "v(sq)"), (complement, "(1-v(sq))")):
+            lines.append(f"b{net} {net}_drive 0 v={{vdrv}}*(v(idle_{name})+v(swing_{name})*"
+                         f"({phase}-v(idle_{name})))")
+            lines.append(f"r{net} {net}_drive {net} {DRIVE_R:g}")
+    return lines
+
+
 def initial_levels():
     """Every net at 0 V but the plates, which the operating point puts at their idle level."""
     return {net: 0.0 for net in top_nets() + stage_nets() + startup_nets()
@@ -112,21 +123,9 @@ def deck(mode, plan=PLAN):
              "vss vss 0 0",
              f"vsq sq 0 pulse(0 1 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
              ""]
-    for name, (swing, idle) in groups.items():
-        lines.append(f"vswing_{name} swing_{name} 0 pwl({swing.pwl()})")
-        lines.append(f"vidle_{name} idle_{name} 0 pwl({idle.pwl()})")
-    lines += ["", "* plates through the driver's output resistance"]
-    for name, (plate, complement) in GROUPS.items():
-        for net, phase in ((plate, "v(sq)"), (complement, "(1-v(sq))")):
-            lines.append(f"b{net} {net}_drive 0 v={{vdrv}}*(v(idle_{name})+v(swing_{name})*"
-                         f"({phase}-v(idle_{name})))")
-            lines.append(f"r{net} {net}_drive {net} {DRIVE_R:g}")
-    lines += ["", "* start-up cell and chain",
-              f"xsu {' '.join(STARTUP_NETS[port] for port in STARTUP_PORTS)} {STARTUP}"]
-    for stage in range(1, CHAIN_STAGES + 1):
-        nets = chain_nets(stage)
-        variant = chain.variant(stage)
-        lines.append(f"xs{stage} {' '.join(nets[port] for port in ports(variant))} {variant}")
+    lines += plate_sources({name: (swing.pwl(), idle.pwl())
+                            for name, (swing, idle) in groups.items()})
+    lines += ["", *instance_lines()]
     lines += ["", f"cload vout 0 {C_LOAD:g}", "", "* start: discharged, plates at their idle level"]
     levels = initial_levels()
     names = sorted(levels)

@@ -49,6 +49,17 @@ def startup_nets():
     return [f"xsu.{net}" for net in STARTUP_INNER]
 
 
+def instance_lines():
+    """The start-up cell and the four stages of the chain on the deck's nets."""
+    lines = ["* start-up cell and chain",
+             f"xsu {' '.join(STARTUP_NETS[port] for port in STARTUP_PORTS)} {STARTUP}"]
+    for stage in range(1, CHAIN_STAGES + 1):
+        nets = chain_nets(stage)
+        variant = chain.variant(stage)
+        lines.append(f"xs{stage} {' '.join(nets[port] for port in ports(variant))} {variant}")
+    return lines
+
+
 def _initial(case):
     """Node levels at t = 0: every net at 0 V when cold, else the predicted steady state."""
     levels = {net: 0.0 for net in top_nets() + stage_nets() + startup_nets()
@@ -105,12 +116,7 @@ def deck(case, plan):
              "bfnn fnn_drive 0 v={vdrv}*(v(park)+v(swing)*v(uneg)*(1-v(sq)-v(park)))",
              *[f"r{net} {net}_drive {net} {DRIVE_R:g}" for net in CLOCKS],
              "",
-             "* start-up cell and chain",
-             f"xsu {' '.join(STARTUP_NETS[port] for port in STARTUP_PORTS)} {STARTUP}"]
-    for stage in range(1, CHAIN_STAGES + 1):
-        nets = chain_nets(stage)
-        variant = chain.variant(stage)
-        lines.append(f"xs{stage} {' '.join(nets[port] for port in ports(variant))} {variant}")
+             *instance_lines()]
     lines += ["", f"cload vout 0 {C_LOAD:g}"]
     if case.load:
         lines.append(f"iload vout 0 {case.load:g}")

@@ -21,14 +21,13 @@ from spotbiaslib.sizing import chain, discharge
 from spotbiaslib.sizing.decks import library
 from spotbiaslib.sizing.nodes import CHAIN_STAGES
 from spotbiaslib.sizing.relations import C_LOAD, I_LOAD, SizingError, corners
-from spotbiaslib.sizing.stage import BYPASS, STAGE, ports
-from spotbiaslib.sizing.startup import PORTS as STARTUP_PORTS
+from spotbiaslib.sizing.stage import BYPASS, STAGE
 from spotbiaslib.sizing.startup import STARTUP
-from spotbiaslib.study.deck import (CLOCKS, DRIVE_R, EDGE, STEP, STARTUP_NETS, _initial,
-                                    chain_nets, stage_nets, startup_nets, top_nets)
+from spotbiaslib.study.deck import (CLOCKS, DRIVE_R, EDGE, STEP, _initial, instance_lines,
+                                    stage_nets, startup_nets, top_nets)
 from spotbiaslib.study.post import StudyError
 from spotbiaslib.study import zero
-from spotbiaslib.study.cold import GROUPS, settle_time
+from spotbiaslib.study.cold import GROUPS, plate_sources, settle_time
 from spotbiaslib.study.sequencer import NEGATIVE, PERIOD, POSITIVE, Start
 
 # wrdata wraps past about 34 vectors, so each group of nets has a file of its own
@@ -141,13 +140,7 @@ def key_sources(keyed, start):
 
 def chain_lines(mode, load, network=True):
     """Start-up cell, stages, load and the predicted steady state of mode at t = 0."""
-    lines = ["* start-up cell and chain",
-             f"xsu {' '.join(STARTUP_NETS[port] for port in STARTUP_PORTS)} {STARTUP}"]
-    for stage in range(1, CHAIN_STAGES + 1):
-        nets = chain_nets(stage)
-        variant = chain.variant(stage)
-        lines.append(f"xs{stage} {' '.join(nets[port] for port in ports(variant))} {variant}")
-    lines += ["", f"cload vout 0 {C_LOAD:g}"]
+    lines = [*instance_lines(), "", f"cload vout 0 {C_LOAD:g}"]
     if load:
         sink = "vout 0" if mode == POSITIVE else "0 vout"
         lines.append(f"iload {sink} {load:g}")
@@ -267,15 +260,8 @@ def flip_deck(case, plan=PLAN, network=True):
              "",
              "vss vss 0 0",
              f"vsq sq 0 pulse(0 1 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"]
-    for name in GROUPS:
-        lines.append(f"vswing_{name} swing_{name} 0 pwl({envelopes[f'swing_{name}'].pwl()})")
-        lines.append(f"vidle_{name} idle_{name} 0 pwl({envelopes[f'idle_{name}'].pwl()})")
-    lines += ["", "* plates through the driver's output resistance"]
-    for name, (plate, complement) in GROUPS.items():
-        for net, phase in ((plate, "v(sq)"), (complement, "(1-v(sq))")):
-            lines.append(f"b{net} {net}_drive 0 v={{vdrv}}*(v(idle_{name})+v(swing_{name})*"
-                         f"({phase}-v(idle_{name})))")
-            lines.append(f"r{net} {net}_drive {net} {DRIVE_R:g}")
+    lines += plate_sources({name: (envelopes[f"swing_{name}"].pwl(),
+                                   envelopes[f"idle_{name}"].pwl()) for name in GROUPS})
     keyed = {line: key_shape(envelopes[f"ties_{key}"], plan) for key, line in TIE_LINES.items()}
     accepted = schedule.flips[0][1] if schedule.flips else FLIP_EDGE * PERIOD
     lines += ["", *key_sources(keyed, accepted), "", *chain_lines(start, 0.0, network), "",
@@ -320,7 +306,8 @@ def merge_waves(folder, network=True):
 
 
 def stage_net_names():
-    return [f"xs{stage}.{net}" for stage in range(1, CHAIN_STAGES + 1) for net in discharge.STAGE_INNER]
+    return [f"xs{stage}.{net}" for stage in range(1, CHAIN_STAGES + 1)
+            for net in discharge.STAGE_INNER]
 
 
 def startup_net_names():
