@@ -177,3 +177,5 @@ The sizes were chosen from runs of the study's decks with the device table chang
      - vout2 0.04 to 0.06 V higher at ss_cold (1.84 V on Mn24 of stage 2), so the lines stand still while the chain is settled.
    * - B 3 um, P and N 2.5 um (flips at tt and ss_cold)
      - Front-end stress gone in three of the four flips, but the weaker gates let the lower stages fall ahead at ss_cold after a positive output, 2.32 V on Mn24 of stage 3.
+   * - The negative group without its x-node ties (discharge after a negative output)
+     - 0.41 to 0.50 V forward at every corner (x2 of stages 1 and 2 under vn), against 0.23 to 0.39 V with them, so both groups keep their x ties.
