@@ -525,7 +525,7 @@ Every change of polarity passes through a discharged chain. The driver ramps the
    * - Discharge, VSTART tie
      - dks closes in the same way 15 cycles after the stage ties and opens with them.
    * - Plates in the discharge
-     - From 20 cycles after the close, ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close forward-biased x nodes by 0.5 to 0.64 V in the flip cases of the discharge study.
+     - From 20 cycles after the close, ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close, before the ties were on, forward-biased x nodes by 0.62 to 0.64 V in the flip cases of the discharge study run before the ramp was added, and by 0.50 V (ss_cold) and 0.58 V (tt) in the decks of review finding D5 (``tests/cases/review15``).
    * - Lead and ramp up
      - The cold start of the new mode (section Cold start): its start-up unit ramps over 40 cycles and leads by 20, stages 1 and 2 ramp over 150 cycles, stages 3 and 4 start 20 cycles earlier in positive mode and stay stopped in negative mode.
    * - Opening the ties

@@ -25,7 +25,7 @@ A flip to mode M runs these phases. The lead and ramp up are the cold start of M
      - Every swing is held at 0.
    * - Discharge
      - 35
-     - The tie key of the old mode is closed. The VSTART tie closes 15 cycles after it and opens with it. From 20 cycles after the close the plates ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close forward-biased x nodes by 0.5 to 0.64 V, before the ties were on.
+     - The tie key of the old mode is closed. The VSTART tie closes 15 cycles after it and opens with it. From 20 cycles after the close the plates ramp to the idle levels of the new mode's cold start at 10 cycles for the whole swing. A step at the close, before the ties were on, forward-biased x nodes by 0.62 to 0.64 V in the flip cases of the discharge study run before the ramp was added, and by 0.50 V (ss_cold) and 0.58 V (tt) in the decks of review finding D5 (``tests/cases/review15``).
    * - Lead
      - 60
      - The start-up unit of M ramps its swing over 40 cycles and runs 20 more cycles alone.
