@@ -512,6 +512,8 @@ Every change of polarity passes through a discharged chain. The driver ramps the
 
    * - Signal or phase
      - Specification
+   * - Plates at power-up
+     - Every plate is held at 0 V while VDD and VDRV rise, and reaches its idle level only through the reset discharge, with the ties closed. The plates are the chain's only connection to VDRV, so it then sees nothing of that rail before the release. A plate that rises with VDRV to a high idle level (the negative unit's in positive mode, those of stages 1 and 2 at 0.7·VDRV in negative mode) kicks the x nodes of the open chain through the flying capacitors and forward-biases junctions far past the 0.2 V limit, which the discharge after the release cannot undo.
    * - VPOL deglitch
      - 4 cycles. A shorter pulse is ignored.
    * - Ramp down
@@ -531,11 +533,13 @@ Every change of polarity passes through a discharged chain. The driver ramps the
    * - Opening the ties
      - The key returns to antiphase with a ramp to zero swing and back, as at the close.
    * - Second VPOL edge
-     - Honoured in any phase. In the ramp down or zero an edge back to the old mode ramps every group up again from where it is and nothing is discharged. In the discharge it only changes the target. In the lead or ramp up of the new mode it starts a new ramp down with the new mode's key for the discharge.
+     - Honoured in any phase. In the ramp down or zero an edge back to the old mode ramps every group up again from where it is and nothing is discharged. That reversal needs no discharge network, and it fails the forward-bias limit: its ramp back forward-biases junctions of the extracted cells past 0.2 V. In the discharge it only changes the target. In the lead or ramp up of the new mode it starts a new ramp down with the new mode's key for the discharge.
    * - Brown-out
      - Swings drop to zero as VDD falls. Closed ties stay closed, because their gates keep their charge (finding D2 of the review of the discharge network). At the release the key lines run for 3 cycles, then a discharge with the key of the mode the chain held (both keys when it was through zero) is followed by a cold start of the mode VPOL asks for. A reset is the same release with both keys.
    * - Driver output
      - 1 kOhm in series with each plate in the testbenches. Without it, and with steps above 5 ns, ngspice stalled when a unit was reversed.
+   * - Phases fp and fn
+     - fp and fn of a group switch together, as in the testbenches, which drive each phase and its exact complement. Their skew is not bounded yet. A lag of a few nanoseconds, as one more inverter on VDRV gives, already fails the 1.8 V pair limit at ss_cold.
 
 Without the discharge the flip study below missed every case, because its sequence reversed the chain while the output still held the old level. That sequence stopped stages 3 and 4 on the sensed zero crossing of vin3, as planned. On the extracted cells at tt it put 2.44 V across a stage 4 device and forward-biased junctions by 0.68 V, because the swing ramp-down stalls. Below about half of VDRV the doubler devices no longer conduct backwards, so VOUT stayed near 2.2 V at zero swing at tt (2.8 V at ss_cold in the review run below), and vin3 crossed zero 36.5 us before VOUT at tt (review run). Stopping on the sign of VOUT instead, the stage 3 and 4 gate starts to move (the first 1 % of its travel) at VOUT = +0.03 V after a fall and -0.04 V after a rise at every corner, inside the K1 window of +0.8 to -0.3 V. It did not lower the stress. The 2.44 V at tt comes 21 to 51 us before that stop, while stages 3 and 4 are still clocked and hold VOUT up as vout2 goes negative (finding F1 of the review of the flip study). Counted K1 and K2 windows were not run on the extracted cells.
 

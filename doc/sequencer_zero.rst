@@ -70,7 +70,7 @@ A brown-out stops the clocks at once. Every swing drops to 0 and the idle levels
      - Starts a flip.
      - The key of the mode held.
    * - Ramp down
-     - The edge can only ask for the old mode. Every group ramps back to full swing from where it is, at the same rate, and nothing is discharged. A short pulse costs only the ramp it interrupted.
+     - The edge can only ask for the old mode. Every group ramps back to full swing from where it is, at the same rate, and nothing is discharged. The ramp down has carried charge back through the doublers, so the ramp back is a partial cold start at four times the stage ramp rate of a cold start, and on the extracted cells it forward-biases junctions past the 0.2 V limit. A short pulse therefore fails the stress rows.
      - The key of the old mode.
    * - Zero
      - As in the ramp down, with the groups starting from zero swing.
@@ -114,4 +114,4 @@ Cycle model
 
 Envelope times are kept in cycles as exact fractions, so a group that ramps down from 49/150 of full swing reaches 0 after 13.07 cycles. A phase ends on the first whole cycle by which every group has reached its level. ``Envelope.pwl()`` writes the points for an ngspice ``pwl()`` source in microseconds, with the second point of each step 1 ps after the first, because ngspice needs rising times. ``envelopes()`` gives them by the source names of the cold start decks (``swing_12``, ``idle_12`` and so on) and ``ties_positive``, ``ties_negative`` and ``ties_vstart``.
 
-The tests of the model (``tests/test_zero.py``) were run. No testbench follows these envelopes yet. The flips of this sequence on the extracted cells have not been run, because the discharge network is not in the cell layouts yet, so the sequence has no settle or stress figures.
+The tests of the model (``tests/test_zero.py``) were run. The flip cases of the discharge study follow these envelopes with the network at schematic level (notes on the discharge network, section Discharge study). The reversal of a ramp down needs no network, because nothing is discharged, so the built cells already decide it, and it fails the forward-bias limit (table What a second edge or a brown-out does in each phase, row Ramp down). No bench of the project runs that case yet.
