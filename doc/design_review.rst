@@ -331,7 +331,7 @@ The four findings of the review of the change to flips through zero that this wo
    * - Z1
      - The tie gates are referenced to the stage's own vn, so there is no second level to switch in and no stall near -Vth after a negative output. In the discharge cases of the study (both outputs, with and without 100 nA, tt, ss_cold and ff_hot) every stage step and VOUT end within 9 mV of zero, and VOUT is within 50 mV 12 to 17 us after the close. The network is at schematic level only.
    * - Z3
-     - The cycle model reverses a ramp down on an edge back to the old mode without a discharge (``tests/test_zero.py``). On the extracted cells that reversal fails the forward-bias limit, because its ramp back is a partial cold start at four times the stage ramp rate. No bench of the project runs it yet.
+     - The cycle model reverses a ramp down on an edge back to the old mode without a discharge (``tests/test_zero.py``). On the extracted cells that reversal fails the forward-bias limit (notes on the flip sequence through zero, section Second edges and brown-outs). No bench of the project runs it yet.
    * - Z4
      - The kit's ff card at 125 C gives 0.09 to 0.55 nA for an open tie at Vgs = 0 and 0.9 V (``signoff sim tests/cases/discharge/devices.toml leak --corner ff_hot``), not the 0.2 uA per 0.42 um of the finding. chain_pos at ff_hot with the network in place was not run, because the network is not in the extracted cells.
    * - Z5
